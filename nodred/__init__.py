@@ -1,0 +1,3 @@
+"""Reduced models of extracted gated clock nets, checked against ngspice."""
+
+__version__ = "0.1.0"

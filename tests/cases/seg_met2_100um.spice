@@ -1,0 +1,97 @@
+* seg_met2_100um: sky130_fd_sc_hd__dlclkp_2 driving 1 sink(s) over 104.9 um of route
+* trunk met2 99.815 um long, 0.140 um wide, labelled every 10 um
+* extracted by nodred extract (layout/route.tcl) with Magic 8.3.629, styles nom ngspice(), max ngspice(hrhc), min ngspice(lrlc)
+* resistors from extresist; the capacitance that the route adds (routed net less the bare pins)
+* is spread over the route's nodes by extresist's area weights and grounded
+* ports: drv_GCLK s1_CLK
+* nom: the route adds 8.4837 fF; 12 nodes inside the cells dropped
+*   coupling that the route adds, aF, to ground in the subcircuit:
+*     a_22_214# 2.505  a_27_47# 1.209  a_109_47# 7.261  a_109_363# 112.3  a_193_47# 2.021  a_327_271# 0.2982
+*     a_381_369# 0.5904  a_477_413# 2.357  a_601_413# 0.08752  a_643_307# 6.6  a_957_369# 22.64  a_21187_47# 38.27
+*     a_21269_47# 10.66  a_21269_363# 75.55  a_21353_47# 12.33  a_21446_267# 4.373  a_21541_47# 2.67  a_21626_413# 3.21
+*     a_21721_413# 0.4166  a_21794_159# 1.577  a_22051_413# 1.792  a_22135_413# 0.1861  a_22219_315# 2.188  a_22544_297# 0.372
+*     a_22650_369# 0.698  w_21122_261# 14.67  w_n38_261# 26.55
+* max: the route adds 10.4355 fF; 12 nodes inside the cells dropped
+*   coupling that the route adds, aF, to ground in the subcircuit:
+*     a_22_214# 3.846  a_27_47# 1.111  a_109_47# 6.567  a_109_363# 180.1  a_193_47# 1.794  a_327_271# 0.2734
+*     a_381_369# 0.5958  a_477_413# 2.433  a_601_413# 0.09505  a_643_307# 6.877  a_957_369# 32.31  a_21187_47# 49.62
+*     a_21269_47# 10.06  a_21269_363# 131.1  a_21353_47# 12.47  a_21446_267# 4.873  a_21541_47# 2.776  a_21626_413# 3.125
+*     a_21721_413# 0.468  a_21794_159# 1.492  a_22051_413# 1.582  a_22135_413# 0.1855  a_22219_315# 1.919  a_22544_297# 0.3247
+*     a_22650_369# 0.599  w_21122_261# 20.74  w_n38_261# 36.36
+* min: the route adds 7.2897 fF; 12 nodes inside the cells dropped
+*   coupling that the route adds, aF, to ground in the subcircuit:
+*     a_22_214# 1.782  a_27_47# 1.233  a_109_47# 6.472  a_109_363# 83.73  a_193_47# 2.132  a_327_271# 0.2997
+*     a_381_369# 0.5616  a_477_413# 2.179  a_601_413# 0.07785  a_643_307# 6.038  a_957_369# 16.75  a_21187_47# 29.48
+*     a_21269_47# 9.727  a_21269_363# 55.21  a_21353_47# 11.46  a_21446_267# 3.738  a_21541_47# 2.409  a_21626_413# 3.117
+*     a_21721_413# 0.3601  a_21794_159# 1.569  a_22051_413# 1.913  a_22135_413# 0.1795  a_22219_315# 2.339  a_22544_297# 0.4088
+*     a_22650_369# 0.7694  w_21122_261# 11.2  w_n38_261# 20.58
+.subckt seg_met2_100um__nom drv_GCLK s1_CLK
+R1 trunk_1 drv_GCLK 15.2734
+R2 trunk_1 trunk_2 8.92857
+R3 trunk_3 trunk_2 8.92857
+R4 trunk_3 trunk_4 8.92857
+R5 trunk_5 trunk_4 8.92857
+R6 trunk_5 trunk_6 8.92857
+R7 trunk_7 trunk_6 8.92857
+R8 trunk_8 trunk_7 8.92857
+R9 trunk_8 trunk_9 8.92857
+R10 trunk_9 s1_CLK 15.7153
+C1 drv_GCLK 0 4.301143e-16
+C2 s1_CLK 0 5.319066e-16
+C3 trunk_1 0 1.015171e-15
+C4 trunk_2 0 7.815075e-16
+C5 trunk_3 0 7.815075e-16
+C6 trunk_4 0 7.815075e-16
+C7 trunk_5 0 7.815075e-16
+C8 trunk_6 0 7.815075e-16
+C9 trunk_7 0 7.815075e-16
+C10 trunk_8 0 7.815075e-16
+C11 trunk_9 0 1.035965e-15
+.ends seg_met2_100um__nom
+.subckt seg_met2_100um__max drv_GCLK s1_CLK
+R1 trunk_1 drv_GCLK 27.4971
+R2 trunk_1 trunk_2 10.3571
+R3 trunk_3 trunk_2 10.3571
+R4 trunk_3 trunk_4 10.3571
+R5 trunk_5 trunk_4 10.3571
+R6 trunk_5 trunk_6 10.3571
+R7 trunk_7 trunk_6 10.3571
+R8 trunk_8 trunk_7 10.3571
+R9 trunk_8 trunk_9 10.3571
+R10 trunk_9 s1_CLK 28.0098
+C1 drv_GCLK 0 3.549877e-16
+C2 s1_CLK 0 4.873056e-16
+C3 trunk_1 0 1.410511e-15
+C4 trunk_2 0 9.631147e-16
+C5 trunk_3 0 9.631147e-16
+C6 trunk_4 0 9.631147e-16
+C7 trunk_5 0 9.631147e-16
+C8 trunk_6 0 9.631147e-16
+C9 trunk_7 0 9.631147e-16
+C10 trunk_8 0 9.631147e-16
+C11 trunk_9 0 1.440917e-15
+.ends seg_met2_100um__max
+.subckt seg_met2_100um__min drv_GCLK s1_CLK
+R1 trunk_1 drv_GCLK 11.0496
+R2 trunk_1 trunk_2 7.5
+R3 trunk_3 trunk_2 7.5
+R4 trunk_3 trunk_4 7.5
+R5 trunk_5 trunk_4 7.5
+R6 trunk_5 trunk_6 7.5
+R7 trunk_7 trunk_6 7.5
+R8 trunk_8 trunk_7 7.5
+R9 trunk_8 trunk_9 7.5
+R10 trunk_9 s1_CLK 11.4209
+C1 drv_GCLK 0 4.492317e-16
+C2 s1_CLK 0 5.084931e-16
+C3 trunk_1 0 8.181194e-16
+C4 trunk_2 0 6.683904e-16
+C5 trunk_3 0 6.683904e-16
+C6 trunk_4 0 6.683904e-16
+C7 trunk_5 0 6.683904e-16
+C8 trunk_6 0 6.683904e-16
+C9 trunk_7 0 6.683904e-16
+C10 trunk_8 0 6.683904e-16
+C11 trunk_9 0 8.351457e-16
+.ends seg_met2_100um__min
+.end
