@@ -27,6 +27,30 @@ def extract(args):
         print(f"{case.name}: {sizes} -> {fixture.relative_to(ROOT)}")
 
 
+def run(args):
+    from . import flow, report
+
+    chosen = _chosen(args)
+    results = flow.run(chosen, args.jobs)
+    missed = 0
+    for corner, nets in results["corners"].items():
+        for name, figures in nets.items():
+            worst = max(figures["sinks"].values(), key=lambda sink: sink["first_moment_error_pct"])
+            state = "; ".join(figures["misses"]) or "within limits, model written"
+            missed += bool(figures["misses"])
+            print(f"{corner} {name}: worst sink {figures['worst_sink']}, "
+                  f"first moment error up to {worst['first_moment_error_pct']:.2e} %, {state}")
+    report.write(results, args.all)
+    return missed
+
+
+def bench(args):
+    from . import flow
+
+    for line in flow.bench(args.kind):
+        print(line)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nodred")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -36,13 +60,23 @@ def main(argv=None):
     one.add_argument("--all", action="store_true", help="every case and segment of the table")
     one.set_defaults(run=extract)
 
+    one = commands.add_parser("run", help="nets, analysis, ngspice proofs, models and report")
+    one.add_argument("names", nargs="*")
+    one.add_argument("--all", action="store_true", help="every case of the table")
+    one.add_argument("--jobs", type=int, default=2, help="ngspice processes at once, one thread each")
+    one.set_defaults(run=run)
+
+    one = commands.add_parser("bench", help="a signoff command bench, from the SIGNOFF_ variables")
+    one.add_argument("kind", choices=["moments", "poles"])
+    one.set_defaults(run=bench)
+
     args = parser.parse_args(argv)
     try:
-        args.run(args)
-    except (ValueError, RuntimeError, OSError) as error:
+        failed = args.run(args)
+    except (ValueError, RuntimeError, OSError, ArithmeticError) as error:
         print(f"nodred {args.command}: {error}", file=sys.stderr)
         return 1
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

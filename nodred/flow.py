@@ -1,0 +1,274 @@
+import json
+import math
+import os
+import re
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import networkx
+
+from . import corners as corner_table
+from . import liberty, moments, modes, netlist, ngspice, pimodel
+from .cases import ROOT
+from .descriptor import stamp
+
+RC_SUFFIX = {"nominal": "nom", "maximum": "max", "minimum": "min"}
+LIMITS = ROOT / "signoff" / "clock_nets.limits.toml"
+BUILD = ROOT / "build"
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def limits(path=LIMITS):
+    """{figure: max} of the locked [[spec]] rows."""
+    rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    found = {row["figure"]: row["max"] for row in rows if "max" in row}
+    wanted = ("moments.first_moment_error_pct", "moments.total_capacitance_error_pct",
+              "elmore.t50_over_elmore", "poles.step_t50_error_pct")
+    if missing := [figure for figure in wanted if figure not in found]:
+        raise FlowError(f"{path}: no [[spec]] row with a max for {missing}")
+    return found
+
+
+def thresholds(corner_name):
+    """(driver pin, sink pin) crossing fractions for a rising edge, from the corner's kit Liberty."""
+    values = liberty.thresholds(liberty.kit_library(corner_name))
+    return values["output_threshold_pct_rise"] / 100, values["input_threshold_pct_rise"] / 100
+
+
+def has_loop(subckt):
+    graph = networkx.Graph()
+    graph.add_edges_from(element.nodes for element in subckt.resistors)
+    return bool(networkx.cycle_basis(graph))
+
+
+# per-corner net files
+
+def net_text(case, corner, subckt, loads, library):
+    rc = corner.rc
+    lines = [f"* {case.name} at {corner.name}: {rc} RC network of tests/cases/{case.name}.spice, written by nodred nets",
+             f".subckt {case.name} {' '.join(subckt.ports)}"]
+    lines += [f"{element.name} {element.nodes[0]} {element.nodes[1]} {element.value!r}" for element in subckt.elements()]
+    lines.append(f".ends {case.name}")
+    lines.append(f"* sink terminations: rise_capacitance of each clock pin in {library.name}")
+    lines.append(f".subckt {case.name}__load {' '.join(case.sink_ports)}")
+    lines += [f"C{port} {port} 0 {loads[port]!r}" for port in case.sink_ports]
+    lines.append(f".ends {case.name}__load")
+    return "\n".join(lines) + "\n"
+
+
+def terminations(case, corner_name):
+    library = liberty.kit_library(corner_name)
+    cells = liberty.read_cells(library, sorted({sink.cell for sink in case.sinks}))
+    loads = {}
+    for port, sink in zip(case.sink_ports, case.sinks):
+        pin = liberty.clock_pin(cells[sink.cell])
+        if pin != sink.pin:
+            raise FlowError(f"{case.name}: {sink.cell} has clock pin {pin} in {library}, the case table says {sink.pin}")
+        value = cells[sink.cell].pins[pin].rise_capacitance
+        if value is None or not value > 0:
+            raise FlowError(f"{library}: {sink.cell} pin {pin} has no rise_capacitance")
+        loads[port] = value
+    return loads, library
+
+
+def write_nets(chosen, corners, out=BUILD / "nets"):
+    written = {}
+    for corner in corners:
+        for case in chosen:
+            fixture = ROOT / "tests" / "cases" / f"{case.name}.spice"
+            subckt = netlist.read(fixture).get(f"{case.name}__{RC_SUFFIX[corner.rc]}")
+            if subckt is None:
+                raise FlowError(f"{fixture}: no subcircuit {case.name}__{RC_SUFFIX[corner.rc]}")
+            netlist.check(subckt, case.driver_port, case.sink_ports)
+            loads, library = terminations(case, corner.name)
+            path = Path(out) / corner.name / f"{case.name}.spice"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(net_text(case, corner, subckt, loads, library))
+            written[corner.name, case.name] = path
+            if corner.rc == "nominal":
+                # signoff takes the nominal network as the cell's schematic
+                schematic = Path(out) / "schematic" / f"{case.name}.spice"
+                schematic.parent.mkdir(parents=True, exist_ok=True)
+                schematic.write_text("".join(path.read_text().partition(f".ends {case.name}\n")[:2]))
+    return written
+
+
+def read_net(path, name):
+    """The net and its terminations from a per-corner net file."""
+    subckts = netlist.read(path)
+    net, load = subckts.get(name), subckts.get(f"{name}__load")
+    if net is None or load is None:
+        raise FlowError(f"{path}: needs .subckt {name} and .subckt {name}__load")
+    loads = {}
+    for capacitor in load.capacitors:
+        node = [node for node in capacitor.nodes if node != netlist.GROUND]
+        if len(node) != 1 or node[0] in loads:
+            raise FlowError(f"{path}:{capacitor.line}: a termination is one grounded capacitor per sink")
+        loads[node[0]] = capacitor.value
+    if sorted(loads) != sorted(load.ports) or load.ports != net.ports[1:]:
+        raise FlowError(f"{path}: {name}__load must terminate every sink of {name} once, in port order")
+    return net, loads
+
+
+# analysis
+
+def analyse(net, loads):
+    driver, sinks = net.ports[0], net.ports[1:]
+    descriptor = stamp(net, driver, sinks, loads)
+    found = moments.moments(descriptor, 3)
+    pi = pimodel.pi_model(*found.admittance, net.name)
+    model = modes.modes(descriptor)
+    return {
+        "driver": driver,
+        "sinks": sinks,
+        "terminations": loads,
+        "elmore": found.elmore,
+        "worst_sink": moments.worst_sink(found.elmore),
+        "admittance": list(found.admittance),
+        "pi": {"near": pi.near, "resistance": pi.resistance, "far": pi.far},
+        "poles": len(model.poles),
+        "slowest_pole": float(model.poles.max()),
+        "loop": has_loop(net),
+        "model": model,
+    }
+
+
+def pole_t50(model, rise_time, corner_name):
+    driver_fraction, sink_fraction = thresholds(corner_name)
+    return modes.t50(model, rise_time, input_threshold=driver_fraction, output_threshold=sink_fraction)
+
+
+def error_pct(value, reference):
+    if not (math.isfinite(value) and math.isfinite(reference) and reference > 0):
+        raise FlowError(f"cannot compare {value!r} with {reference!r}")
+    return abs(value - reference) / reference * 100
+
+
+def compare(name, analysis, proof, corner_name):
+    """Figures of one net at one corner, Nodred against ngspice."""
+    measured = proof["nets"][name]
+    delays = pole_t50(analysis["model"], measured["rise_time"], corner_name)
+    sinks = {}
+    for sink in analysis["sinks"]:
+        spice = measured["sinks"][sink]
+        sinks[sink] = {
+            "elmore": analysis["elmore"][sink],
+            "first_moment_ngspice": spice["first_moment"],
+            "t50_ngspice": spice["t50"],
+            "t50_poles": delays[sink],
+            "t50_over_elmore": spice["t50"] / spice["first_moment"],
+            "first_moment_error_pct": error_pct(analysis["elmore"][sink], spice["first_moment"]),
+            "step_t50_error_pct": error_pct(delays[sink], spice["t50"]),
+        }
+    return {
+        "sinks": sinks,
+        "total_capacitance": analysis["admittance"][0],
+        "total_capacitance_ngspice": measured["total_capacitance"],
+        "total_capacitance_error_pct": error_pct(analysis["admittance"][0], measured["total_capacitance"]),
+        "rise_time": measured["rise_time"],
+        "log": measured["log"],
+    }
+
+
+def misses(name, figures, loop, bars):
+    """The figures of one net that miss the locked limits, as text."""
+    found = []
+    for quantity, figure in (("first_moment_error_pct", "moments.first_moment_error_pct"),
+                             ("step_t50_error_pct", "poles.step_t50_error_pct"),
+                             ("t50_over_elmore", "elmore.t50_over_elmore")):
+        if quantity == "t50_over_elmore" and loop:
+            continue
+        for sink, values in figures["sinks"].items():
+            if not values[quantity] <= bars[figure]:
+                found.append(f"{quantity} {values[quantity]:.4g} at {sink} (max {bars[figure]:g})")
+    bar = bars["moments.total_capacitance_error_pct"]
+    if not figures["total_capacitance_error_pct"] <= bar:
+        found.append(f"total_capacitance_error_pct {figures['total_capacitance_error_pct']:.4g} (max {bar:g})")
+    return found
+
+
+def prove_corner(corner, paths, folder):
+    driver_fraction, sink_fraction = thresholds(corner.name)
+    if driver_fraction != sink_fraction:
+        raise FlowError(f"{corner.name}: driver and sink thresholds differ, and the proofs deck takes one")
+    nets = []
+    for name, path in paths.items():
+        net, _ = read_net(path, name)
+        nets.append((name, path, net.ports))
+    return ngspice.prove(corner.name, corner.vdd, nets, driver_fraction, folder)
+
+
+def _prove_job(job):
+    corner, paths, folder = job
+    return prove_corner(corner, paths, folder)
+
+
+def run(chosen, jobs, out=BUILD):
+    """Nets, analysis, ngspice proofs and models of the chosen cases at every corner."""
+    corners = corner_table.load()
+    corner_table.check_pairing(corners)
+    bars = limits()
+    paths = write_nets(chosen, corners, out / "nets")
+    by_corner = {corner.name: {case.name: paths[corner.name, case.name] for case in chosen} for corner in corners}
+    work = [(corner, by_corner[corner.name], out / "proofs" / corner.name) for corner in corners]
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        proofs = dict(zip((corner.name for corner in corners), pool.map(_prove_job, work)))
+
+    results = {"corners": {}, "ngspice": ngspice.NGSPICE_VERSION, "limits": bars}
+    for corner in corners:
+        table = results["corners"][corner.name] = {}
+        for case in chosen:
+            net, loads = read_net(paths[corner.name, case.name], case.name)
+            analysis = analyse(net, loads)
+            figures = compare(case.name, analysis, proofs[corner.name], corner.name)
+            missed = misses(case.name, figures, analysis["loop"], bars)
+            table[case.name] = {key: value for key, value in analysis.items() if key != "model"} | figures | {"misses": missed}
+            model = out / "models" / corner.name / f"{case.name}.json"
+            model.parent.mkdir(parents=True, exist_ok=True)
+            model.unlink(missing_ok=True)
+            if not missed:
+                model.write_text(json.dumps(table[case.name], indent=1) + "\n")
+    (out / "results.json").write_text(json.dumps(results, indent=1) + "\n")
+
+    # the elmore bench that signoff simulates with its own copy of each net
+    first = results["corners"][corners[0].name]
+    ngspice.write_elmore_bench(out / "benches" / "elmore.sp",
+                               [(case.name, case.ports, first[case.name]["loop"]) for case in chosen])
+    return results
+
+
+# signoff command benches
+
+def bench(kind):
+    """Print one bench's figures for the nets that signoff hands over, at its corner."""
+    netlist_file, header = Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"])
+    corner_name, vdd, folder = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"])
+    files = re.findall(r'(?m)^\.include\s+"([^"]+)"', netlist_file.read_text())
+    if not files:
+        raise FlowError(f"{netlist_file}: includes no net file")
+    nets = {}
+    for file in files:
+        for name in netlist.read(file):
+            if name.endswith("__load"):
+                nets[name.removesuffix("__load")] = Path(file)
+    driver_fraction, sink_fraction = thresholds(corner_name)
+    if driver_fraction != sink_fraction:
+        raise FlowError(f"{corner_name}: driver and sink thresholds differ, and the proofs deck takes one")
+    listed = [(name, path, read_net(path, name)[0].ports) for name, path in nets.items()]
+    proof = ngspice.prove(corner_name, vdd, listed, driver_fraction, folder / f"{kind}_proofs", header=header)
+    lines = []
+    for name, path, _ in listed:
+        net, loads = read_net(path, name)
+        figures = compare(name, analyse(net, loads), proof, corner_name)
+        if kind == "moments":
+            for sink, values in figures["sinks"].items():
+                lines += [f"# {name} {sink}", f"first_moment_error_pct = {values['first_moment_error_pct']:.6g}"]
+            lines += [f"# {name}", f"total_capacitance_error_pct = {figures['total_capacitance_error_pct']:.6g}"]
+        else:
+            for sink, values in figures["sinks"].items():
+                lines += [f"# {name} {sink}", f"step_t50_error_pct = {values['step_t50_error_pct']:.6g}"]
+    return lines

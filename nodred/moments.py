@@ -1,0 +1,62 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from nodred.descriptor import factorise
+
+
+@dataclass
+class Moments:
+    name: str
+    transfer: dict[str, np.ndarray]
+    elmore: dict[str, float]
+    admittance: tuple[float, float, float]
+    terminations: dict[str, float]
+
+
+def state_moments(descriptor, count, lu=None):
+    """Columns m0, m1, ... of X(s) = sum m_k s^k for a unit driver voltage."""
+    if lu is None:
+        lu = factorise(descriptor.G, descriptor.name, descriptor.states)
+    columns = [lu.solve(descriptor.b)]
+    for _ in range(count - 1):
+        columns.append(-lu.solve(descriptor.E @ columns[-1]))
+    return np.column_stack(columns)
+
+
+def admittance_moments(descriptor, states):
+    """y1, y2, y3 of the driver pin admittance from state moments m0 to m3."""
+    driver_g = descriptor.G_dx.toarray().ravel()
+    driver_c = descriptor.C_dx.toarray().ravel()
+    values = []
+    for k in (1, 2, 3):
+        value = driver_g @ states[:, k] + driver_c @ states[:, k - 1]
+        values.append(float(value + (descriptor.C_dd if k == 1 else 0.0)))
+    return tuple(values)
+
+
+def moments(descriptor, order):
+    """Transfer moments m0..m_order at each sink, Elmore delays and driver admittance moments."""
+    if order < 1:
+        raise ValueError(f"moment order {order} is below 1")
+    lu = factorise(descriptor.G, descriptor.name, descriptor.states)
+    states = state_moments(descriptor, max(order, 3) + 1, lu)
+    rows = {sink: states[descriptor.sink_index[sink]] for sink in descriptor.sinks}
+    return Moments(
+        name=descriptor.name,
+        transfer={sink: row[:order + 1].copy() for sink, row in rows.items()},
+        elmore={sink: float(-row[1]) for sink, row in rows.items()},
+        admittance=admittance_moments(descriptor, states),
+        terminations=dict(descriptor.terminations),
+    )
+
+
+def worst_sink(delays):
+    """Name of the sink with the greatest delay, the first name in sort order on a tie."""
+    if not delays:
+        raise ValueError("no sink delays to compare")
+    for sink, delay in delays.items():
+        if not math.isfinite(delay):
+            raise ValueError(f"sink {sink} has delay {delay}")
+    return min(delays, key=lambda sink: (-delays[sink], sink))

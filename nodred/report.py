@@ -1,0 +1,2 @@
+def write(results, full):
+    pass

@@ -1,0 +1,3 @@
+* bad_none: extracted by nodred extract
+* the extraction wrote no subcircuit
+
