@@ -60,6 +60,11 @@ def _case(entry, where, least=2):
         case = Case(**(entry | {"sinks": sinks}))
     except (KeyError, TypeError) as error:
         raise CaseError(f"{where}: {error}") from None
+    numbers = [case.trunk_width_um, case.segment_um, *(sink.tap_um for sink in sinks)]
+    if not all(isinstance(number, (int, float)) and not isinstance(number, bool) for number in numbers):
+        raise CaseError(f"{where}: widths, segments and taps are numbers in um")
+    if any(sink.row not in (0, 1) for sink in sinks):
+        raise CaseError(f"{where}: a sink's row is 0, below the channel, or 1, above it")
     if case.trunk_layer not in LAYERS:
         raise CaseError(f"{where}: trunk_layer must be one of {sorted(LAYERS)}")
     if not least <= len(sinks) <= 8:
@@ -69,9 +74,21 @@ def _case(entry, where, least=2):
     return case
 
 
+def _read(path):
+    if not path.is_file():
+        raise CaseError(f"{path}: missing")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CaseError(f"{path}: {error}") from None
+    if unknown := set(table) - {"ci_sample", "case", "segment"}:
+        raise CaseError(f"{path}: unknown keys {sorted(unknown)}")
+    return table
+
+
 def load(path=TABLE):
     path = Path(path)
-    table = tomllib.loads(path.read_text())
+    table = _read(path)
     cases = {}
     for index, entry in enumerate(table.get("case", [])):
         case = _case(entry, f"{path}: case {index + 1}")
@@ -88,7 +105,7 @@ def load(path=TABLE):
 
 def sample(path=TABLE):
     path = Path(path)
-    table = tomllib.loads(path.read_text())
+    table = _read(path)
     names = table.get("ci_sample", [])
     cases = load(path)
     if missing := [name for name in names if name not in cases]:
@@ -98,13 +115,13 @@ def sample(path=TABLE):
 
 def segments(path=TABLE):
     path = Path(path)
-    table = tomllib.loads(path.read_text())
+    table = _read(path)
     cases = load(path)
     return [cases[entry["name"]] for entry in table.get("segment", [])]
 
 
 def nets(path=TABLE):
     path = Path(path)
-    table = tomllib.loads(path.read_text())
+    table = _read(path)
     cases = load(path)
     return [cases[entry["name"]] for entry in table.get("case", [])]

@@ -32,16 +32,21 @@ def run(args):
 
     chosen = _chosen(args)
     results = flow.run(chosen, args.jobs)
-    missed = 0
     for corner, nets in results["corners"].items():
         for name, figures in nets.items():
             worst = max(figures["sinks"].values(), key=lambda sink: sink["first_moment_error_pct"])
             state = "; ".join(figures["misses"]) or "within limits, model written"
-            missed += bool(figures["misses"])
             print(f"{corner} {name}: worst sink {figures['worst_sink']}, "
                   f"first moment error up to {worst['first_moment_error_pct']:.2e} %, {state}")
     report.write(results, args.all)
-    return missed
+
+    # a missed net stands in signoff/pending by name until it passes
+    unlisted, stale = flow.unlisted(results, ROOT / "signoff" / "pending")
+    for key in unlisted:
+        print(f"nodred run: {key} missed and has no row nodred:model:{key} in signoff/pending", file=sys.stderr)
+    for key in stale:
+        print(f"nodred run: {key} passes, so its row nodred:model:{key} must leave signoff/pending", file=sys.stderr)
+    return bool(unlisted or stale)
 
 
 def bench(args):
@@ -49,6 +54,18 @@ def bench(args):
 
     for line in flow.bench(args.kind):
         print(line)
+
+
+def pending(args):
+    from . import flow
+
+    rows = flow.pending_rows(ROOT / "signoff" / "pending")
+    for key, reason in rows:
+        print(f"{key}  {reason}")
+    gates = flow.accuracy_rows(rows)
+    for key in gates:
+        print(f"nodred pending: {key} leaves an accuracy gate open, which the pending list may not hold", file=sys.stderr)
+    return bool(gates)
 
 
 def main(argv=None):
@@ -69,6 +86,9 @@ def main(argv=None):
     one = commands.add_parser("bench", help="a signoff command bench, from the SIGNOFF_ variables")
     one.add_argument("kind", choices=["moments", "poles"])
     one.set_defaults(run=bench)
+
+    one = commands.add_parser("pending", help="print signoff/pending and fail on an accuracy gate there")
+    one.set_defaults(run=pending)
 
     args = parser.parse_args(argv)
     try:

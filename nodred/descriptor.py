@@ -126,7 +126,8 @@ def stamp(subckt, driver, sinks, terminations):
             raise NetlistError(f"{subckt.path}:{subckt.line}: {port} is not a port of "
                                f"{subckt.name}")
 
-    # the state equation would need the driver voltage's derivative
+    # refuse a capacitor from the driver pin to a state node, because the state
+    # equation would then need the driver voltage's derivative
     for capacitor in subckt.capacitors:
         if driver in capacitor.nodes and GROUND not in capacitor.nodes and capacitor.value != 0:
             raise NetlistError(f"{subckt.path}:{capacitor.line}: capacitor {capacitor.name} joins "

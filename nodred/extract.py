@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import os
 import re
 import shlex
@@ -213,9 +214,12 @@ def run_magic(case, folder):
     script = folder / "case.tcl"
     script.write_text(case_script(layout_plan, folder))
     log = folder / "magic.log"
+
+    # address randomization is turned off because with it Magic's line order and last digits change from run to run
+    command = ["setarch", os.uname().machine, "-R",
+               "magic", "-dnull", "-noconsole", "-rcfile", str(rc_file()), str(script)]
     with open(log, "w") as stream:
-        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc_file()), str(script)],
-                              cwd=folder, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        done = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or re.search(r"(?i)segmentation fault|^error|core dumped", text, re.M):
         raise ExtractError(f"{case.name}: Magic failed (exit {done.returncode}); see {log}")
@@ -248,6 +252,8 @@ def read_ext(path):
         try:
             if words[0] == "scale":
                 scale = line.strip()
+                if scale != EXT_SCALE:
+                    raise ExtractError(f"{path}:{number}: expected '{EXT_SCALE}', found {scale!r}")
             elif words[0] == "node":
                 nodes[words[1].strip('"')] = float(words[3])
             elif words[0] == "equiv":
@@ -309,6 +315,8 @@ def read_res_ext(path):
         try:
             if words[0] == "scale":
                 scale = line.strip()
+                if scale != EXT_SCALE:
+                    raise ExtractError(f"{path}:{number}: expected '{EXT_SCALE}', found {scale!r}")
             elif words[0] == "rnode":
                 name = words[1].strip('"')
                 if name in rnodes:
@@ -395,7 +403,7 @@ def network(corner, case, routed_ext, routed_res, bare_ext, taps):
     weights = {node: routed_res.rnodes[node][0] for node in graph if node in routed_res.rnodes}
     if missing := [node for node in graph if node not in weights]:
         raise ExtractError(f"{routed_res.path}: no rnode line for {missing[:5]}")
-    spread = sum(weights.values())
+    spread = math.fsum(weights.values())
     if spread <= 0:
         raise ExtractError(f"{routed_res.path}: the route's rnodes carry no area")
 
@@ -405,8 +413,8 @@ def network(corner, case, routed_ext, routed_res, bare_ext, taps):
     others = sorted((node for node in graph if node not in rename),
                     key=lambda node: (routed_res.rnodes[node][1], routed_res.rnodes[node][2], node))
     rename |= {node: f"n{index}" for index, node in enumerate(others, 1)}
-    resistors = sorted(((rename[a], rename[b], data["ohms"]) for a, b, data in graph.edges(data=True)),
-                       key=lambda item: (natural(item[0]), natural(item[1]), item[2]))
+    ends = [(*sorted((rename[a], rename[b]), key=natural), data["ohms"]) for a, b, data in graph.edges(data=True)]
+    resistors = sorted(ends, key=lambda item: (natural(item[0]), natural(item[1]), item[2]))
     capacitors = {rename[node]: route_af * 1e-18 * weight / spread for node, weight in weights.items()}
     return Network(corner, ports, resistors, capacitors, coupling, route_af, dropped)
 

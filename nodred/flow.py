@@ -191,6 +191,44 @@ def misses(name, figures, loop, bars):
     return found
 
 
+def pending_rows(path):
+    """(key, reason) of every row of the pending list."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split(None, 1)
+        if len(words) < 2 or len(words[1].split()) < 3:
+            raise FlowError(f"{path}:{number}: a row is a key and a reason of three words or more")
+        rows.append((words[0], words[1].strip()))
+    return rows
+
+
+def accuracy_rows(rows, limits_path=LIMITS):
+    """Rows that would leave an accuracy gate of the locked specification open."""
+    specs = tomllib.loads(Path(limits_path).read_text()).get("spec", [])
+    gates = [spec["name"] for spec in specs if not spec.get("stretch")]
+    gates += [spec["figure"].rpartition(".")[2] for spec in specs if not spec.get("stretch")]
+    stretch = {spec["name"] for spec in specs if spec.get("stretch")}
+    found = []
+    for key, reason in rows:
+        parts = re.split(r"[:/]", key)
+        whole_spec = parts[:2] == ["clock_nets", "spec"] and not (len(parts) > 2 and parts[2] in stretch)
+        if whole_spec or any(gate in parts for gate in gates):
+            found.append(key)
+    return found
+
+
+def unlisted(results, pending):
+    """Misses with no nodred:model:NET/CORNER row, and such rows whose net no longer misses."""
+    text = Path(pending).read_text() if Path(pending).is_file() else ""
+    rows = set(re.findall(r"(?m)^nodred:model:(\S+)", text))
+    missed = {f"{name}/{corner}" for corner, nets in results["corners"].items()
+              for name, figures in nets.items() if figures["misses"]}
+    ran = {f"{name}/{corner}" for corner, nets in results["corners"].items() for name in nets}
+    return sorted(missed - rows), sorted((rows & ran) - missed)
+
+
 def prove_corner(corner, paths, folder):
     driver_fraction, sink_fraction = thresholds(corner.name)
     if driver_fraction != sink_fraction:

@@ -43,7 +43,7 @@ def modes(descriptor):
 
 
 def _basis(rates, rise_time, times):
-    # response of 1/(1 + s/rate) to the ramp, one row per pole
+    """Response of 1/(1 + s/rate) to the ramp, one row per pole."""
     rates = rates[:, None]
     times = np.maximum(np.asarray(times, dtype=float)[None, :], 0.0)
     if rise_time == 0:
@@ -94,6 +94,7 @@ def t50(model, rise_time, *, input_threshold, output_threshold):
     if (_at_times(model, rise_time, high) < output_threshold).any():
         raise ValueError(f"{model.name}: no crossing of {output_threshold} bracketed")
 
+    # bisect each bracket
     for _ in range(BISECTION_STEPS):
         middle = 0.5 * (low + high)
         below = _at_times(model, rise_time, middle) < output_threshold

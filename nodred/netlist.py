@@ -9,7 +9,7 @@ GROUND = "0"
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
           "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
-# units are limited to farad and ohm, because ngspice reads other letters
+# accept only farad and ohm as units, because ngspice reads other letters
 # such as a (atto) or mil as scale factors and a free unit would hide them
 _VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?(f|ohms?)?",
                     re.IGNORECASE)
@@ -190,7 +190,7 @@ def check(subckt, driver, sinks):
     expected = [driver, *sinks]
     head = subckt.line
 
-    # ports
+    # driver and sink ports
     for index, name in enumerate(expected):
         if name in expected[:index]:
             problems.append((head, f"{name} is given twice as driver or sink"))

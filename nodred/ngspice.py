@@ -1,32 +1,9 @@
-"""Linear proofs of the extracted nets in ngspice and the deck of the Elmore bound bench."""
-
-from __future__ import annotations
-
 import math
 import re
 import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
-
-__all__ = [
-    "NgspiceError",
-    "Figure",
-    "AC_FREQUENCY",
-    "RISE_FRACTION",
-    "STOP_MULTIPLE",
-    "MAX_STEPS",
-    "NGSPICE_VERSION",
-    "PROOFS_TEMPLATE",
-    "ELMORE_TEMPLATE",
-    "proof_figures",
-    "write_proofs_deck",
-    "run_ngspice",
-    "read_figures",
-    "collect",
-    "prove",
-    "write_elmore_bench",
-]
 
 DECKS = Path(__file__).resolve().parent / "decks"
 PROOFS_TEMPLATE = DECKS / "proofs.sp"
@@ -80,7 +57,7 @@ class Figure:
         return "__".join(parts).lower()
 
 
-# nets
+# net names and ports
 
 def _check_name(name, what):
     if not isinstance(name, str) or not _NAME.match(name) or "__" in name:
@@ -135,7 +112,7 @@ def proof_figures(nets) -> list[Figure]:
     return figures
 
 
-# templates
+# deck templates
 
 def _parse_template(lines, path, start=0, depth=0):
     items = []
@@ -269,7 +246,7 @@ def write_elmore_bench(path, nets, rise_fraction=RISE_FRACTION, template=ELMORE_
     return path
 
 
-# runs
+# ngspice runs
 
 def run_ngspice(deck, corner, figures) -> Path:
     """Run one batch ngspice process on a deck in its own folder and return its log."""
@@ -401,7 +378,7 @@ def collect(corner, vdd, nets, threshold, log) -> dict:
     figures = proof_figures(plain)
     log = Path(log)
 
-    # a count over the limit leaves the transient unrun, so it is named before its missing delays
+    # a step count over the limit leaves the transient unrun, so name it before the delays it left missing
     text = log.read_text(errors="replace") if log.is_file() else ""
     printed = _scan(text)
     for name, _ in plain:

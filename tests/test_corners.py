@@ -1,7 +1,3 @@
-"""corners.toml and nodred.corners against the locked signoff/clock_nets.limits.toml."""
-
-from __future__ import annotations
-
 import dataclasses
 import os
 import re
@@ -16,7 +12,7 @@ from nodred.corners import Corner, CornerError
 LOCKED = corners.DEFAULT_LIMITS
 TABLE = corners.DEFAULT_CORNERS
 
-# The corner table of the brief.
+# expected corner table
 EXPECTED = [
     Corner("tt_025C_1v80", "tt", 1.80, 25, "nominal", "ngspice()"),
     Corner("ss_100C_1v60", "ss", 1.60, 100, "maximum", "ngspice(hrhc)"),
@@ -25,10 +21,9 @@ EXPECTED = [
 
 
 def edit_corner(text: str, name: str, set_: dict | None = None, drop=()) -> str:
-    """``text`` of a TOML file of [[corner]] tables with the table of ``name``
-    edited: keys in ``drop`` removed, keys in ``set_`` (raw TOML values) set."""
+    """TOML text with one corner table edited, keys in drop removed and keys in set_ given raw values."""
     blocks = re.split(r"(?m)^(?=\[\[)", text)
-    hits = [i for i, b in enumerate(blocks) if b.startswith("[[corner]]") and f'name = "{name}"' in b]
+    hits = [i for i, block in enumerate(blocks) if block.startswith("[[corner]]") and f'name = "{name}"' in block]
     assert len(hits) == 1, name
     set_ = set_ or {}
     lines = []
@@ -38,29 +33,28 @@ def edit_corner(text: str, name: str, set_: dict | None = None, drop=()) -> str:
             continue
         lines.append(line)
         if line.startswith("[[corner]]"):
-            lines.extend(f"{k} = {v}\n" for k, v in set_.items())
+            lines.extend(f"{key} = {value}\n" for key, value in set_.items())
     blocks[hits[0]] = "".join(lines)
     return "".join(blocks)
 
 
 def write_limits(tmp_path: Path, name: str, set_: dict | None = None, drop=()) -> Path:
-    """A copy of the locked limits file with the corner ``name`` edited."""
+    """A copy of the locked limits file with one corner edited."""
     text = LOCKED.read_text()
     edited = edit_corner(text, name, set_, drop)
     assert edited != text
     # the copy is the locked file but for that one corner
     before, after = tomllib.loads(text), tomllib.loads(edited)
     assert {k: v for k, v in before.items() if k != "corner"} == {k: v for k, v in after.items() if k != "corner"}
-    for b, a in zip(before["corner"], after["corner"], strict=True):
-        if b["name"] != name:
-            assert a == b
+    for old, new in zip(before["corner"], after["corner"], strict=True):
+        if old["name"] != name:
+            assert new == old
     path = tmp_path / "clock_nets.limits.toml"
     path.write_text(edited)
     return path
 
 
-# ---------------------------------------------------------------- the files as they are
-
+# files as they are
 
 def test_corner_table():
     assert corners.load(TABLE) == EXPECTED
@@ -87,7 +81,7 @@ def test_corner_table_against_the_locked_file():
 
 
 def test_magic_styles_follow_the_rc_corner():
-    # Magic's sky130A extraction variants: () nominal, (hrhc) high R high C, (lrlc) low R low C
+    # magic variants () nominal, (hrhc) high R and C, (lrlc) low R and C
     variant = {"nominal": "()", "maximum": "(hrhc)", "minimum": "(lrlc)"}
     for c in corners.load(TABLE):
         assert c.magic_style == "ngspice" + variant[c.rc]
@@ -95,16 +89,15 @@ def test_magic_styles_follow_the_rc_corner():
 
 def test_magic_styles_exist_in_the_kit():
     tech = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.tech"
-    m = re.search(r"^\s*style\s+ngspice\s+variants\s+(\S+)", tech.read_text(), re.M)
-    assert m, f"no ngspice extraction style in {tech}"
-    variants = m.group(1).split(",")
+    match = re.search(r"^\s*style\s+ngspice\s+variants\s+(\S+)", tech.read_text(), re.M)
+    assert match, f"no ngspice extraction style in {tech}"
+    variants = match.group(1).split(",")
     for c in corners.load(TABLE):
         assert c.magic_style.startswith("ngspice(")
         assert c.magic_style[len("ngspice"):] in variants, c
 
 
-# ---------------------------------------------------------------- pairing changed in the limits copy
-
+# pairing changed in the limits copy
 
 @pytest.mark.parametrize(
     "name, set_, drop, became",
@@ -191,8 +184,7 @@ def test_corner_dropped_from_the_limits(tmp_path):
         corners.check_pairing(corners.load(TABLE), limits)
 
 
-# ---------------------------------------------------------------- the corner table changed
-
+# corner table changed
 
 def test_corner_missing_from_the_table():
     with pytest.raises(CornerError, match=r"corner ff_n40C_1v95: in .*, not in the corner table"):

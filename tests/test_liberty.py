@@ -1,7 +1,3 @@
-"""nodred.liberty on the kit's Liberty files and on small garbled copies."""
-
-from __future__ import annotations
-
 import os
 from pathlib import Path
 
@@ -13,7 +9,7 @@ from nodred.liberty import LibertyError
 CASES = Path(__file__).parent / "cases" / "liberty"
 CORNER_NAMES = [c.name for c in corners.load()]
 
-# The gated clock nets: drivers (output GCLK) and sinks.
+# drivers and sinks of the gated clock nets
 CELLS = {
     "sky130_fd_sc_hd__dlclkp_2": "CLK",
     "sky130_fd_sc_hd__sdlclkp_4": "CLK",
@@ -24,15 +20,15 @@ CELLS = {
 }
 
 
-
 def si(value: float):
-    """A value in SI units to 1e-9 relative.  pytest.approx's default absolute
-    tolerance (1e-12) would take any femtofarad for any other, so it is 0 here."""
+    """A value in SI units to 1e-9 relative."""
+    # drop the absolute tolerance, because pytest.approx's default of 1e-12
+    # would take any femtofarad for any other
     return pytest.approx(value, rel=1e-9, abs=0)
 
 
 def line_of(path: Path, marker: str) -> int:
-    """1-based number of the one line of ``path`` that contains ``marker``."""
+    """Number of the one line of path that contains marker."""
     hits = [i for i, text in enumerate(path.read_text().splitlines(), 1) if marker in text]
     assert len(hits) == 1, f"{marker!r} on lines {hits} of {path}"
     return hits[0]
@@ -44,8 +40,7 @@ def assert_names(exc: LibertyError, path: Path, line: int) -> None:
     assert str(exc).startswith(f"{path}:{line}: "), str(exc)
 
 
-# ---------------------------------------------------------------- the kit
-
+# kit liberty files
 
 def test_corner_table_names_the_three_kit_corners():
     assert CORNER_NAMES == ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"]
@@ -110,32 +105,19 @@ def test_clock_pins_of_the_six_cells(corner):
     assert cells["sky130_fd_sc_hd__dlclkp_2"].pins["GATE"].clock is False
 
 
-# Second reading of the same files, by grep (grep -n on the cell, then on its pin):
-#   capacitive_load_unit(1.0000000000, "pf") on line 20 (tt, ff) and 21 (ss), so 1 unit = 1e-12 F.
-# corner -> cell -> (clock pin, its line, rise capacitance in F, fall capacitance in F)
+# clock pin line and rise and fall capacitance in farads, read with grep -n from each
+# kit file, whose capacitive_load_unit(1.0000000000, "pf") makes one unit 1e-12 F
 KIT_CLOCK_CAPS = {
     "tt_025C_1v80": {
-        # sky130_fd_sc_hd__tt_025C_1v80.lib:57501  pin ("CLK") {
-        #   :57520 rise_capacitance : 0.0042730000;   :57506 fall_capacitance : 0.0039920000;
         "sky130_fd_sc_hd__dlclkp_2": ("CLK", 57501, 4.273e-15, 3.992e-15),
-        # sky130_fd_sc_hd__tt_025C_1v80.lib:65781  pin ("GATE") {
-        #   :65799 rise_capacitance : 0.0018220000;   :65785 fall_capacitance : 0.0016800000;
         "sky130_fd_sc_hd__dlxtp_1": ("GATE", 65781, 1.822e-15, 1.680e-15),
     },
     "ss_100C_1v60": {
-        # sky130_fd_sc_hd__ss_100C_1v60.lib:57503  pin ("CLK") {
-        #   :57522 rise_capacitance : 0.0039440000;   :57508 fall_capacitance : 0.0036880000;
         "sky130_fd_sc_hd__dlclkp_2": ("CLK", 57503, 3.944e-15, 3.688e-15),
-        # sky130_fd_sc_hd__ss_100C_1v60.lib:65783  pin ("GATE") {
-        #   :65801 rise_capacitance : 0.0016900000;   :65787 fall_capacitance : 0.0015810000;
         "sky130_fd_sc_hd__dlxtp_1": ("GATE", 65783, 1.690e-15, 1.581e-15),
     },
     "ff_n40C_1v95": {
-        # sky130_fd_sc_hd__ff_n40C_1v95.lib:58093  pin ("CLK") {
-        #   :58113 rise_capacitance : 0.0044010000;   :58099 fall_capacitance : 0.0041220000;
         "sky130_fd_sc_hd__dlclkp_2": ("CLK", 58093, 4.401e-15, 4.122e-15),
-        # sky130_fd_sc_hd__ff_n40C_1v95.lib:66417  pin ("GATE") {
-        #   :66436 rise_capacitance : 0.0018940000;   :66422 fall_capacitance : 0.0017510000;
         "sky130_fd_sc_hd__dlxtp_1": ("GATE", 66417, 1.894e-15, 1.751e-15),
     },
 }
@@ -169,12 +151,8 @@ def test_missing_cell_in_the_kit():
     assert_names(info.value, path, 1)
 
 
-# grep -n threshold\|derate on each file: tt lines 147-160, ss 149-162, ff 170-183, the same values:
-#   input_threshold_pct_fall : 50.000000000;     input_threshold_pct_rise : 50.000000000;
-#   output_threshold_pct_fall : 50.000000000;    output_threshold_pct_rise : 50.000000000;
-#   slew_derate_from_library : 1.0000000000;
-#   slew_lower_threshold_pct_fall : 20.000000000;  slew_lower_threshold_pct_rise : 20.000000000;
-#   slew_upper_threshold_pct_fall :  80.00000000;  slew_upper_threshold_pct_rise :  80.00000000;
+# kit thresholds, read with grep -n and the same in all three files
+# (tt lines 147-160, ss 149-162, ff 170-183)
 KIT_THRESHOLDS = {
     "input_threshold_pct_rise": 50.0,
     "input_threshold_pct_fall": 50.0,
@@ -193,8 +171,7 @@ def test_kit_thresholds(corner):
     assert liberty.thresholds(liberty.kit_library(corner)) == KIT_THRESHOLDS
 
 
-# ---------------------------------------------------------------- small libraries
-
+# small libraries
 
 def test_units_are_scaled_to_si():
     path = CASES / "small_ff.lib"

@@ -68,7 +68,7 @@ def dense_reference(subckt, driver, terminations, count):
     return {sink: np.array([m[row] for m in states]) for sink, row in rows.items()}, admittance
 
 
-# elmore
+# elmore delays
 
 def test_elmore_of_uniform_ladder(tmp_path):
     sections, resistance, capacitance = 10, 50.0, 2e-15
@@ -123,11 +123,10 @@ def test_pi_model_of_one_resistor(tmp_path, near, far):
 
 
 def test_pi_model_of_uniform_line(tmp_path):
-    # a line of R and C as N pi sections (C/2N at both ends of each R/N). Summed over
-    # the sections, the ladder's own moments are y2 = -RC^2/3 (1 - u) and
-    # y3 = 2R^2C^3/15 (1 - u^2) with u = 1/(4N^2), so near, R and far are the line's
-    # C/6, 12R/25 and 5C/6 times (1 + 11u)/(1 + u), (1 + u)^2/(1 - u) and (1 - u)/(1 + u),
-    # relative errors below 10u, 4u and 2u.
+    # N pi sections of a line of R and C, with C/2N at both ends of each R/N, have
+    # y2 = -RC^2/3 (1 - u) and y3 = 2R^2C^3/15 (1 - u^2) with u = 1/(4N^2). near, R and far
+    # are then the line's C/6, 12R/25 and 5C/6 times (1 + 11u)/(1 + u), (1 + u)^2/(1 - u)
+    # and (1 - u)/(1 + u), within 10u, 4u and 2u.
     sections, resistance, capacitance = 100, 1000.0, 100e-15
     u = 1.0 / (4 * sections ** 2)
     caps = [capacitance / sections] * (sections - 1) + [capacitance / (2 * sections)]

@@ -57,7 +57,7 @@ def check_message(subckt, sinks=SINKS):
     return str(caught.value)
 
 
-# values
+# value forms
 
 @pytest.mark.parametrize("text, value", [
     ("1.2f", 1.2e-15),
@@ -94,7 +94,7 @@ def test_bad_value_is_refused(text):
         parse_value(text)
 
 
-# reader
+# file reader
 
 def test_reader_keeps_elements_and_lines(tmp_path):
     text = (

@@ -20,7 +20,7 @@ THRESHOLD = 0.5
 R = 1e3
 C = 10e-15
 
-# two-sink ladder: wire capacitance in the net, pin capacitance in its load
+# two-sink ladder with wire capacitance in the net and pin capacitance in its load
 R1, R2 = 1e3, 2e3
 WIRE1, WIRE2 = 5e-15, 3e-15
 PIN1, PIN2 = 10e-15, 7e-15
@@ -83,7 +83,7 @@ C1 s1_CLK 0 10f
 .ends
 """
 
-# first moments 1e-15 s and 1e-9 s, so the transient would need about 1e10 steps
+# first moments 1e-15 s and 1e-9 s, so the transient would need about 1e9 steps
 SPREAD = """\
 .subckt spread drv_GCLK s1_CLK s2_CLK
 R1 drv_GCLK s1_CLK 0.1
@@ -141,7 +141,7 @@ def ramp_delay(resistances, capacitances, sink, rise, threshold):
     return crossing - threshold * rise
 
 
-# hand calculations
+# closed forms
 
 def test_single_resistor_gives_rc_and_rc_ln2(proofs):
     net = proofs["nets"]["single"]
@@ -149,11 +149,11 @@ def test_single_resistor_gives_rc_and_rc_ln2(proofs):
     assert sink["first_moment"] == pytest.approx(R * C, rel=1e-9)
     assert net["total_capacitance"] == pytest.approx(C, rel=1e-9)
     # a ramp of x = rise/RC adds RC x^2/24, at most 4.2e-6 RC at x = 0.01, and the rest of the
-    # 1e-5 RC bound is for trapezoidal steps of at most the rise time and the seven digits of meas
+    # 1e-5 RC bound covers trapezoidal steps of at most the rise time and the seven digits of meas
     assert abs(sink["t50"] - R * C * math.log(2)) <= 1e-5 * R * C
 
 
-def test_ladder_gives_hand_elmore_at_each_sink(proofs):
+def test_ladder_gives_closed_form_elmore_at_each_sink(proofs):
     net = proofs["nets"]["ladder"]
     near = R1 * (WIRE1 + PIN1 + WIRE2 + PIN2)
     far = near + R2 * (WIRE2 + PIN2)
@@ -161,7 +161,7 @@ def test_ladder_gives_hand_elmore_at_each_sink(proofs):
     assert net["sinks"]["s2_GATE"]["first_moment"] == pytest.approx(far, rel=1e-9)
     assert net["total_capacitance"] == pytest.approx(WIRE1 + PIN1 + WIRE2 + PIN2, rel=1e-9)
 
-    # the ramp is in the expected delay, and trapezoidal steps of at most the rise time
+    # the expected delay includes the ramp, and trapezoidal steps of at most the rise time
     # left about 1.3e-5 of the near sink's delay in runs on this machine, inside the 1e-4 allowed
     capacitances = [WIRE1 + PIN1, WIRE2 + PIN2]
     for index, sink in enumerate(["s1_CLK", "s2_GATE"]):

@@ -57,99 +57,99 @@ R1 drv_GCLK trunk_1 8.1305
 R2 n1 s1_CLK 6.64835
 R3 n1 trunk_6 1.60714
 R4 n1 trunk_7 1.96429
-R5 n3 trunk_19 1.91071
-R6 s2_CLK n2 6.95192
-R7 s3_GATE n3 6.64835
-R8 s4_CLK trunk_24 8.84032
-R9 trunk_1 trunk_2 1.78571
-R10 trunk_3 trunk_2 1.78571
-R11 trunk_4 trunk_3 1.78571
-R12 trunk_5 trunk_4 1.78571
-R13 trunk_5 trunk_6 1.78571
-R14 trunk_7 trunk_8 1.78571
-R15 trunk_8 trunk_9 1.78571
-R16 trunk_10 trunk_9 1.78571
-R17 trunk_10 trunk_11 1.78571
-R18 trunk_12 n2 1.83482
-R19 trunk_12 trunk_11 1.78571
-R20 trunk_13 n2 1.73661
-R21 trunk_13 trunk_14 1.78571
-R22 trunk_15 trunk_14 1.78571
-R23 trunk_15 trunk_16 1.78571
-R24 trunk_17 trunk_16 1.78571
-R25 trunk_18 n3 1.66071
-R26 trunk_18 trunk_17 1.78571
-R27 trunk_20 trunk_19 1.78571
+R5 n2 s2_CLK 6.95192
+R6 n2 trunk_12 1.83482
+R7 n2 trunk_13 1.73661
+R8 n3 s3_GATE 6.64835
+R9 n3 trunk_18 1.66071
+R10 n3 trunk_19 1.91071
+R11 s4_CLK trunk_24 8.84032
+R12 trunk_1 trunk_2 1.78571
+R13 trunk_2 trunk_3 1.78571
+R14 trunk_3 trunk_4 1.78571
+R15 trunk_4 trunk_5 1.78571
+R16 trunk_5 trunk_6 1.78571
+R17 trunk_7 trunk_8 1.78571
+R18 trunk_8 trunk_9 1.78571
+R19 trunk_9 trunk_10 1.78571
+R20 trunk_10 trunk_11 1.78571
+R21 trunk_11 trunk_12 1.78571
+R22 trunk_13 trunk_14 1.78571
+R23 trunk_14 trunk_15 1.78571
+R24 trunk_15 trunk_16 1.78571
+R25 trunk_16 trunk_17 1.78571
+R26 trunk_17 trunk_18 1.78571
+R27 trunk_19 trunk_20 1.78571
 R28 trunk_20 trunk_21 1.78571
-R29 trunk_22 trunk_21 1.78571
+R29 trunk_21 trunk_22 1.78571
 R30 trunk_22 trunk_23 1.78571
 R31 trunk_23 trunk_24 1.78571
-C1 drv_GCLK 0 1.556870e-16
-C2 n1 0 3.398688e-16
-C3 n2 0 3.577415e-16
-C4 n3 0 3.398688e-16
-C5 s1_CLK 0 1.879873e-16
-C6 s2_CLK 0 2.014017e-16
-C7 s3_GATE 0 1.499675e-16
-C8 s4_CLK 0 2.632991e-16
-C9 trunk_1 0 3.502024e-16
-C10 trunk_2 0 1.558126e-16
-C11 trunk_3 0 1.558126e-16
-C12 trunk_4 0 1.558126e-16
-C13 trunk_5 0 1.558126e-16
-C14 trunk_6 0 1.480220e-16
-C15 trunk_7 0 1.636032e-16
-C16 trunk_8 0 1.558126e-16
-C17 trunk_9 0 1.558126e-16
-C18 trunk_10 0 1.558126e-16
-C19 trunk_11 0 1.558126e-16
-C20 trunk_12 0 1.579548e-16
-C21 trunk_13 0 1.536700e-16
-C22 trunk_14 0 1.558126e-16
-C23 trunk_15 0 1.558126e-16
-C24 trunk_16 0 1.558126e-16
-C25 trunk_17 0 1.558126e-16
-C26 trunk_18 0 1.503590e-16
-C27 trunk_19 0 1.612659e-16
-C28 trunk_20 0 1.558126e-16
-C29 trunk_21 0 1.558126e-16
-C30 trunk_22 0 1.558126e-16
-C31 trunk_23 0 1.558126e-16
-C32 trunk_24 0 3.881640e-16
+C1 drv_GCLK 0 1.556872e-16
+C2 n1 0 3.398691e-16
+C3 n2 0 3.577417e-16
+C4 n3 0 3.398691e-16
+C5 s1_CLK 0 1.879872e-16
+C6 s2_CLK 0 2.014016e-16
+C7 s3_GATE 0 1.499676e-16
+C8 s4_CLK 0 2.632993e-16
+C9 trunk_1 0 3.502027e-16
+C10 trunk_2 0 1.558124e-16
+C11 trunk_3 0 1.558124e-16
+C12 trunk_4 0 1.558124e-16
+C13 trunk_5 0 1.558124e-16
+C14 trunk_6 0 1.480218e-16
+C15 trunk_7 0 1.636033e-16
+C16 trunk_8 0 1.558124e-16
+C17 trunk_9 0 1.558124e-16
+C18 trunk_10 0 1.558124e-16
+C19 trunk_11 0 1.558124e-16
+C20 trunk_12 0 1.579550e-16
+C21 trunk_13 0 1.536702e-16
+C22 trunk_14 0 1.558124e-16
+C23 trunk_15 0 1.558124e-16
+C24 trunk_16 0 1.558124e-16
+C25 trunk_17 0 1.558124e-16
+C26 trunk_18 0 1.503591e-16
+C27 trunk_19 0 1.612660e-16
+C28 trunk_20 0 1.558124e-16
+C29 trunk_21 0 1.558124e-16
+C30 trunk_22 0 1.558124e-16
+C31 trunk_23 0 1.558124e-16
+C32 trunk_24 0 3.881643e-16
 .ends dlclkp2_fan4_60um__nom
 .subckt dlclkp2_fan4_60um__max drv_GCLK s1_CLK s2_CLK s3_GATE s4_CLK
 R1 drv_GCLK trunk_1 19.2114
 R2 n1 s1_CLK 17.4921
 R3 n1 trunk_6 1.86429
 R4 n1 trunk_7 2.27857
-R5 n3 trunk_19 2.21643
-R6 s2_CLK n2 17.8442
-R7 s3_GATE n3 17.4921
-R8 s4_CLK trunk_24 20.0348
-R9 trunk_1 trunk_2 2.07143
-R10 trunk_3 trunk_2 2.07143
-R11 trunk_4 trunk_3 2.07143
-R12 trunk_5 trunk_4 2.07143
-R13 trunk_5 trunk_6 2.07143
-R14 trunk_7 trunk_8 2.07143
-R15 trunk_8 trunk_9 2.07143
-R16 trunk_10 trunk_9 2.07143
-R17 trunk_10 trunk_11 2.07143
-R18 trunk_12 n2 2.12839
-R19 trunk_12 trunk_11 2.07143
-R20 trunk_13 n2 2.01446
-R21 trunk_13 trunk_14 2.07143
-R22 trunk_15 trunk_14 2.07143
-R23 trunk_15 trunk_16 2.07143
-R24 trunk_17 trunk_16 2.07143
-R25 trunk_18 n3 1.92643
-R26 trunk_18 trunk_17 2.07143
-R27 trunk_20 trunk_19 2.07143
+R5 n2 s2_CLK 17.8442
+R6 n2 trunk_12 2.12839
+R7 n2 trunk_13 2.01446
+R8 n3 s3_GATE 17.4921
+R9 n3 trunk_18 1.92643
+R10 n3 trunk_19 2.21643
+R11 s4_CLK trunk_24 20.0348
+R12 trunk_1 trunk_2 2.07143
+R13 trunk_2 trunk_3 2.07143
+R14 trunk_3 trunk_4 2.07143
+R15 trunk_4 trunk_5 2.07143
+R16 trunk_5 trunk_6 2.07143
+R17 trunk_7 trunk_8 2.07143
+R18 trunk_8 trunk_9 2.07143
+R19 trunk_9 trunk_10 2.07143
+R20 trunk_10 trunk_11 2.07143
+R21 trunk_11 trunk_12 2.07143
+R22 trunk_13 trunk_14 2.07143
+R23 trunk_14 trunk_15 2.07143
+R24 trunk_15 trunk_16 2.07143
+R25 trunk_16 trunk_17 2.07143
+R26 trunk_17 trunk_18 2.07143
+R27 trunk_19 trunk_20 2.07143
 R28 trunk_20 trunk_21 2.07143
-R29 trunk_22 trunk_21 2.07143
+R29 trunk_21 trunk_22 2.07143
 R30 trunk_22 trunk_23 2.07143
 R31 trunk_23 trunk_24 2.07143
-C1 drv_GCLK 0 1.199723e-16
+C1 drv_GCLK 0 1.199726e-16
 C2 n1 0 4.479421e-16
 C3 n2 0 4.751708e-16
 C4 n3 0 4.479421e-16
@@ -162,7 +162,7 @@ C10 trunk_2 0 1.917961e-16
 C11 trunk_3 0 1.917961e-16
 C12 trunk_4 0 1.917961e-16
 C13 trunk_5 0 1.917961e-16
-C14 trunk_6 0 1.822065e-16
+C14 trunk_6 0 1.822064e-16
 C15 trunk_7 0 2.013861e-16
 C16 trunk_8 0 1.917961e-16
 C17 trunk_9 0 1.917961e-16
@@ -187,31 +187,31 @@ R1 drv_GCLK trunk_1 5.04962
 R2 n1 s1_CLK 3.80462
 R3 n1 trunk_6 1.35
 R4 n1 trunk_7 1.65
-R5 n3 trunk_19 1.605
-R6 s2_CLK n2 4.05962
-R7 s3_GATE n3 3.80462
-R8 s4_CLK trunk_24 5.64587
-R9 trunk_1 trunk_2 1.5
-R10 trunk_3 trunk_2 1.5
-R11 trunk_4 trunk_3 1.5
-R12 trunk_5 trunk_4 1.5
-R13 trunk_5 trunk_6 1.5
-R14 trunk_7 trunk_8 1.5
-R15 trunk_8 trunk_9 1.5
-R16 trunk_10 trunk_9 1.5
-R17 trunk_10 trunk_11 1.5
-R18 trunk_12 n2 1.54125
-R19 trunk_12 trunk_11 1.5
-R20 trunk_13 n2 1.45875
-R21 trunk_13 trunk_14 1.5
-R22 trunk_15 trunk_14 1.5
-R23 trunk_15 trunk_16 1.5
-R24 trunk_17 trunk_16 1.5
-R25 trunk_18 n3 1.395
-R26 trunk_18 trunk_17 1.5
-R27 trunk_20 trunk_19 1.5
+R5 n2 s2_CLK 4.05962
+R6 n2 trunk_12 1.54125
+R7 n2 trunk_13 1.45875
+R8 n3 s3_GATE 3.80462
+R9 n3 trunk_18 1.395
+R10 n3 trunk_19 1.605
+R11 s4_CLK trunk_24 5.64587
+R12 trunk_1 trunk_2 1.5
+R13 trunk_2 trunk_3 1.5
+R14 trunk_3 trunk_4 1.5
+R15 trunk_4 trunk_5 1.5
+R16 trunk_5 trunk_6 1.5
+R17 trunk_7 trunk_8 1.5
+R18 trunk_8 trunk_9 1.5
+R19 trunk_9 trunk_10 1.5
+R20 trunk_10 trunk_11 1.5
+R21 trunk_11 trunk_12 1.5
+R22 trunk_13 trunk_14 1.5
+R23 trunk_14 trunk_15 1.5
+R24 trunk_15 trunk_16 1.5
+R25 trunk_16 trunk_17 1.5
+R26 trunk_17 trunk_18 1.5
+R27 trunk_19 trunk_20 1.5
 R28 trunk_20 trunk_21 1.5
-R29 trunk_22 trunk_21 1.5
+R29 trunk_21 trunk_22 1.5
 R30 trunk_22 trunk_23 1.5
 R31 trunk_23 trunk_24 1.5
 C1 drv_GCLK 0 1.927808e-16

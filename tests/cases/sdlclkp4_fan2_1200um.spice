@@ -35,128 +35,128 @@
 *     a_242414_183# 0.7189  a_242424_1513# 0.9627  a_242586_1135# 0.02627  a_242599_1439# 0.377  a_242671_413# 0.7466  a_242755_413# 0.09817
 *     a_242842_315# 0.3487  w_241278_261# 12.34  w_241278_1050# 23.21  w_n38_261# 23.28
 .subckt sdlclkp4_fan2_1200um__nom drv_GCLK s1_CLK s2_CLK
-R1 n1 s1_CLK 6.94704
-R2 n1 s2_CLK 6.64347
-R3 n1 trunk_119 13.4481
-R4 trunk_1 drv_GCLK 19.7046
+R1 drv_GCLK trunk_1 19.7046
+R2 n1 s1_CLK 6.94704
+R3 n1 s2_CLK 6.64347
+R4 n1 trunk_119 13.4481
 R5 trunk_1 trunk_2 8.92857
-R6 trunk_3 trunk_2 8.92857
+R6 trunk_2 trunk_3 8.92857
 R7 trunk_3 trunk_4 8.92857
-R8 trunk_5 trunk_4 8.92857
+R8 trunk_4 trunk_5 8.92857
 R9 trunk_5 trunk_6 8.92857
 R10 trunk_6 trunk_7 8.92857
 R11 trunk_7 trunk_8 8.92857
 R12 trunk_8 trunk_9 8.92857
-R13 trunk_10 trunk_9 8.92857
+R13 trunk_9 trunk_10 8.92857
 R14 trunk_10 trunk_11 8.92857
-R15 trunk_12 trunk_11 8.92857
+R15 trunk_11 trunk_12 8.92857
 R16 trunk_12 trunk_13 8.92857
 R17 trunk_13 trunk_14 8.92857
 R18 trunk_14 trunk_15 8.92857
-R19 trunk_16 trunk_15 8.92857
+R19 trunk_15 trunk_16 8.92857
 R20 trunk_16 trunk_17 8.92857
-R21 trunk_18 trunk_17 8.92857
-R22 trunk_19 trunk_18 8.92857
+R21 trunk_17 trunk_18 8.92857
+R22 trunk_18 trunk_19 8.92857
 R23 trunk_19 trunk_20 8.92857
 R24 trunk_20 trunk_21 8.92857
-R25 trunk_22 trunk_21 8.92857
-R26 trunk_23 trunk_22 8.92857
+R25 trunk_21 trunk_22 8.92857
+R26 trunk_22 trunk_23 8.92857
 R27 trunk_23 trunk_24 8.92857
-R28 trunk_25 trunk_24 8.92857
+R28 trunk_24 trunk_25 8.92857
 R29 trunk_25 trunk_26 8.92857
-R30 trunk_27 trunk_26 8.92857
-R31 trunk_28 trunk_27 8.92857
-R32 trunk_29 trunk_28 8.92857
+R30 trunk_26 trunk_27 8.92857
+R31 trunk_27 trunk_28 8.92857
+R32 trunk_28 trunk_29 8.92857
 R33 trunk_29 trunk_30 8.92857
 R34 trunk_30 trunk_31 8.92857
 R35 trunk_31 trunk_32 8.92857
-R36 trunk_33 trunk_32 8.92857
-R37 trunk_34 trunk_33 8.92857
-R38 trunk_35 trunk_34 8.92857
+R36 trunk_32 trunk_33 8.92857
+R37 trunk_33 trunk_34 8.92857
+R38 trunk_34 trunk_35 8.92857
 R39 trunk_35 trunk_36 8.92857
 R40 trunk_36 trunk_37 8.92857
-R41 trunk_38 trunk_37 8.92857
+R41 trunk_37 trunk_38 8.92857
 R42 trunk_38 trunk_39 8.92857
 R43 trunk_39 trunk_40 8.92857
-R44 trunk_41 trunk_40 8.92857
-R45 trunk_42 trunk_41 8.92857
-R46 trunk_43 trunk_42 8.92857
-R47 trunk_44 trunk_43 8.92857
+R44 trunk_40 trunk_41 8.92857
+R45 trunk_41 trunk_42 8.92857
+R46 trunk_42 trunk_43 8.92857
+R47 trunk_43 trunk_44 8.92857
 R48 trunk_44 trunk_45 8.92857
 R49 trunk_45 trunk_46 8.92857
-R50 trunk_47 trunk_46 8.92857
+R50 trunk_46 trunk_47 8.92857
 R51 trunk_47 trunk_48 8.92857
 R52 trunk_48 trunk_49 8.92857
-R53 trunk_50 trunk_49 8.92857
+R53 trunk_49 trunk_50 8.92857
 R54 trunk_50 trunk_51 8.92857
 R55 trunk_51 trunk_52 8.92857
-R56 trunk_53 trunk_52 8.92857
-R57 trunk_54 trunk_53 8.92857
+R56 trunk_52 trunk_53 8.92857
+R57 trunk_53 trunk_54 8.92857
 R58 trunk_54 trunk_55 8.92857
-R59 trunk_56 trunk_55 8.92857
-R60 trunk_57 trunk_56 8.92857
+R59 trunk_55 trunk_56 8.92857
+R60 trunk_56 trunk_57 8.92857
 R61 trunk_57 trunk_58 8.92857
 R62 trunk_58 trunk_59 8.92857
 R63 trunk_59 trunk_60 8.92857
-R64 trunk_61 trunk_60 8.92857
+R64 trunk_60 trunk_61 8.92857
 R65 trunk_61 trunk_62 8.92857
 R66 trunk_62 trunk_63 8.92857
-R67 trunk_64 trunk_63 8.92857
+R67 trunk_63 trunk_64 8.92857
 R68 trunk_64 trunk_65 8.92857
-R69 trunk_66 trunk_65 8.92857
-R70 trunk_67 trunk_66 8.92857
+R69 trunk_65 trunk_66 8.92857
+R70 trunk_66 trunk_67 8.92857
 R71 trunk_67 trunk_68 8.92857
 R72 trunk_68 trunk_69 8.92857
-R73 trunk_70 trunk_69 8.92857
-R74 trunk_71 trunk_70 8.92857
+R73 trunk_69 trunk_70 8.92857
+R74 trunk_70 trunk_71 8.92857
 R75 trunk_71 trunk_72 8.92857
-R76 trunk_73 trunk_72 8.92857
+R76 trunk_72 trunk_73 8.92857
 R77 trunk_73 trunk_74 8.92857
-R78 trunk_75 trunk_74 8.92857
-R79 trunk_76 trunk_75 8.92857
+R78 trunk_74 trunk_75 8.92857
+R79 trunk_75 trunk_76 8.92857
 R80 trunk_76 trunk_77 8.92857
 R81 trunk_77 trunk_78 8.92857
 R82 trunk_78 trunk_79 8.92857
-R83 trunk_80 trunk_79 8.92857
-R84 trunk_81 trunk_80 8.92857
-R85 trunk_82 trunk_81 8.92857
+R83 trunk_79 trunk_80 8.92857
+R84 trunk_80 trunk_81 8.92857
+R85 trunk_81 trunk_82 8.92857
 R86 trunk_82 trunk_83 8.92857
-R87 trunk_84 trunk_83 8.92857
-R88 trunk_85 trunk_84 8.92857
+R87 trunk_83 trunk_84 8.92857
+R88 trunk_84 trunk_85 8.92857
 R89 trunk_85 trunk_86 8.92857
-R90 trunk_87 trunk_86 8.92857
+R90 trunk_86 trunk_87 8.92857
 R91 trunk_87 trunk_88 8.92857
 R92 trunk_88 trunk_89 8.92857
 R93 trunk_89 trunk_90 8.92857
-R94 trunk_91 trunk_90 8.92857
-R95 trunk_92 trunk_91 8.92857
+R94 trunk_90 trunk_91 8.92857
+R95 trunk_91 trunk_92 8.92857
 R96 trunk_92 trunk_93 8.92857
-R97 trunk_94 trunk_93 8.92857
+R97 trunk_93 trunk_94 8.92857
 R98 trunk_94 trunk_95 8.92857
 R99 trunk_95 trunk_96 8.92857
 R100 trunk_96 trunk_97 8.92857
-R101 trunk_98 trunk_97 8.92857
+R101 trunk_97 trunk_98 8.92857
 R102 trunk_98 trunk_99 8.92857
-R103 trunk_100 trunk_99 8.92857
+R103 trunk_99 trunk_100 8.92857
 R104 trunk_100 trunk_101 8.92857
 R105 trunk_101 trunk_102 8.92857
-R106 trunk_103 trunk_102 8.92857
-R107 trunk_104 trunk_103 8.92857
+R106 trunk_102 trunk_103 8.92857
+R107 trunk_103 trunk_104 8.92857
 R108 trunk_104 trunk_105 8.92857
 R109 trunk_105 trunk_106 8.92857
-R110 trunk_107 trunk_106 8.92857
+R110 trunk_106 trunk_107 8.92857
 R111 trunk_107 trunk_108 8.92857
 R112 trunk_108 trunk_109 8.92857
-R113 trunk_110 trunk_109 8.92857
+R113 trunk_109 trunk_110 8.92857
 R114 trunk_110 trunk_111 8.92857
 R115 trunk_111 trunk_112 8.92857
-R116 trunk_113 trunk_112 8.92857
+R116 trunk_112 trunk_113 8.92857
 R117 trunk_113 trunk_114 8.92857
 R118 trunk_114 trunk_115 8.92857
-R119 trunk_116 trunk_115 8.92857
-R120 trunk_117 trunk_116 8.92857
+R119 trunk_115 trunk_116 8.92857
+R120 trunk_116 trunk_117 8.92857
 R121 trunk_117 trunk_118 8.92857
-R122 trunk_119 trunk_118 8.92857
+R122 trunk_118 trunk_119 8.92857
 C1 drv_GCLK 0 4.440750e-16
 C2 n1 0 7.688164e-16
 C3 s1_CLK 0 2.188314e-16
@@ -282,128 +282,128 @@ C122 trunk_118 0 8.466916e-16
 C123 trunk_119 0 1.005177e-15
 .ends sdlclkp4_fan2_1200um__nom
 .subckt sdlclkp4_fan2_1200um__max drv_GCLK s1_CLK s2_CLK
-R1 n1 s1_CLK 17.8386
-R2 n1 s2_CLK 17.4864
-R3 n1 trunk_119 25.3798
-R4 trunk_1 drv_GCLK 42.4174
+R1 drv_GCLK trunk_1 42.4174
+R2 n1 s1_CLK 17.8386
+R3 n1 s2_CLK 17.4864
+R4 n1 trunk_119 25.3798
 R5 trunk_1 trunk_2 10.3571
-R6 trunk_3 trunk_2 10.3571
+R6 trunk_2 trunk_3 10.3571
 R7 trunk_3 trunk_4 10.3571
-R8 trunk_5 trunk_4 10.3571
+R8 trunk_4 trunk_5 10.3571
 R9 trunk_5 trunk_6 10.3571
 R10 trunk_6 trunk_7 10.3571
 R11 trunk_7 trunk_8 10.3571
 R12 trunk_8 trunk_9 10.3571
-R13 trunk_10 trunk_9 10.3571
+R13 trunk_9 trunk_10 10.3571
 R14 trunk_10 trunk_11 10.3571
-R15 trunk_12 trunk_11 10.3571
+R15 trunk_11 trunk_12 10.3571
 R16 trunk_12 trunk_13 10.3571
 R17 trunk_13 trunk_14 10.3571
 R18 trunk_14 trunk_15 10.3571
-R19 trunk_16 trunk_15 10.3571
+R19 trunk_15 trunk_16 10.3571
 R20 trunk_16 trunk_17 10.3571
-R21 trunk_18 trunk_17 10.3571
-R22 trunk_19 trunk_18 10.3571
+R21 trunk_17 trunk_18 10.3571
+R22 trunk_18 trunk_19 10.3571
 R23 trunk_19 trunk_20 10.3571
 R24 trunk_20 trunk_21 10.3571
-R25 trunk_22 trunk_21 10.3571
-R26 trunk_23 trunk_22 10.3571
+R25 trunk_21 trunk_22 10.3571
+R26 trunk_22 trunk_23 10.3571
 R27 trunk_23 trunk_24 10.3571
-R28 trunk_25 trunk_24 10.3571
+R28 trunk_24 trunk_25 10.3571
 R29 trunk_25 trunk_26 10.3571
-R30 trunk_27 trunk_26 10.3571
-R31 trunk_28 trunk_27 10.3571
-R32 trunk_29 trunk_28 10.3571
+R30 trunk_26 trunk_27 10.3571
+R31 trunk_27 trunk_28 10.3571
+R32 trunk_28 trunk_29 10.3571
 R33 trunk_29 trunk_30 10.3571
 R34 trunk_30 trunk_31 10.3571
 R35 trunk_31 trunk_32 10.3571
-R36 trunk_33 trunk_32 10.3571
-R37 trunk_34 trunk_33 10.3571
-R38 trunk_35 trunk_34 10.3571
+R36 trunk_32 trunk_33 10.3571
+R37 trunk_33 trunk_34 10.3571
+R38 trunk_34 trunk_35 10.3571
 R39 trunk_35 trunk_36 10.3571
 R40 trunk_36 trunk_37 10.3571
-R41 trunk_38 trunk_37 10.3571
+R41 trunk_37 trunk_38 10.3571
 R42 trunk_38 trunk_39 10.3571
 R43 trunk_39 trunk_40 10.3571
-R44 trunk_41 trunk_40 10.3571
-R45 trunk_42 trunk_41 10.3571
-R46 trunk_43 trunk_42 10.3571
-R47 trunk_44 trunk_43 10.3571
+R44 trunk_40 trunk_41 10.3571
+R45 trunk_41 trunk_42 10.3571
+R46 trunk_42 trunk_43 10.3571
+R47 trunk_43 trunk_44 10.3571
 R48 trunk_44 trunk_45 10.3571
 R49 trunk_45 trunk_46 10.3571
-R50 trunk_47 trunk_46 10.3571
+R50 trunk_46 trunk_47 10.3571
 R51 trunk_47 trunk_48 10.3571
 R52 trunk_48 trunk_49 10.3571
-R53 trunk_50 trunk_49 10.3571
+R53 trunk_49 trunk_50 10.3571
 R54 trunk_50 trunk_51 10.3571
 R55 trunk_51 trunk_52 10.3571
-R56 trunk_53 trunk_52 10.3571
-R57 trunk_54 trunk_53 10.3571
+R56 trunk_52 trunk_53 10.3571
+R57 trunk_53 trunk_54 10.3571
 R58 trunk_54 trunk_55 10.3571
-R59 trunk_56 trunk_55 10.3571
-R60 trunk_57 trunk_56 10.3571
+R59 trunk_55 trunk_56 10.3571
+R60 trunk_56 trunk_57 10.3571
 R61 trunk_57 trunk_58 10.3571
 R62 trunk_58 trunk_59 10.3571
 R63 trunk_59 trunk_60 10.3571
-R64 trunk_61 trunk_60 10.3571
+R64 trunk_60 trunk_61 10.3571
 R65 trunk_61 trunk_62 10.3571
 R66 trunk_62 trunk_63 10.3571
-R67 trunk_64 trunk_63 10.3571
+R67 trunk_63 trunk_64 10.3571
 R68 trunk_64 trunk_65 10.3571
-R69 trunk_66 trunk_65 10.3571
-R70 trunk_67 trunk_66 10.3571
+R69 trunk_65 trunk_66 10.3571
+R70 trunk_66 trunk_67 10.3571
 R71 trunk_67 trunk_68 10.3571
 R72 trunk_68 trunk_69 10.3571
-R73 trunk_70 trunk_69 10.3571
-R74 trunk_71 trunk_70 10.3571
+R73 trunk_69 trunk_70 10.3571
+R74 trunk_70 trunk_71 10.3571
 R75 trunk_71 trunk_72 10.3571
-R76 trunk_73 trunk_72 10.3571
+R76 trunk_72 trunk_73 10.3571
 R77 trunk_73 trunk_74 10.3571
-R78 trunk_75 trunk_74 10.3571
-R79 trunk_76 trunk_75 10.3571
+R78 trunk_74 trunk_75 10.3571
+R79 trunk_75 trunk_76 10.3571
 R80 trunk_76 trunk_77 10.3571
 R81 trunk_77 trunk_78 10.3571
 R82 trunk_78 trunk_79 10.3571
-R83 trunk_80 trunk_79 10.3571
-R84 trunk_81 trunk_80 10.3571
-R85 trunk_82 trunk_81 10.3571
+R83 trunk_79 trunk_80 10.3571
+R84 trunk_80 trunk_81 10.3571
+R85 trunk_81 trunk_82 10.3571
 R86 trunk_82 trunk_83 10.3571
-R87 trunk_84 trunk_83 10.3571
-R88 trunk_85 trunk_84 10.3571
+R87 trunk_83 trunk_84 10.3571
+R88 trunk_84 trunk_85 10.3571
 R89 trunk_85 trunk_86 10.3571
-R90 trunk_87 trunk_86 10.3571
+R90 trunk_86 trunk_87 10.3571
 R91 trunk_87 trunk_88 10.3571
 R92 trunk_88 trunk_89 10.3571
 R93 trunk_89 trunk_90 10.3571
-R94 trunk_91 trunk_90 10.3571
-R95 trunk_92 trunk_91 10.3571
+R94 trunk_90 trunk_91 10.3571
+R95 trunk_91 trunk_92 10.3571
 R96 trunk_92 trunk_93 10.3571
-R97 trunk_94 trunk_93 10.3571
+R97 trunk_93 trunk_94 10.3571
 R98 trunk_94 trunk_95 10.3571
 R99 trunk_95 trunk_96 10.3571
 R100 trunk_96 trunk_97 10.3571
-R101 trunk_98 trunk_97 10.3571
+R101 trunk_97 trunk_98 10.3571
 R102 trunk_98 trunk_99 10.3571
-R103 trunk_100 trunk_99 10.3571
+R103 trunk_99 trunk_100 10.3571
 R104 trunk_100 trunk_101 10.3571
 R105 trunk_101 trunk_102 10.3571
-R106 trunk_103 trunk_102 10.3571
-R107 trunk_104 trunk_103 10.3571
+R106 trunk_102 trunk_103 10.3571
+R107 trunk_103 trunk_104 10.3571
 R108 trunk_104 trunk_105 10.3571
 R109 trunk_105 trunk_106 10.3571
-R110 trunk_107 trunk_106 10.3571
+R110 trunk_106 trunk_107 10.3571
 R111 trunk_107 trunk_108 10.3571
 R112 trunk_108 trunk_109 10.3571
-R113 trunk_110 trunk_109 10.3571
+R113 trunk_109 trunk_110 10.3571
 R114 trunk_110 trunk_111 10.3571
 R115 trunk_111 trunk_112 10.3571
-R116 trunk_113 trunk_112 10.3571
+R116 trunk_112 trunk_113 10.3571
 R117 trunk_113 trunk_114 10.3571
 R118 trunk_114 trunk_115 10.3571
-R119 trunk_116 trunk_115 10.3571
-R120 trunk_117 trunk_116 10.3571
+R119 trunk_115 trunk_116 10.3571
+R120 trunk_116 trunk_117 10.3571
 R121 trunk_117 trunk_118 10.3571
-R122 trunk_119 trunk_118 10.3571
+R122 trunk_118 trunk_119 10.3571
 C1 drv_GCLK 0 3.877256e-16
 C2 n1 0 8.671505e-16
 C3 s1_CLK 0 2.270859e-16
@@ -529,131 +529,131 @@ C122 trunk_118 0 1.041499e-15
 C123 trunk_119 0 1.384895e-15
 .ends sdlclkp4_fan2_1200um__max
 .subckt sdlclkp4_fan2_1200um__min drv_GCLK s1_CLK s2_CLK
-R1 n1 s1_CLK 4.05551
-R2 n1 s2_CLK 3.80051
-R3 n1 trunk_119 9.51641
-R4 trunk_1 drv_GCLK 12.9919
+R1 drv_GCLK trunk_1 12.9919
+R2 n1 s1_CLK 4.05551
+R3 n1 s2_CLK 3.80051
+R4 n1 trunk_119 9.51641
 R5 trunk_1 trunk_2 7.5
-R6 trunk_3 trunk_2 7.5
+R6 trunk_2 trunk_3 7.5
 R7 trunk_3 trunk_4 7.5
-R8 trunk_5 trunk_4 7.5
+R8 trunk_4 trunk_5 7.5
 R9 trunk_5 trunk_6 7.5
 R10 trunk_6 trunk_7 7.5
 R11 trunk_7 trunk_8 7.5
 R12 trunk_8 trunk_9 7.5
-R13 trunk_10 trunk_9 7.5
+R13 trunk_9 trunk_10 7.5
 R14 trunk_10 trunk_11 7.5
-R15 trunk_12 trunk_11 7.5
+R15 trunk_11 trunk_12 7.5
 R16 trunk_12 trunk_13 7.5
 R17 trunk_13 trunk_14 7.5
 R18 trunk_14 trunk_15 7.5
-R19 trunk_16 trunk_15 7.5
+R19 trunk_15 trunk_16 7.5
 R20 trunk_16 trunk_17 7.5
-R21 trunk_18 trunk_17 7.5
-R22 trunk_19 trunk_18 7.5
+R21 trunk_17 trunk_18 7.5
+R22 trunk_18 trunk_19 7.5
 R23 trunk_19 trunk_20 7.5
 R24 trunk_20 trunk_21 7.5
-R25 trunk_22 trunk_21 7.5
-R26 trunk_23 trunk_22 7.5
+R25 trunk_21 trunk_22 7.5
+R26 trunk_22 trunk_23 7.5
 R27 trunk_23 trunk_24 7.5
-R28 trunk_25 trunk_24 7.5
+R28 trunk_24 trunk_25 7.5
 R29 trunk_25 trunk_26 7.5
-R30 trunk_27 trunk_26 7.5
-R31 trunk_28 trunk_27 7.5
-R32 trunk_29 trunk_28 7.5
+R30 trunk_26 trunk_27 7.5
+R31 trunk_27 trunk_28 7.5
+R32 trunk_28 trunk_29 7.5
 R33 trunk_29 trunk_30 7.5
 R34 trunk_30 trunk_31 7.5
 R35 trunk_31 trunk_32 7.5
-R36 trunk_33 trunk_32 7.5
-R37 trunk_34 trunk_33 7.5
-R38 trunk_35 trunk_34 7.5
+R36 trunk_32 trunk_33 7.5
+R37 trunk_33 trunk_34 7.5
+R38 trunk_34 trunk_35 7.5
 R39 trunk_35 trunk_36 7.5
 R40 trunk_36 trunk_37 7.5
-R41 trunk_38 trunk_37 7.5
+R41 trunk_37 trunk_38 7.5
 R42 trunk_38 trunk_39 7.5
 R43 trunk_39 trunk_40 7.5
-R44 trunk_41 trunk_40 7.5
-R45 trunk_42 trunk_41 7.5
-R46 trunk_43 trunk_42 7.5
-R47 trunk_44 trunk_43 7.5
+R44 trunk_40 trunk_41 7.5
+R45 trunk_41 trunk_42 7.5
+R46 trunk_42 trunk_43 7.5
+R47 trunk_43 trunk_44 7.5
 R48 trunk_44 trunk_45 7.5
 R49 trunk_45 trunk_46 7.5
-R50 trunk_47 trunk_46 7.5
+R50 trunk_46 trunk_47 7.5
 R51 trunk_47 trunk_48 7.5
 R52 trunk_48 trunk_49 7.5
-R53 trunk_50 trunk_49 7.5
+R53 trunk_49 trunk_50 7.5
 R54 trunk_50 trunk_51 7.5
 R55 trunk_51 trunk_52 7.5
-R56 trunk_53 trunk_52 7.5
-R57 trunk_54 trunk_53 7.5
+R56 trunk_52 trunk_53 7.5
+R57 trunk_53 trunk_54 7.5
 R58 trunk_54 trunk_55 7.5
-R59 trunk_56 trunk_55 7.5
-R60 trunk_57 trunk_56 7.5
+R59 trunk_55 trunk_56 7.5
+R60 trunk_56 trunk_57 7.5
 R61 trunk_57 trunk_58 7.5
 R62 trunk_58 trunk_59 7.5
 R63 trunk_59 trunk_60 7.5
-R64 trunk_61 trunk_60 7.5
+R64 trunk_60 trunk_61 7.5
 R65 trunk_61 trunk_62 7.5
 R66 trunk_62 trunk_63 7.5
-R67 trunk_64 trunk_63 7.5
+R67 trunk_63 trunk_64 7.5
 R68 trunk_64 trunk_65 7.5
-R69 trunk_66 trunk_65 7.5
-R70 trunk_67 trunk_66 7.5
+R69 trunk_65 trunk_66 7.5
+R70 trunk_66 trunk_67 7.5
 R71 trunk_67 trunk_68 7.5
 R72 trunk_68 trunk_69 7.5
-R73 trunk_70 trunk_69 7.5
-R74 trunk_71 trunk_70 7.5
+R73 trunk_69 trunk_70 7.5
+R74 trunk_70 trunk_71 7.5
 R75 trunk_71 trunk_72 7.5
-R76 trunk_73 trunk_72 7.5
+R76 trunk_72 trunk_73 7.5
 R77 trunk_73 trunk_74 7.5
-R78 trunk_75 trunk_74 7.5
-R79 trunk_76 trunk_75 7.5
+R78 trunk_74 trunk_75 7.5
+R79 trunk_75 trunk_76 7.5
 R80 trunk_76 trunk_77 7.5
 R81 trunk_77 trunk_78 7.5
 R82 trunk_78 trunk_79 7.5
-R83 trunk_80 trunk_79 7.5
-R84 trunk_81 trunk_80 7.5
-R85 trunk_82 trunk_81 7.5
+R83 trunk_79 trunk_80 7.5
+R84 trunk_80 trunk_81 7.5
+R85 trunk_81 trunk_82 7.5
 R86 trunk_82 trunk_83 7.5
-R87 trunk_84 trunk_83 7.5
-R88 trunk_85 trunk_84 7.5
+R87 trunk_83 trunk_84 7.5
+R88 trunk_84 trunk_85 7.5
 R89 trunk_85 trunk_86 7.5
-R90 trunk_87 trunk_86 7.5
+R90 trunk_86 trunk_87 7.5
 R91 trunk_87 trunk_88 7.5
 R92 trunk_88 trunk_89 7.5
 R93 trunk_89 trunk_90 7.5
-R94 trunk_91 trunk_90 7.5
-R95 trunk_92 trunk_91 7.5
+R94 trunk_90 trunk_91 7.5
+R95 trunk_91 trunk_92 7.5
 R96 trunk_92 trunk_93 7.5
-R97 trunk_94 trunk_93 7.5
+R97 trunk_93 trunk_94 7.5
 R98 trunk_94 trunk_95 7.5
 R99 trunk_95 trunk_96 7.5
 R100 trunk_96 trunk_97 7.5
-R101 trunk_98 trunk_97 7.5
+R101 trunk_97 trunk_98 7.5
 R102 trunk_98 trunk_99 7.5
-R103 trunk_100 trunk_99 7.5
+R103 trunk_99 trunk_100 7.5
 R104 trunk_100 trunk_101 7.5
 R105 trunk_101 trunk_102 7.5
-R106 trunk_103 trunk_102 7.5
-R107 trunk_104 trunk_103 7.5
+R106 trunk_102 trunk_103 7.5
+R107 trunk_103 trunk_104 7.5
 R108 trunk_104 trunk_105 7.5
 R109 trunk_105 trunk_106 7.5
-R110 trunk_107 trunk_106 7.5
+R110 trunk_106 trunk_107 7.5
 R111 trunk_107 trunk_108 7.5
 R112 trunk_108 trunk_109 7.5
-R113 trunk_110 trunk_109 7.5
+R113 trunk_109 trunk_110 7.5
 R114 trunk_110 trunk_111 7.5
 R115 trunk_111 trunk_112 7.5
-R116 trunk_113 trunk_112 7.5
+R116 trunk_112 trunk_113 7.5
 R117 trunk_113 trunk_114 7.5
 R118 trunk_114 trunk_115 7.5
-R119 trunk_116 trunk_115 7.5
-R120 trunk_117 trunk_116 7.5
+R119 trunk_115 trunk_116 7.5
+R120 trunk_116 trunk_117 7.5
 R121 trunk_117 trunk_118 7.5
-R122 trunk_119 trunk_118 7.5
-C1 drv_GCLK 0 4.597912e-16
+R122 trunk_118 trunk_119 7.5
+C1 drv_GCLK 0 4.597917e-16
 C2 n1 0 6.599617e-16
-C3 s1_CLK 0 2.086052e-16
+C3 s1_CLK 0 2.086051e-16
 C4 s2_CLK 0 1.881690e-16
 C5 trunk_1 0 9.279938e-16
 C6 trunk_2 0 7.155162e-16
@@ -773,6 +773,6 @@ C119 trunk_115 0 7.155162e-16
 C120 trunk_116 0 7.155162e-16
 C121 trunk_117 0 7.155162e-16
 C122 trunk_118 0 7.155162e-16
-C123 trunk_119 0 7.999425e-16
+C123 trunk_119 0 7.999472e-16
 .ends sdlclkp4_fan2_1200um__min
 .end

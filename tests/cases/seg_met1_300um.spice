@@ -29,33 +29,33 @@
 R1 drv_GCLK trunk_1 19.7046
 R2 s1_CLK trunk_29 20.2359
 R3 trunk_1 trunk_2 8.92857
-R4 trunk_3 trunk_2 8.92857
-R5 trunk_4 trunk_3 8.92857
-R6 trunk_5 trunk_4 8.92857
+R4 trunk_2 trunk_3 8.92857
+R5 trunk_3 trunk_4 8.92857
+R6 trunk_4 trunk_5 8.92857
 R7 trunk_5 trunk_6 8.92857
-R8 trunk_7 trunk_6 8.92857
+R8 trunk_6 trunk_7 8.92857
 R9 trunk_7 trunk_8 8.92857
 R10 trunk_8 trunk_9 8.92857
-R11 trunk_10 trunk_9 8.92857
+R11 trunk_9 trunk_10 8.92857
 R12 trunk_10 trunk_11 8.92857
-R13 trunk_12 trunk_11 8.92857
+R13 trunk_11 trunk_12 8.92857
 R14 trunk_12 trunk_13 8.92857
 R15 trunk_13 trunk_14 8.92857
-R16 trunk_15 trunk_14 8.92857
+R16 trunk_14 trunk_15 8.92857
 R17 trunk_15 trunk_16 8.92857
-R18 trunk_17 trunk_16 8.92857
-R19 trunk_18 trunk_17 8.92857
+R18 trunk_16 trunk_17 8.92857
+R19 trunk_17 trunk_18 8.92857
 R20 trunk_18 trunk_19 8.92857
-R21 trunk_20 trunk_19 8.92857
+R21 trunk_19 trunk_20 8.92857
 R22 trunk_20 trunk_21 8.92857
-R23 trunk_22 trunk_21 8.92857
+R23 trunk_21 trunk_22 8.92857
 R24 trunk_22 trunk_23 8.92857
 R25 trunk_23 trunk_24 8.92857
 R26 trunk_24 trunk_25 8.92857
-R27 trunk_26 trunk_25 8.92857
+R27 trunk_25 trunk_26 8.92857
 R28 trunk_26 trunk_27 8.92857
-R29 trunk_28 trunk_27 8.92857
-R30 trunk_29 trunk_28 8.92857
+R29 trunk_27 trunk_28 8.92857
+R30 trunk_28 trunk_29 8.92857
 C1 drv_GCLK 0 4.694702e-16
 C2 s1_CLK 0 5.905980e-16
 C3 trunk_1 0 1.169432e-15
@@ -92,33 +92,33 @@ C31 trunk_29 0 1.189322e-15
 R1 drv_GCLK trunk_1 42.4174
 R2 s1_CLK trunk_29 43.0336
 R3 trunk_1 trunk_2 10.3571
-R4 trunk_3 trunk_2 10.3571
-R5 trunk_4 trunk_3 10.3571
-R6 trunk_5 trunk_4 10.3571
+R4 trunk_2 trunk_3 10.3571
+R5 trunk_3 trunk_4 10.3571
+R6 trunk_4 trunk_5 10.3571
 R7 trunk_5 trunk_6 10.3571
-R8 trunk_7 trunk_6 10.3571
+R8 trunk_6 trunk_7 10.3571
 R9 trunk_7 trunk_8 10.3571
 R10 trunk_8 trunk_9 10.3571
-R11 trunk_10 trunk_9 10.3571
+R11 trunk_9 trunk_10 10.3571
 R12 trunk_10 trunk_11 10.3571
-R13 trunk_12 trunk_11 10.3571
+R13 trunk_11 trunk_12 10.3571
 R14 trunk_12 trunk_13 10.3571
 R15 trunk_13 trunk_14 10.3571
-R16 trunk_15 trunk_14 10.3571
+R16 trunk_14 trunk_15 10.3571
 R17 trunk_15 trunk_16 10.3571
-R18 trunk_17 trunk_16 10.3571
-R19 trunk_18 trunk_17 10.3571
+R18 trunk_16 trunk_17 10.3571
+R19 trunk_17 trunk_18 10.3571
 R20 trunk_18 trunk_19 10.3571
-R21 trunk_20 trunk_19 10.3571
+R21 trunk_19 trunk_20 10.3571
 R22 trunk_20 trunk_21 10.3571
-R23 trunk_22 trunk_21 10.3571
+R23 trunk_21 trunk_22 10.3571
 R24 trunk_22 trunk_23 10.3571
 R25 trunk_23 trunk_24 10.3571
 R26 trunk_24 trunk_25 10.3571
-R27 trunk_26 trunk_25 10.3571
+R27 trunk_25 trunk_26 10.3571
 R28 trunk_26 trunk_27 10.3571
-R29 trunk_28 trunk_27 10.3571
-R30 trunk_29 trunk_28 10.3571
+R29 trunk_27 trunk_28 10.3571
+R30 trunk_28 trunk_29 10.3571
 C1 drv_GCLK 0 4.094756e-16
 C2 s1_CLK 0 5.725561e-16
 C3 trunk_1 0 1.592858e-15
@@ -155,33 +155,33 @@ C31 trunk_29 0 1.616116e-15
 R1 drv_GCLK trunk_1 12.9919
 R2 s1_CLK trunk_29 13.4381
 R3 trunk_1 trunk_2 7.5
-R4 trunk_3 trunk_2 7.5
-R5 trunk_4 trunk_3 7.5
-R6 trunk_5 trunk_4 7.5
+R4 trunk_2 trunk_3 7.5
+R5 trunk_3 trunk_4 7.5
+R6 trunk_4 trunk_5 7.5
 R7 trunk_5 trunk_6 7.5
-R8 trunk_7 trunk_6 7.5
+R8 trunk_6 trunk_7 7.5
 R9 trunk_7 trunk_8 7.5
 R10 trunk_8 trunk_9 7.5
-R11 trunk_10 trunk_9 7.5
+R11 trunk_9 trunk_10 7.5
 R12 trunk_10 trunk_11 7.5
-R13 trunk_12 trunk_11 7.5
+R13 trunk_11 trunk_12 7.5
 R14 trunk_12 trunk_13 7.5
 R15 trunk_13 trunk_14 7.5
-R16 trunk_15 trunk_14 7.5
+R16 trunk_14 trunk_15 7.5
 R17 trunk_15 trunk_16 7.5
-R18 trunk_17 trunk_16 7.5
-R19 trunk_18 trunk_17 7.5
+R18 trunk_16 trunk_17 7.5
+R19 trunk_17 trunk_18 7.5
 R20 trunk_18 trunk_19 7.5
-R21 trunk_20 trunk_19 7.5
+R21 trunk_19 trunk_20 7.5
 R22 trunk_20 trunk_21 7.5
-R23 trunk_22 trunk_21 7.5
+R23 trunk_21 trunk_22 7.5
 R24 trunk_22 trunk_23 7.5
 R25 trunk_23 trunk_24 7.5
 R26 trunk_24 trunk_25 7.5
-R27 trunk_26 trunk_25 7.5
+R27 trunk_25 trunk_26 7.5
 R28 trunk_26 trunk_27 7.5
-R29 trunk_28 trunk_27 7.5
-R30 trunk_29 trunk_28 7.5
+R29 trunk_27 trunk_28 7.5
+R30 trunk_28 trunk_29 7.5
 C1 drv_GCLK 0 4.913144e-16
 C2 s1_CLK 0 5.613646e-16
 C3 trunk_1 0 9.247972e-16

@@ -26,16 +26,16 @@
 *     a_21721_413# 0.3601  a_21794_159# 1.569  a_22051_413# 1.913  a_22135_413# 0.1795  a_22219_315# 2.339  a_22544_297# 0.4088
 *     a_22650_369# 0.7694  w_21122_261# 11.2  w_n38_261# 20.58
 .subckt seg_met2_100um__nom drv_GCLK s1_CLK
-R1 trunk_1 drv_GCLK 15.2734
-R2 trunk_1 trunk_2 8.92857
-R3 trunk_3 trunk_2 8.92857
-R4 trunk_3 trunk_4 8.92857
-R5 trunk_5 trunk_4 8.92857
-R6 trunk_5 trunk_6 8.92857
-R7 trunk_7 trunk_6 8.92857
-R8 trunk_8 trunk_7 8.92857
-R9 trunk_8 trunk_9 8.92857
-R10 trunk_9 s1_CLK 15.7153
+R1 drv_GCLK trunk_1 15.2734
+R2 s1_CLK trunk_9 15.7153
+R3 trunk_1 trunk_2 8.92857
+R4 trunk_2 trunk_3 8.92857
+R5 trunk_3 trunk_4 8.92857
+R6 trunk_4 trunk_5 8.92857
+R7 trunk_5 trunk_6 8.92857
+R8 trunk_6 trunk_7 8.92857
+R9 trunk_7 trunk_8 8.92857
+R10 trunk_8 trunk_9 8.92857
 C1 drv_GCLK 0 4.301143e-16
 C2 s1_CLK 0 5.319066e-16
 C3 trunk_1 0 1.015171e-15
@@ -49,16 +49,16 @@ C10 trunk_8 0 7.815075e-16
 C11 trunk_9 0 1.035965e-15
 .ends seg_met2_100um__nom
 .subckt seg_met2_100um__max drv_GCLK s1_CLK
-R1 trunk_1 drv_GCLK 27.4971
-R2 trunk_1 trunk_2 10.3571
-R3 trunk_3 trunk_2 10.3571
-R4 trunk_3 trunk_4 10.3571
-R5 trunk_5 trunk_4 10.3571
-R6 trunk_5 trunk_6 10.3571
-R7 trunk_7 trunk_6 10.3571
-R8 trunk_8 trunk_7 10.3571
-R9 trunk_8 trunk_9 10.3571
-R10 trunk_9 s1_CLK 28.0098
+R1 drv_GCLK trunk_1 27.4971
+R2 s1_CLK trunk_9 28.0098
+R3 trunk_1 trunk_2 10.3571
+R4 trunk_2 trunk_3 10.3571
+R5 trunk_3 trunk_4 10.3571
+R6 trunk_4 trunk_5 10.3571
+R7 trunk_5 trunk_6 10.3571
+R8 trunk_6 trunk_7 10.3571
+R9 trunk_7 trunk_8 10.3571
+R10 trunk_8 trunk_9 10.3571
 C1 drv_GCLK 0 3.549877e-16
 C2 s1_CLK 0 4.873056e-16
 C3 trunk_1 0 1.410511e-15
@@ -72,16 +72,16 @@ C10 trunk_8 0 9.631147e-16
 C11 trunk_9 0 1.440917e-15
 .ends seg_met2_100um__max
 .subckt seg_met2_100um__min drv_GCLK s1_CLK
-R1 trunk_1 drv_GCLK 11.0496
-R2 trunk_1 trunk_2 7.5
-R3 trunk_3 trunk_2 7.5
-R4 trunk_3 trunk_4 7.5
-R5 trunk_5 trunk_4 7.5
-R6 trunk_5 trunk_6 7.5
-R7 trunk_7 trunk_6 7.5
-R8 trunk_8 trunk_7 7.5
-R9 trunk_8 trunk_9 7.5
-R10 trunk_9 s1_CLK 11.4209
+R1 drv_GCLK trunk_1 11.0496
+R2 s1_CLK trunk_9 11.4209
+R3 trunk_1 trunk_2 7.5
+R4 trunk_2 trunk_3 7.5
+R5 trunk_3 trunk_4 7.5
+R6 trunk_4 trunk_5 7.5
+R7 trunk_5 trunk_6 7.5
+R8 trunk_6 trunk_7 7.5
+R9 trunk_7 trunk_8 7.5
+R10 trunk_8 trunk_9 7.5
 C1 drv_GCLK 0 4.492317e-16
 C2 s1_CLK 0 5.084931e-16
 C3 trunk_1 0 8.181194e-16

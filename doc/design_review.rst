@@ -1,0 +1,127 @@
+Design review
+=============
+
+The design was reviewed once before it was built, and the plan was read a second time later. Each
+failing case is kept here with its fix and with the test or run that covers it. A case whose part
+is not built yet names that part and stands in ``signoff/pending`` until it is.
+
+.. list-table:: First review
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The pi model wrote the far capacitance y2²/y3 into SPEF's C2 slot, which OpenSTA takes as the
+       capacitor at the driver, so the planted swap fault could never be caught.
+     - serious
+     - Far C1 = y2²/y3, R1 = -y3²/y2³, near C2 = y1 - C1.
+     - ``test_pi_model_of_uniform_line`` (C/6, 12R/25, 5C/6) and ``test_pi_model_of_one_resistor``
+       (unequal end capacitances, both ways round) in ``tests/test_linear.py``. The round trip against
+       OpenSTA's own reduction waits for the SPEF writer (``nodred:write:spef``).
+   * - 2
+     - With current inputs at every pin G is a Laplacian: no expansion at s = 0, no Gramian.
+     - serious
+     - One form only, the driver pin a voltage input. Every factorisation checks its pivots and names
+       the net.
+     - ``test_current_inputs_at_every_pin_fail``, ``test_net_without_path_to_driver_fails`` and
+       ``test_pivot_limit`` in ``tests/test_linear.py``. The check of negative poles before the
+       Lyapunov solve waits for balanced truncation (``nodred:reduce:tbr``).
+   * - 3
+     - ``sta::set_pi_model`` replaces the SPEF's values on both edges, so a SPEF unit fault changes no
+       STA figure.
+     - serious
+     - Two STA runs, a SPEF fault judged on the run that reads the SPEF alone.
+     - Not built: ``nodred:review:3``.
+   * - 4
+     - dlxtp_1 has no CLK pin. Its clock pin is GATE.
+     - serious
+     - Each sink's pin is its cell's ``clock : true`` pin in the kit Liberty, checked when the nets are
+       written. dlclkp2_fan4_60um has a dlxtp_1 sink.
+     - The clock pin tests of ``tests/test_liberty.py`` and ``tests/test_fixtures.py``, and
+       ``test_a_case_table_pin_that_is_not_the_clock_pin_fails`` in ``tests/test_flow.py``. OpenSTA
+       reading its SPEF without a warning waits for the SPEF writer.
+   * - 5
+     - On dlclkp_2 nets up to 1.5 mm the pi swap moves the arrival by less than the bound.
+     - serious
+     - A fault's case is chosen by its computed shift. The stress case is sdlclkp_4 with 2.5 to 3 mm of
+       minimum-width met1.
+     - Not built: ``nodred:review:5``.
+   * - 6
+     - On a 20 um net the Elmore delay is about 0.13 ps, and a 1 ps edge decides the bound by rounding.
+     - minor
+     - The linear decks ramp in at most 1% of the net's smallest first moment, with a step limit equal
+       to the ramp, and record it.
+     - ``test_writer_refuses_rise_fraction_past_one_percent``,
+       ``test_collect_refuses_rise_time_just_past_one_percent`` and
+       ``test_collect_refuses_step_limit_just_past_rise_time`` in ``tests/test_ngspice.py``.
+   * - 7
+     - Magic can print negative capacitances, which would show up as a passivity miss.
+     - minor
+     - The fixture check fails on a node with negative total capacitance and on a zero or negative
+       resistor, naming them.
+     - ``tests/test_netlist.py`` and ``tests/test_fixtures.py``.
+   * - 8
+     - The EDA tools cannot be installed at these versions from the registries.
+     - minor
+     - ``.ci/run`` checks the versions on PATH and installs only Python and Debian packages.
+     - ``.ci/run``.
+   * - 9
+     - No run counts were given.
+     - minor
+     - Every stage states its run count. Release 1 runs one ngspice session per corner in
+       ``make`` and one per corner and bench in signoff.
+     - The time that ``.ci/run`` prints.
+   * - 10
+     - On the 60 um net the wire adds about 0.6 ps to 165 ps, under the 2 ps floor.
+     - minor
+     - Such cases prove accuracy, and faults are judged on the stress case.
+     - None needed.
+
+.. list-table:: Second reading of the plan
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - OpenSTA keeps an ``*R_NET`` pi model for rising edges at maximum delay only, so a SPEF that
+       ships as ``*R_NET`` gives a latch's closing edge and every hold check no wire. Both STA runs
+       could pass while the SPEF is wrong on three of four edge and delay combinations.
+     - serious
+     - The shipped SPEF must give OpenSTA the wire on both edges at minimum and maximum delay, judged
+       from the SPEF alone by report_dcalc on all four. A small ``*D_NET`` is one way.
+     - Not built: the rule stands in ``nodred:write:spef``.
+   * - 2
+     - Extracted capacitance was never compared with an independent value, so a doubled capacitance
+       or a corner that kept nominal capacitance would pass every later check.
+     - serious
+     - Pairs of isolated straight trunks that differ only in length are extracted at all three RC
+       corners. The difference of their capacitance must match length times area and fringe
+       capacitance from Magic's technology file, and their resistance sheet resistance times squares.
+     - The segment tests of ``tests/test_fixtures.py``.
+
+.. list-table:: Found while building
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Magic 8.3.629's ext2spice with extresist keeps the net's whole substrate capacitance on its
+       named node and writes the coupling capacitance a second time as rnode capacitance (on a two-cell
+       net the rnode capacitances summed to the coupling total exactly). Its labels of one net also
+       merge into one node, so the trunk's resistors vanish.
+     - serious
+     - ``nodred extract`` reads Magic's ``.ext`` and ``.res.ext`` instead. The capacitance that the
+       route adds to the bare pins is spread over the route's nodes by extresist's area weights.
+     - The segment tests of ``tests/test_fixtures.py``, and ``tests/test_extract.py``.

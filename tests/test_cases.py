@@ -1,0 +1,165 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from nodred import cases
+from nodred.cases import CaseError
+
+SMALL = Path(__file__).parent / "cases" / "extract" / "cases.toml"
+
+TWO_SINKS = """sinks = [
+    {cell = "sky130_fd_sc_hd__dfxbp_1", pin = "CLK", row = 0, tap_um = 20.0},
+    {cell = "sky130_fd_sc_hd__dlxtp_1", pin = "GATE", row = 1, tap_um = 40.0},
+]"""
+ONE_SINK = 'sinks = [{cell = "sky130_fd_sc_hd__dfxbp_1", pin = "CLK", row = 0, tap_um = 50.0}]'
+
+
+def variant(tmp_path, old, new):
+    text = SMALL.read_text()
+    assert old in text
+    path = tmp_path / "cases.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def sinks(count):
+    rows = [f'    {{cell = "sky130_fd_sc_hd__dfxbp_1", pin = "CLK", row = {index % 2}, tap_um = {20.0 * index}}},'
+            for index in range(1, count + 1)]
+    return "sinks = [\n" + "\n".join(rows) + "\n]"
+
+
+def refused(path, pattern, reader=cases.load):
+    with pytest.raises(CaseError, match=pattern) as caught:
+        reader(path)
+    assert str(caught.value).startswith(str(path))
+
+
+# committed table
+
+def test_committed_table_loads():
+    table = cases.load()
+    assert {"dlclkp2_fan4_60um", "sdlclkp4_fan2_1200um", "seg_met2_100um"} <= set(table)
+    assert [case.name for case in cases.sample()] == ["dlclkp2_fan4_60um", "sdlclkp4_fan2_1200um"]
+    assert [case.name for case in cases.segments()] == ["seg_met1_100um", "seg_met1_300um",
+                                                        "seg_met2_100um", "seg_met2_300um"]
+    assert {case.name for case in cases.nets()} | {case.name for case in cases.segments()} == set(table)
+
+    branch = table["dlclkp2_fan4_60um"]
+    assert branch.ports == ["drv_GCLK", "s1_CLK", "s2_CLK", "s3_GATE", "s4_CLK"]
+    assert branch.sink_cell("s3_GATE") == "sky130_fd_sc_hd__dlxtp_1"
+
+
+def test_small_table_loads():
+    table = cases.load(SMALL)
+    assert list(table) == ["two_sinks", "one_segment"]
+    assert table["two_sinks"].sinks[1] == cases.Sink("sky130_fd_sc_hd__dlxtp_1", "GATE", 1, 40.0)
+    assert table["one_segment"].ports == ["drv_GCLK", "s1_CLK"]
+
+
+# sink count
+
+@pytest.mark.parametrize("count", [2, 8])
+def test_case_sink_count_at_limit_passes(tmp_path, count):
+    path = variant(tmp_path, TWO_SINKS, sinks(count))
+    assert len(cases.load(path)["two_sinks"].sinks) == count
+
+
+@pytest.mark.parametrize("count", [1, 9])
+def test_case_sink_count_past_limit_fails(tmp_path, count):
+    path = variant(tmp_path, TWO_SINKS, sinks(count))
+    refused(path, "case 1: a case has 2 to eight sinks")
+
+
+@pytest.mark.parametrize("count", [0, 9])
+def test_segment_sink_count_past_limit_fails(tmp_path, count):
+    path = variant(tmp_path, ONE_SINK, sinks(count))
+    refused(path, "segment 1: a case has 1 to eight sinks")
+
+
+# trunk
+
+@pytest.mark.parametrize("layer", ["met3", "li1", "metal2"])
+def test_trunk_layer_outside_met1_met2_fails(tmp_path, layer):
+    path = variant(tmp_path, 'trunk_layer = "met2"', f'trunk_layer = "{layer}"')
+    refused(path, "case 1: trunk_layer must be one of")
+
+
+def test_trunk_width_just_under_minimum_fails(tmp_path):
+    path = variant(tmp_path, "trunk_width_um = 0.14", "trunk_width_um = 0.135")
+    refused(path, "case 1: .*trunk_width_um at least 0.14")
+
+
+def test_trunk_width_at_minimum_passes(tmp_path):
+    path = variant(tmp_path, "trunk_width_um = 0.14", "trunk_width_um = 0.140")
+    assert cases.load(path)["two_sinks"].trunk_width_um == 0.14
+
+
+def test_segment_pitch_must_be_positive(tmp_path):
+    path = variant(tmp_path, "segment_um = 5.0", "segment_um = 0.0")
+    refused(path, "case 1: segment_um must be positive")
+
+
+# names and keys
+
+def test_unknown_case_key_fails(tmp_path):
+    path = variant(tmp_path, 'driver_pin = "GCLK"', 'driver_pin = "GCLK"\nfanout = 2')
+    refused(path, re.escape("case 1: unknown keys ['fanout']"))
+
+
+def test_unknown_sink_key_fails(tmp_path):
+    path = variant(tmp_path, "row = 1, tap_um = 40.0}", "row = 1, tap_um = 40.0, layer = 1}")
+    refused(path, "case 1: .*layer")
+
+
+def test_missing_case_key_fails(tmp_path):
+    path = variant(tmp_path, 'driver_pin = "GCLK"\n', "")
+    refused(path, "case 1: .*driver_pin")
+
+
+def test_unknown_table_key_fails(tmp_path):
+    path = variant(tmp_path, "[[segment]]", "[[segments]]")
+    refused(path, re.escape("unknown keys ['segments']"))
+
+
+def test_duplicate_case_name_fails(tmp_path):
+    text = SMALL.read_text()
+    block = text[text.index("[[case]]"):text.index("[[segment]]")]
+    path = tmp_path / "cases.toml"
+    path.write_text(text.replace("[[segment]]", block + "[[segment]]"))
+    refused(path, "case two_sinks is listed twice")
+
+
+def test_segment_named_as_case_fails(tmp_path):
+    path = variant(tmp_path, 'name = "one_segment"', 'name = "two_sinks"')
+    refused(path, "two_sinks is listed twice")
+
+
+def test_unknown_ci_sample_fails(tmp_path):
+    path = variant(tmp_path, 'ci_sample = ["two_sinks"]', 'ci_sample = ["two_sinks", "three_sinks"]')
+    cases.load(path)
+    refused(path, re.escape("ci_sample names unknown cases ['three_sinks']"), cases.sample)
+
+
+# unreadable table
+
+def test_garbled_table_names_file_and_line(tmp_path):
+    path = variant(tmp_path, 'driver_pin = "GCLK"', 'driver_pin "GCLK"')
+    for reader in (cases.load, cases.sample, cases.segments, cases.nets):
+        refused(path, r"line 6, column", reader)
+
+
+def test_missing_table_fails(tmp_path):
+    for reader in (cases.load, cases.sample):
+        refused(tmp_path / "nocases.toml", "missing", reader)
+
+
+def test_a_row_other_than_0_or_1_and_a_width_written_as_text_fail(tmp_path):
+    text = cases.TABLE.read_text()
+    for change, message in ((text.replace("row = 1, tap_um = 14.0", "row = 2, tap_um = 14.0"), "row"),
+                            (text.replace("trunk_width_um = 0.14\nsegment_um = 2.0", 'trunk_width_um = "0.14"\nsegment_um = 2.0'), "numbers")):
+        path = tmp_path / "cases.toml"
+        path.write_text(change)
+        assert change != text
+        with pytest.raises(cases.CaseError, match=message):
+            cases.load(path)

@@ -1,0 +1,262 @@
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from nodred import cases, corners, flow, netlist, report
+from nodred.cases import ROOT
+
+BARS = flow.limits()
+
+
+@pytest.fixture(scope="module")
+def nets(tmp_path_factory):
+    out = tmp_path_factory.mktemp("nets")
+    chosen = [cases.load()["dlclkp2_fan4_60um"]]
+    return flow.write_nets(chosen, corners.load(), out)
+
+
+def reorder(path, name, order, folder):
+    """A copy of a per-corner net file with the sinks listed in another order."""
+    text = Path(path).read_text()
+    net = re.search(rf"(?m)^\.subckt {name} (\S+) (.*)$", text)
+    load = re.search(rf"(?m)^\.subckt {name}__load (.*)$", text)
+    text = text.replace(net[0], f".subckt {name} {net[1]} {' '.join(order)}")
+    text = text.replace(load[0], f".subckt {name}__load {' '.join(order)}")
+    copy = folder / "reordered.spice"
+    copy.write_text(text)
+    return copy
+
+
+# worst sink
+
+def test_worst_sink_is_the_same_named_sink_in_both_orders(nets, tmp_path):
+    path = nets["tt_025C_1v80", "dlclkp2_fan4_60um"]
+    net, loads = flow.read_net(path, "dlclkp2_fan4_60um")
+    forward = flow.analyse(net, loads)
+    sinks = net.ports[1:]
+    backward = flow.analyse(*flow.read_net(reorder(path, "dlclkp2_fan4_60um", sinks[::-1], tmp_path), "dlclkp2_fan4_60um"))
+    assert forward["worst_sink"] == backward["worst_sink"] == "s4_CLK"
+    delays = forward["elmore"]
+    assert delays["s4_CLK"] == max(delays.values())
+    assert min(delays, key=delays.get) != forward["worst_sink"]
+    for sink in sinks:
+        assert backward["elmore"][sink] == pytest.approx(delays[sink], rel=1e-12)
+
+
+# limits
+
+def figures(**changes):
+    sink = {"first_moment_error_pct": 0.0, "step_t50_error_pct": 0.0, "t50_over_elmore": 0.5}
+    return {"sinks": {"s1_CLK": sink | changes.get("sink", {}), "s2_CLK": dict(sink)},
+            "total_capacitance_error_pct": changes.get("capacitance", 0.0)}
+
+
+@pytest.mark.parametrize("quantity, figure", [
+    ("first_moment_error_pct", "moments.first_moment_error_pct"),
+    ("step_t50_error_pct", "poles.step_t50_error_pct"),
+    ("t50_over_elmore", "elmore.t50_over_elmore"),
+])
+def test_each_sink_limit_holds_at_the_bar_and_misses_just_past_it(quantity, figure):
+    bar = BARS[figure]
+    assert flow.misses("net", figures(sink={quantity: bar}), False, BARS) == []
+    missed = flow.misses("net", figures(sink={quantity: bar * (1 + 1e-9)}), False, BARS)
+    assert len(missed) == 1 and quantity in missed[0] and "s1_CLK" in missed[0]
+
+
+def test_capacitance_limit_holds_at_the_bar_and_misses_just_past_it():
+    bar = BARS["moments.total_capacitance_error_pct"]
+    assert flow.misses("net", figures(capacitance=bar), False, BARS) == []
+    assert "total_capacitance_error_pct" in flow.misses("net", figures(capacitance=bar * (1 + 1e-9)), False, BARS)[0]
+
+
+def test_a_loop_is_not_held_to_the_elmore_bound_but_to_the_others():
+    assert flow.misses("net", figures(sink={"t50_over_elmore": 1.2}), True, BARS) == []
+    assert flow.misses("net", figures(sink={"t50_over_elmore": 1.2, "first_moment_error_pct": 0.2}), True, BARS)
+
+
+def test_a_figure_that_is_not_a_number_misses():
+    assert flow.misses("net", figures(sink={"first_moment_error_pct": math.nan}), False, BARS)
+
+
+def test_limits_come_from_the_locked_file_and_a_missing_row_fails(tmp_path):
+    locked = tomllib.loads((ROOT / "signoff" / "clock_nets.limits.toml").read_text())
+    rows = {row["figure"]: row["max"] for row in locked["spec"]}
+    assert BARS["moments.first_moment_error_pct"] == rows["moments.first_moment_error_pct"] == 0.1
+    assert BARS["poles.step_t50_error_pct"] == 1.0 and BARS["elmore.t50_over_elmore"] == 1.0
+    cut = tmp_path / "limits.toml"
+    cut.write_text((ROOT / "signoff" / "clock_nets.limits.toml").read_text().replace(
+        'figure = "poles.step_t50_error_pct"', 'figure = "poles.other"'))
+    with pytest.raises(flow.FlowError, match="poles.step_t50_error_pct"):
+        flow.limits(cut)
+
+
+@pytest.mark.parametrize("value, reference", [(1.0, 0.0), (1.0, -1.0), (math.nan, 1.0), (1.0, math.inf)])
+def test_an_error_against_a_reference_that_is_not_positive_fails(value, reference):
+    with pytest.raises(flow.FlowError):
+        flow.error_pct(value, reference)
+
+
+def test_error_is_relative_to_ngspice_in_both_directions():
+    assert flow.error_pct(1.001, 1.0) == pytest.approx(0.1)
+    assert flow.error_pct(0.999, 1.0) == pytest.approx(0.1)
+    assert flow.error_pct(1.0, 2.0) == pytest.approx(50.0)
+
+
+# per-corner net files
+
+def test_a_net_file_terminates_every_sink_with_its_clock_pin_rise_capacitance(nets):
+    net, loads = flow.read_net(nets["tt_025C_1v80", "dlclkp2_fan4_60um"], "dlclkp2_fan4_60um")
+    assert list(loads) == net.ports[1:]
+    # sky130_fd_sc_hd__tt_025C_1v80.lib, dlxtp_1 pin GATE: rise_capacitance : 0.0018220000 (pF)
+    assert loads["s3_GATE"] == pytest.approx(1.822e-15, rel=1e-9, abs=0)
+
+
+def test_a_case_table_pin_that_is_not_the_clock_pin_fails():
+    case = cases.load()["dlclkp2_fan4_60um"]
+    wrong = cases.Case(**{**case.__dict__, "sinks": (case.sinks[0], case.sinks[1],
+                                                      cases.Sink(case.sinks[2].cell, "CLK", 1, 42.0), case.sinks[3])})
+    with pytest.raises(flow.FlowError, match="GATE"):
+        flow.terminations(wrong, "tt_025C_1v80")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("dlclkp2_fan4_60um__load", "other__load"), "needs"),
+    (lambda text: re.sub(r"(?m)^(Cs2_CLK s2_CLK) 0 ", r"\1 s1_CLK ", text), "one grounded capacitor"),
+    (lambda text: re.sub(r"(?m)^Cs4_CLK .*\n", "", text), "every sink"),
+])
+def test_a_garbled_net_file_fails(nets, tmp_path, change, message):
+    copy = tmp_path / "net.spice"
+    copy.write_text(change(nets["tt_025C_1v80", "dlclkp2_fan4_60um"].read_text()))
+    with pytest.raises((flow.FlowError, netlist.NetlistError), match=message):
+        flow.read_net(copy, "dlclkp2_fan4_60um")
+
+
+def test_a_net_file_takes_its_corner_s_rc_subcircuit(nets):
+    fixture = netlist.read(ROOT / "tests" / "cases" / "dlclkp2_fan4_60um.spice")
+    for corner, suffix in (("tt_025C_1v80", "nom"), ("ss_100C_1v60", "max"), ("ff_n40C_1v95", "min")):
+        net, _ = flow.read_net(nets[corner, "dlclkp2_fan4_60um"], "dlclkp2_fan4_60um")
+        source = fixture[f"dlclkp2_fan4_60um__{suffix}"]
+        assert [element.value for element in net.elements()] == [element.value for element in source.elements()]
+
+
+# loops
+
+def loop_net(tmp_path, text):
+    path = tmp_path / "loop.spice"
+    path.write_text(f".subckt loop a b\n{text}.ends loop\n")
+    return netlist.read(path)["loop"]
+
+
+def test_a_ring_of_resistors_is_a_loop_and_parallel_resistors_are_not(tmp_path):
+    assert flow.has_loop(loop_net(tmp_path, "R1 a n1 1\nR2 n1 b 1\nR3 a n2 1\nR4 n2 b 1\nC1 b 0 1f\n"))
+    assert not flow.has_loop(loop_net(tmp_path, "R1 a n1 1\nR2 a n1 2\nR3 n1 b 1\nC1 b 0 1f\n"))
+
+
+# pending rows of missed nets
+
+def results(missed):
+    return {"corners": {"tt_025C_1v80": {"net_a": {"misses": ["first_moment_error_pct 0.2 at s1"] if missed else []}}}}
+
+
+def test_a_missed_net_needs_its_pending_row_and_a_passing_net_must_not_keep_one(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# rows\n")
+    assert flow.unlisted(results(True), pending) == (["net_a/tt_025C_1v80"], [])
+    pending.write_text("nodred:model:net_a/tt_025C_1v80  first moment error 0.2% at s1\n")
+    assert flow.unlisted(results(True), pending) == ([], [])
+    assert flow.unlisted(results(False), pending) == ([], ["net_a/tt_025C_1v80"])
+
+
+def test_the_signoff_cells_are_the_ci_sample_less_its_listed_misses():
+    config = tomllib.loads((ROOT / "signoff" / "clock_nets.toml").read_text())
+    listed = set(re.findall(r"(?m)^nodred:model:([^/\s]+)/", (ROOT / "signoff" / "pending").read_text()))
+    sample = [case.name for case in cases.sample()]
+    assert [cell["name"] for cell in config["cell"]] == [name for name in sample if name not in listed]
+    for bench in config["bench"]:
+        if "cell" in bench:
+            assert bench["cell"] == [cell["name"] for cell in config["cell"]]
+
+
+# signoff command benches
+
+def test_a_bench_without_its_signoff_variables_fails(monkeypatch):
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(KeyError):
+        flow.bench("moments")
+
+
+def bench_environment(monkeypatch, tmp_path, nets, includes):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n" + "".join(f'.include "{path}"\n' for path in includes))
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n.param vdd=1.8\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_025C_1v80")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+def test_the_moments_bench_prints_a_figure_per_sink_and_per_net(monkeypatch, tmp_path, nets):
+    bench_environment(monkeypatch, tmp_path, nets, [nets["tt_025C_1v80", "dlclkp2_fan4_60um"]])
+    lines = flow.bench("moments")
+    values = [float(line.split(" = ")[1]) for line in lines if " = " in line]
+    names = [line.split(" = ")[0] for line in lines if " = " in line]
+    assert names == ["first_moment_error_pct"] * 4 + ["total_capacitance_error_pct"]
+    assert all(0 <= value < BARS["moments.first_moment_error_pct"] for value in values)
+    assert all(" = " not in line for line in lines if line.startswith("#"))
+
+
+def test_a_bench_whose_netlist_includes_no_net_fails(monkeypatch, tmp_path, nets):
+    bench_environment(monkeypatch, tmp_path, nets, [])
+    with pytest.raises(flow.FlowError, match="includes no net"):
+        flow.bench("poles")
+
+
+# report
+
+def test_the_report_names_its_run_and_what_was_not_simulated():
+    entry = {"sinks": {"s1_CLK": {"elmore": 1e-12, "t50_ngspice": 7e-13, "t50_over_elmore": 0.7,
+                                  "first_moment_error_pct": 1e-9, "step_t50_error_pct": 2e-3}},
+             "terminations": {"s1_CLK": 1.8e-15}, "total_capacitance": 1e-14, "total_capacitance_ngspice": 1e-14,
+             "total_capacitance_error_pct": 0.0, "pi": {"near": 1e-15, "resistance": 10.0, "far": 9e-15},
+             "poles": 3, "slowest_pole": -1e12, "worst_sink": "s1_CLK", "rise_time": 1e-15, "loop": False,
+             "misses": []}
+    made = {"corners": {"tt_025C_1v80": {"dlclkp2_fan4_60um": entry}}, "ngspice": "45", "limits": BARS}
+    text = report.text(made, "make", "abc1234", "2026-12-19")
+    assert "by `make` at commit abc1234 on 2026-12-19, with ngspice-45" in text
+    assert "Simulated: dlclkp2_fan4_60um at tt_025C_1v80." in text
+    assert "Not simulated: sdlclkp4_fan2_1200um." in text
+
+
+# pending list
+
+def test_an_accuracy_gate_may_not_stand_on_the_pending_list():
+    rows = [("clock_nets:spec:first_moment", "worst sink misses by 0.2%"),
+            ("clock_nets:spec", "benches do not run yet"),
+            ("nodred:moments:total_capacitance", "missed on one net"),
+            ("nodred:poles:step_t50_error_pct", "missed on one net")]
+    assert flow.accuracy_rows(rows) == [key for key, _ in rows]
+
+
+def test_a_stretch_row_a_missed_net_and_an_unbuilt_part_may_stand():
+    rows = [("clock_nets:spec:elmore_bound_loops", "the loop case is not drawn yet"),
+            ("nodred:model:dlclkp2_fan4_60um/tt_025C_1v80", "first moment error 0.2% at s1_CLK"),
+            ("nodred:reduce:prima", "PRIMA is not built yet")]
+    assert flow.accuracy_rows(rows) == []
+
+
+def test_the_committed_pending_list_holds_no_accuracy_gate():
+    assert flow.accuracy_rows(flow.pending_rows(ROOT / "signoff" / "pending")) == []
+
+
+@pytest.mark.parametrize("line", ["nodred:reduce:prima", "nodred:reduce:prima not built"])
+def test_a_pending_row_without_a_reason_fails(tmp_path, line):
+    path = tmp_path / "pending"
+    path.write_text(f"# rows\n{line}\n")
+    with pytest.raises(flow.FlowError, match=":2:"):
+        flow.pending_rows(path)
