@@ -1,9 +1,10 @@
 Design review
 =============
 
-The design was reviewed once before it was built, and the plan was read a second time later. Each
-failing case is kept here with its fix and with the test or run that covers it. A case whose part
-is not built yet names that part and stands in ``signoff/pending`` until it is.
+The failing cases below come from the design review held before the build, from a second reading of
+the plan, and from building the first release. Each is kept with its fix and with the test or run
+that covers it. A case whose part is not built yet names that part and stands in
+``signoff/pending`` until it is.
 
 .. list-table:: First review
    :header-rows: 1

@@ -1,7 +1,4 @@
-# Magic procedures for the case layouts, in internal units (5 nm).
-# A case script written by nodred extract sources this file, places the
-# cells, draws the route and calls extract_bare and extract_routed.
-
+# coordinates are Magic internal units of 5 nm
 drc off
 snap internal
 

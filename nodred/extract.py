@@ -407,7 +407,7 @@ def network(corner, case, routed_ext, routed_res, bare_ext, taps):
     if spread <= 0:
         raise ExtractError(f"{routed_res.path}: the route's rnodes carry no area")
 
-    # node names: ports, trunk labels, then the rest by position
+    # ports and trunk labels keep their names
     rename = {attach[port]: port for port in ports}
     rename |= {tap: tap for tap in taps if tap not in rename}
     others = sorted((node for node in graph if node not in rename),

@@ -39,6 +39,13 @@ def thresholds(corner_name):
     return values["output_threshold_pct_rise"] / 100, values["input_threshold_pct_rise"] / 100
 
 
+def proof_threshold(corner_name):
+    driver_fraction, sink_fraction = thresholds(corner_name)
+    if driver_fraction != sink_fraction:
+        raise FlowError(f"{corner_name}: driver and sink thresholds differ, and the proofs deck takes one")
+    return driver_fraction
+
+
 def has_loop(subckt):
     graph = networkx.Graph()
     graph.add_edges_from(element.nodes for element in subckt.resistors)
@@ -230,14 +237,12 @@ def unlisted(results, pending):
 
 
 def prove_corner(corner, paths, folder):
-    driver_fraction, sink_fraction = thresholds(corner.name)
-    if driver_fraction != sink_fraction:
-        raise FlowError(f"{corner.name}: driver and sink thresholds differ, and the proofs deck takes one")
+    threshold = proof_threshold(corner.name)
     nets = []
     for name, path in paths.items():
         net, _ = read_net(path, name)
         nets.append((name, path, net.ports))
-    return ngspice.prove(corner.name, corner.vdd, nets, driver_fraction, folder)
+    return ngspice.prove(corner.name, corner.vdd, nets, threshold, folder)
 
 
 def _prove_job(job):
@@ -293,11 +298,8 @@ def bench(kind):
         for name in netlist.read(file):
             if name.endswith("__load"):
                 nets[name.removesuffix("__load")] = Path(file)
-    driver_fraction, sink_fraction = thresholds(corner_name)
-    if driver_fraction != sink_fraction:
-        raise FlowError(f"{corner_name}: driver and sink thresholds differ, and the proofs deck takes one")
     listed = [(name, path, read_net(path, name)[0].ports) for name, path in nets.items()]
-    proof = ngspice.prove(corner_name, vdd, listed, driver_fraction, folder / f"{kind}_proofs", header=header)
+    proof = ngspice.prove(corner_name, vdd, listed, proof_threshold(corner_name), folder / f"{kind}_proofs", header=header)
     lines = []
     for name, path, _ in listed:
         net, loads = read_net(path, name)

@@ -260,3 +260,11 @@ def test_a_pending_row_without_a_reason_fails(tmp_path, line):
     path.write_text(f"# rows\n{line}\n")
     with pytest.raises(flow.FlowError, match=":2:"):
         flow.pending_rows(path)
+
+
+def test_unequal_driver_and_sink_thresholds_fail(monkeypatch):
+    monkeypatch.setattr(flow, "thresholds", lambda corner: (0.5, 0.5))
+    assert flow.proof_threshold("tt_025C_1v80") == 0.5
+    monkeypatch.setattr(flow, "thresholds", lambda corner: (0.5, 0.5000001))
+    with pytest.raises(flow.FlowError, match="differ"):
+        flow.proof_threshold("tt_025C_1v80")
