@@ -34,6 +34,8 @@ def text(results, command, commit, day):
         f"The figures below were made by `{command}` at commit {commit} on {day}, with ngspice-{results['ngspice']}.",
         f"Simulated: {', '.join(simulated)} at {', '.join(corners)}.",
         "Not simulated: " + (", ".join(left) if left else "none of the case table") + ".",
+        "The segments " + ", ".join(case.name for case in case_table.segments())
+        + " check the extracted resistance and capacitance against Magic's technology file and are not simulated.",
         "",
         "## Worst figures",
         "",
