@@ -228,8 +228,8 @@ def accuracy_rows(rows, limits_path=LIMITS):
 
 def unlisted(results, pending):
     """Misses with no nodred:model:NET/CORNER row, and such rows whose net no longer misses."""
-    text = Path(pending).read_text() if Path(pending).is_file() else ""
-    rows = set(re.findall(r"(?m)^nodred:model:(\S+)", text))
+    keys = [key for key, _ in pending_rows(pending)] if Path(pending).is_file() else []
+    rows = {key.removeprefix("nodred:model:") for key in keys if key.startswith("nodred:model:")}
     missed = {f"{name}/{corner}" for corner, nets in results["corners"].items()
               for name, figures in nets.items() if figures["misses"]}
     ran = {f"{name}/{corner}" for corner, nets in results["corners"].items() for name in nets}
@@ -298,11 +298,11 @@ def bench(kind):
         for name in netlist.read(file):
             if name.endswith("__load"):
                 nets[name.removesuffix("__load")] = Path(file)
-    listed = [(name, path, read_net(path, name)[0].ports) for name, path in nets.items()]
+    read = {name: read_net(path, name) for name, path in nets.items()}
+    listed = [(name, nets[name], net.ports) for name, (net, _) in read.items()]
     proof = ngspice.prove(corner_name, vdd, listed, proof_threshold(corner_name), folder / f"{kind}_proofs", header=header)
     lines = []
-    for name, path, _ in listed:
-        net, loads = read_net(path, name)
+    for name, (net, loads) in read.items():
         figures = compare(name, analyse(net, loads), proof, corner_name)
         if kind == "moments":
             for sink, values in figures["sinks"].items():
