@@ -6,7 +6,7 @@ from its poles and residues are compared with ngspice on the same network: the f
 capacitance with a low-frequency AC analysis, the delays with a transient whose ramp rises in 1% of the
 net's smallest first moment. Delays are taken between the corner's Liberty thresholds.
 
-The figures below were made by `make` at commit dadbcf9 on 2026-12-19, with ngspice-45.
+The figures below were made by `make` at commit 2ff7b59 on 2026-12-19, with ngspice-45.
 Simulated: dlclkp2_fan4_60um, sdlclkp4_fan2_1200um at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95.
 Not simulated: none of the case table.
 The segments seg_met1_100um, seg_met1_300um, seg_met2_100um, seg_met2_300um check the extracted resistance and capacitance against Magic's technology file and are not simulated.
