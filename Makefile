@@ -1,6 +1,6 @@
 PYTHON ?= python3
 VENV := .venv
-RUN := $(VENV)/bin/python -m nodred.cli
+RUN := NODRED_CALLER='make$(if $(MAKECMDGOALS), $(MAKECMDGOALS))' $(VENV)/bin/python -m nodred.cli
 JOBS ?= 2
 
 .PHONY: all test full fixtures signoff clean

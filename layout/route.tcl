@@ -77,14 +77,14 @@ proc extract_styles {folder styles resistance} {
         extract all
         if {$resistance} {
             # ext2sim and extresist work in the current folder
-            set here [pwd]
             cd $dir
+            extract path .
             ext2sim labels on
-            ext2sim -p $dir
+            ext2sim -p .
             extresist tolerance 0.0001
             extresist simplify off
             extresist all
-            cd $here
+            cd [file join {*}[lrepeat [llength [file split $dir]] ..]]
         }
     }
 }

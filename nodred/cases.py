@@ -33,7 +33,8 @@ class Case:
     trunk_width_um: float
     segment_um: float
     about: str = ""
-    loop: bool = False
+    loop: dict | None = dataclasses.field(default=None, hash=False)
+    pi_swap_shift: dict | None = dataclasses.field(default=None, hash=False, compare=False)
 
     @property
     def ports(self):
@@ -71,7 +72,24 @@ def _case(entry, where, least=2):
         raise CaseError(f"{where}: a case has {least} to eight sinks")
     if case.segment_um <= 0 or case.trunk_width_um < 0.14:
         raise CaseError(f"{where}: segment_um must be positive and trunk_width_um at least 0.14")
+    if case.loop is not None:
+        _loop(case, where)
+    if case.pi_swap_shift is not None and not isinstance(case.pi_swap_shift, dict):
+        raise CaseError(f"{where}: pi_swap_shift is a table of the measured shift and its run")
     return case
+
+
+def _loop(case, where):
+    keys = {"start_um", "end_um", "offset_um"}
+    loop = case.loop
+    if not isinstance(loop, dict) or set(loop) != keys:
+        raise CaseError(f"{where}: loop is a table of exactly {sorted(keys)}")
+    if not all(isinstance(loop[key], (int, float)) and not isinstance(loop[key], bool) for key in keys):
+        raise CaseError(f"{where}: the loop's start, end and offset are numbers in um")
+    if case.trunk_layer != "met1":
+        raise CaseError(f"{where}: a loop is drawn on a met1 trunk, under which the met2 stubs cross it")
+    if not 0 < loop["start_um"] < loop["end_um"] <= max(sink.tap_um for sink in case.sinks):
+        raise CaseError(f"{where}: the loop must start after the driver's tap and end on the trunk")
 
 
 def _read(path):

@@ -206,3 +206,14 @@ def check_pairing(corners, limits_path=DEFAULT_LIMITS) -> None:
         raise CornerError(
             f"corner table disagrees with {limits_path}:\n  " + "\n  ".join(problems)
         )
+
+
+def locked_files(folder=REPO_ROOT / "signoff") -> list[Path]:
+    """Every limits file of the specification that names corners."""
+    found = []
+    for path in sorted(Path(folder).glob("*.limits.toml")):
+        if _read_toml(path).get("corner"):
+            found.append(path)
+    if not found:
+        raise CornerError(f"{folder}: no limits file names a corner")
+    return found

@@ -2,8 +2,9 @@ import dataclasses
 import math
 import os
 import re
-import shlex
+import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import networkx
@@ -21,20 +22,26 @@ PAD_X = 9
 PAD_Y = 15
 METAL1_SPACE = 28
 MCON_SPACE = 38
+RAIL = 48
 STYLES = {"nom": "ngspice()", "max": "ngspice(hrhc)", "min": "ngspice(lrlc)"}
 EXT_SCALE = "scale 1000 1 500000"
+MAGIC_PATH = "/usr/local/bin:/usr/bin:/bin"
 
 
 class ExtractError(RuntimeError):
     pass
 
 
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
 def kit_folder():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "mag"
+    return pdk_root() / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "mag"
 
 
 def rc_file():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    return pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 
 
 @dataclasses.dataclass
@@ -124,10 +131,13 @@ class Plan:
     trunk: tuple
     stubs: list
     labels: list
+    shunt: list = dataclasses.field(default_factory=list)
 
     @property
     def route_um(self):
-        return self.trunk_um + sum(abs(y2 - y1) for _, y1, _, y2 in self.stubs) * UNIT_UM
+        stubs = sum(abs(y2 - y1) for _, y1, _, y2 in self.stubs)
+        shunt = sum(max(x2 - x1, y2 - y1) for x1, y1, x2, y2 in self.shunt)
+        return self.trunk_um + (stubs + shunt) * UNIT_UM
 
     @property
     def trunk_um(self):
@@ -162,23 +172,46 @@ def plan(case):
     taps = [one.tap[0] for one in placed]
     trunk = (min(taps) - STUB // 2, TRUNK_Y - width // 2, max(taps) + STUB // 2, TRUNK_Y + width // 2)
     stubs = [(one.tap[0] - STUB // 2, one.tap[1], one.tap[0] + STUB // 2, TRUNK_Y) for one in placed]
+    shunt, joins = _shunt(case, origin, width, taps)
 
     # trunk labels split the trunk into straight segments that extresist keeps as nodes
     pitch = _units(case.segment_um)
     labels, x = [], min(taps) + pitch
     while x < max(taps):
-        if all(abs(x - tap) > pitch // 4 + STUB for tap in taps):
+        if all(abs(x - tap) > pitch // 4 + STUB for tap in taps + joins):
             labels.append((f"trunk_{len(labels) + 1}", x, TRUNK_Y))
         x += pitch
-    return Plan(case, placed, trunk, stubs, labels)
+    return Plan(case, placed, trunk, stubs, labels, shunt)
 
 
-def case_script(layout_plan, folder):
+def _shunt(case, origin, width, taps):
+    """A second wire below the trunk, strapped to it at both ends, which closes a resistive loop."""
+    if case.loop is None:
+        return [], []
+    centre = TRUNK_Y - _units(case.loop["offset_um"])
+
+    # clear of row 0's power rail below and of the via pads on the trunk above
+    lowest = ROW_HEIGHT + RAIL + METAL1_SPACE + width // 2
+    highest = TRUNK_Y - 32 - METAL1_SPACE - width // 2
+    if not lowest <= centre <= highest:
+        raise ExtractError(f"{case.name}: a loop offset of {case.loop['offset_um']} um leaves the channel, "
+                           f"which allows {(TRUNK_Y - highest) * UNIT_UM:.2f} to {(TRUNK_Y - lowest) * UNIT_UM:.2f} um")
+    joins = [origin + _units(case.loop["start_um"]), origin + _units(case.loop["end_um"])]
+    for join in joins:
+        if any(abs(join - tap) < 26 + METAL1_SPACE + width for tap in taps):
+            raise ExtractError(f"{case.name}: a loop strap at {(join - origin) * UNIT_UM:g} um touches a via pad")
+    half = width // 2
+    wire = (joins[0] - half, centre - half, joins[1] + half, centre + half)
+    straps = [(join - half, centre - half, join + half, TRUNK_Y) for join in joins]
+    return [wire, *straps], joins
+
+
+def case_script(layout_plan):
     case = layout_plan.case
     layer = case_table.LAYERS[case.trunk_layer]
-    lines = [f"source {shlex.quote(str(ROOT / 'layout' / 'route.tcl'))}",
+    lines = ["source route.tcl",
              "set styles {" + " ".join(f"{corner} {style}" for corner, style in STYLES.items()) + "}",
-             f"set folder {shlex.quote(str(folder))}",
+             "set folder {}",
              f"start {case.name}"]
     for one in layout_plan.placed:
         lines.append(f"place {one.cell.name} {one.instance.split('_')[0]} {one.x} {one.y} {one.orientation}")
@@ -192,6 +225,8 @@ def case_script(layout_plan, folder):
     for x1, y1, x2, y2 in layout_plan.stubs:
         lines.append(f"wire metal2 {x1} {min(y1, y2)} {x2} {max(y1, y2)}")
     lines.append(f"wire {layer} {' '.join(map(str, layout_plan.trunk))}")
+    for rect in layout_plan.shunt:
+        lines.append(f"wire {layer} {' '.join(map(str, rect))}")
     if layer == "metal1":
         for one in layout_plan.placed:
             lines.append(f"via {one.tap[0]} {TRUNK_Y}")
@@ -209,19 +244,26 @@ def magic_version():
 
 def run_magic(case, folder):
     folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     layout_plan = plan(case)
-    script = folder / "case.tcl"
-    script.write_text(case_script(layout_plan, folder))
-    log = folder / "magic.log"
 
-    # address randomization is turned off because with it Magic's line order and last digits change from run to run
-    command = ["setarch", os.uname().machine, "-R",
-               "magic", "-dnull", "-noconsole", "-rcfile", str(rc_file()), str(script)]
-    with open(log, "w") as stream:
-        done = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    # extresist's last digits follow Magic's memory layout, so address randomization is off and Magic runs
+    # with one environment in a scratch folder whose path has one length wherever the build lies
+    with tempfile.TemporaryDirectory(prefix="nodred-magic-", dir="/tmp") as scratch:
+        scratch = Path(scratch)
+        (scratch / "case.tcl").write_text(case_script(layout_plan))
+        shutil.copyfile(ROOT / "layout" / "route.tcl", scratch / "route.tcl")
+        command = ["setarch", os.uname().machine, "-R",
+                   "magic", "-dnull", "-noconsole", "-rcfile", str(rc_file()), "case.tcl"]
+        environment = {"PATH": MAGIC_PATH, "PDK_ROOT": str(pdk_root()), "HOME": "/nonexistent", "LANG": "C"}
+        with open(scratch / "magic.log", "w") as stream:
+            done = subprocess.run(command, cwd=scratch, env=environment, stdout=stream, stderr=subprocess.STDOUT,
+                                  stdin=subprocess.DEVNULL)
+        shutil.rmtree(folder, ignore_errors=True)
+        shutil.copytree(scratch, folder)
+    log = folder / "magic.log"
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?i)segmentation fault|^error|core dumped", text, re.M):
+    if done.returncode != 0 or re.search(r"(?i)segmentation fault|^error|core dumped|couldn't open|does not exist",
+                                         text, re.M):
         raise ExtractError(f"{case.name}: Magic failed (exit {done.returncode}); see {log}")
     return layout_plan
 
@@ -432,6 +474,8 @@ def fixture_text(case, layout_plan, networks, version):
     lines = [f"* {case.name}: {case.driver} driving {len(case.sinks)} sink(s) over {layout_plan.route_um:.1f} um of route",
              f"* trunk {case.trunk_layer} {layout_plan.trunk_um:.3f} um long, {case.trunk_width_um:.3f} um wide, "
              f"labelled every {case.segment_um:g} um",
+             *([f"* loop: a {case.trunk_layer} wire {case.loop['offset_um']:g} um below the trunk, strapped to it "
+                f"{case.loop['start_um']:g} and {case.loop['end_um']:g} um from the driver's tap"] if case.loop else []),
              f"* extracted by nodred extract (layout/route.tcl) with Magic {version}, styles "
              + ", ".join(f"{corner} {style}" for corner, style in STYLES.items()),
              "* resistors from extresist; the capacitance that the route adds (routed net less the bare pins)",

@@ -17,7 +17,9 @@ _INLINE_COMMENT = re.compile(r";|\s\$(?=\s|$)")
 
 
 class NetlistError(ValueError):
-    pass
+    def __init__(self, message, problems=()):
+        super().__init__(message)
+        self.problems = list(problems)
 
 
 @dataclass(frozen=True)
@@ -106,6 +108,8 @@ def read(path):
             if len(tokens) < 2 or any("=" in token for token in tokens):
                 fail(line, "garbled .subckt line, expected .subckt NAME PORT...")
             name, ports = tokens[1], tokens[2:]
+            if not ports:
+                fail(line, f"subcircuit {name} has no port")
             for other in circuits.values():
                 if other.name.lower() == name.lower():
                     fail(line, f"subcircuit {name} is defined twice (line {other.line})")
@@ -191,6 +195,8 @@ def check(subckt, driver, sinks):
     head = subckt.line
 
     # driver and sink ports
+    if not sinks:
+        problems.append((head, f"no sink port, the net needs one or more besides driver {driver}"))
     for index, name in enumerate(expected):
         if name in expected[:index]:
             problems.append((head, f"{name} is given twice as driver or sink"))
@@ -236,6 +242,6 @@ def check(subckt, driver, sinks):
                                                  f"{total:.6g} F (lines {lines})"))
 
     if problems:
-        listing = "\n".join(f"{subckt.path}:{line}: {text}" for line, text in problems)
+        listing = [f"{subckt.path}:{line}: {text}" for line, text in problems]
         raise NetlistError(f"{subckt.path}:{head}: subcircuit {subckt.name} fails the fixture "
-                           f"check with {len(problems)} problem(s)\n{listing}")
+                           f"check with {len(problems)} problem(s)\n" + "\n".join(listing), listing)

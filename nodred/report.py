@@ -1,5 +1,8 @@
 import datetime
+import os
+import shlex
 import subprocess
+import sys
 
 from . import cases as case_table
 from .cases import ROOT
@@ -7,21 +10,35 @@ from .cases import ROOT
 REPORT = ROOT / "reports" / "release1.md"
 
 
-def _commit():
-    done = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"], capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 else "no git"
+def commit(root=ROOT):
+    """The commit of the tree, marked when the tree holds changes that are not committed."""
+    described = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    status = subprocess.run(["git", "-C", str(root), "status", "--porcelain"], capture_output=True, text=True)
+    if described.returncode != 0 or status.returncode != 0:
+        return "none (not a git tree)"
+    changed = " with uncommitted changes" if status.stdout.strip() else ""
+    return described.stdout.strip() + changed
+
+
+def command(argv=None, environ=None):
+    """The command line that ran, and the make target that called it where make did."""
+    argv = sys.argv[1:] if argv is None else argv
+    environ = os.environ if environ is None else environ
+    line = "`nodred " + shlex.join(argv) + "`"
+    caller = environ.get("NODRED_CALLER", "").strip()
+    return f"{line}, called by `{caller}`," if caller else line
 
 
 def _worst(rows, key):
     return max(rows, key=lambda row: row[2][key])
 
 
-def text(results, command, commit, day):
+def text(results, command, commit, day, table=case_table.TABLE):
     corners = list(results["corners"])
     simulated = list(next(iter(results["corners"].values())))
-    table = case_table.nets()
-    left = [case.name for case in table if case.name not in simulated]
+    left = [case.name for case in case_table.nets(table) if case.name not in simulated]
     bars = results["limits"]
+    segments = [case.name for case in case_table.segments(table) if case.name not in simulated]
     lines = [
         "# Release 1: moments, Elmore delays, poles and residues",
         "",
@@ -31,16 +48,17 @@ def text(results, command, commit, day):
         "capacitance with a low-frequency AC analysis, the delays with a transient whose ramp rises in 1% of the",
         "net's smallest first moment. Delays are taken between the corner's Liberty thresholds.",
         "",
-        f"The figures below were made by `{command}` at commit {commit} on {day}, with ngspice-{results['ngspice']}.",
+        f"The figures below were made by {command} at commit {commit} on {day}, with ngspice-{results['ngspice']}.",
         f"Simulated: {', '.join(simulated)} at {', '.join(corners)}.",
         "Not simulated: " + (", ".join(left) if left else "none of the case table") + ".",
-        "The segments " + ", ".join(case.name for case in case_table.segments())
-        + " check the extracted resistance and capacitance against Magic's technology file and are not simulated.",
+        *([f"The segments {', '.join(segments)} check the extracted resistance and capacitance against Magic's "
+           "technology file and are not simulated."] if segments else []),
         "",
         "## Worst figures",
         "",
-        "| Corner | First moment error (%) | Capacitance error (%) | Pole t50 error (%) | t50 over Elmore, trees |",
-        "|---|---|---|---|---|",
+        "| Corner | First moment error (%) | Capacitance error (%) | Pole t50 error (%) | t50 over Elmore, trees "
+        "| t50 over Elmore, loops |",
+        "|---|---|---|---|---|---|",
     ]
     for corner, nets in results["corners"].items():
         rows = [(name, sink, values) for name, figures in nets.items() for sink, values in figures["sinks"].items()]
@@ -48,12 +66,17 @@ def text(results, command, commit, day):
         moment, pole = _worst(rows, "first_moment_error_pct"), _worst(rows, "step_t50_error_pct")
         capacitance = max(nets.items(), key=lambda item: item[1]["total_capacitance_error_pct"])
         ratio = _worst(trees, "t50_over_elmore") if trees else None
+        loops = [row for row in rows if nets[row[0]]["loop"]]
+        loop = _worst(loops, "t50_over_elmore") if loops else None
         lines.append(f"| {corner} | {moment[2]['first_moment_error_pct']:.2e} ({moment[0]} {moment[1]}) "
                      f"| {capacitance[1]['total_capacitance_error_pct']:.2e} ({capacitance[0]}) "
                      f"| {pole[2]['step_t50_error_pct']:.2e} ({pole[0]} {pole[1]}) "
-                     + (f"| {ratio[2]['t50_over_elmore']:.4f} ({ratio[0]} {ratio[1]}) |" if ratio else "| no tree |"))
+                     + (f"| {ratio[2]['t50_over_elmore']:.4f} ({ratio[0]} {ratio[1]}) " if ratio else "| no tree ")
+                     + (f"| {loop[2]['t50_over_elmore']:.4f} ({loop[0]} {loop[1]}) |" if loop else "| no loop |"))
     lines += ["", f"Limits: first moment and capacitance {bars['moments.first_moment_error_pct']:g}%, "
-                  f"pole t50 {bars['poles.step_t50_error_pct']:g}%, t50 over Elmore {bars['elmore.t50_over_elmore']:g} on trees.", ""]
+                  f"pole t50 {bars['poles.step_t50_error_pct']:g}%, t50 over Elmore {bars['elmore.t50_over_elmore']:g} on trees. "
+                  "On nets with a resistive loop the Elmore delay is no bound, and their ratio stands under a stretch "
+                  "row that gates nothing.", ""]
 
     for corner, nets in results["corners"].items():
         lines += [f"## {corner}", ""]
@@ -79,8 +102,7 @@ def text(results, command, commit, day):
     return "\n".join(lines)
 
 
-def write(results, full, path=REPORT):
-    command = "make full" if full else "make"
+def write(results, path=REPORT):
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text(results, command, _commit(), datetime.date.today().isoformat()))
+    path.write_text(text(results, command(), commit(), datetime.date.today().isoformat()))
     return path

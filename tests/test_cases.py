@@ -40,7 +40,9 @@ def refused(path, pattern, reader=cases.load):
 def test_committed_table_loads():
     table = cases.load()
     assert {"dlclkp2_fan4_60um", "sdlclkp4_fan2_1200um", "seg_met2_100um"} <= set(table)
-    assert [case.name for case in cases.sample()] == ["dlclkp2_fan4_60um", "sdlclkp4_fan2_1200um"]
+    assert [case.name for case in cases.sample()] == ["dlclkp2_fan4_60um", "dlclkp2_fan2_20um", "sdlclkp4_fan8_240um",
+                                                      "dlclkp2_loop_fan4_300um", "dlclkp2_fan2_1500um",
+                                                      "sdlclkp4_fan2_2800um"]
     assert [case.name for case in cases.segments()] == ["seg_met1_100um", "seg_met1_300um",
                                                         "seg_met2_100um", "seg_met2_300um"]
     assert {case.name for case in cases.nets()} | {case.name for case in cases.segments()} == set(table)
@@ -163,3 +165,88 @@ def test_a_row_other_than_0_or_1_and_a_width_written_as_text_fail(tmp_path):
         assert change != text
         with pytest.raises(cases.CaseError, match=message):
             cases.load(path)
+
+
+# the case set
+
+KIT_CLOCK_PINS = {"sky130_fd_sc_hd__dfrtp_1": "CLK", "sky130_fd_sc_hd__sdfxtp_2": "CLK",
+                  "sky130_fd_sc_hd__dfxbp_1": "CLK", "sky130_fd_sc_hd__dlxtp_1": "GATE"}
+
+
+def trunk_um(case):
+    return max(sink.tap_um for sink in case.sinks)
+
+
+def test_sixteen_nets_cover_drivers_sinks_fanouts_lengths_and_layers():
+    nets = cases.nets()
+    assert len(nets) == 16
+    assert {case.driver for case in nets} == {"sky130_fd_sc_hd__dlclkp_2", "sky130_fd_sc_hd__sdlclkp_4"}
+    assert {(sink.cell, sink.pin) for case in nets for sink in case.sinks} == set(KIT_CLOCK_PINS.items())
+    assert {len(case.sinks) for case in nets} >= {2, 4, 6, 8}
+    assert {case.trunk_layer for case in nets} == {"met1", "met2"}
+    lengths = sorted(trunk_um(case) for case in nets)
+    assert lengths[0] <= 25 and lengths[-1] >= 2900
+    assert [case.name for case in nets if case.loop] == ["dlclkp2_loop_fan4_300um"]
+
+
+def test_the_stress_case_is_long_thin_met1_on_the_large_gate_with_few_sinks():
+    stress = cases.load()["sdlclkp4_fan2_2800um"]
+    assert stress.driver == "sky130_fd_sc_hd__sdlclkp_4"
+    assert stress.trunk_layer == "met1" and stress.trunk_width_um == 0.14
+    assert 2500 <= trunk_um(stress) <= 3000
+    assert len(stress.sinks) == 2
+
+
+def test_the_ci_sample_holds_the_stress_case_the_loop_and_a_latch():
+    sample = cases.sample()
+    assert len(sample) == 6
+    names = [case.name for case in sample]
+    assert "sdlclkp4_fan2_2800um" in names
+    assert any(case.loop for case in sample)
+    assert any(sink.cell == "sky130_fd_sc_hd__dlxtp_1" and sink.pin == "GATE" for case in sample for sink in case.sinks)
+
+
+# loops
+
+LOOP = 'loop = {start_um = 5.0, end_um = 15.0, offset_um = 0.6}'
+
+
+def looped(tmp_path, loop=LOOP, layer="met2"):
+    path = variant(tmp_path, 'segment_um = 5.0\n', f'segment_um = 5.0\n{loop}\n')
+    text = path.read_text()
+    if layer == "met1":
+        path.write_text(text.replace('trunk_layer = "met2"', 'trunk_layer = "met1"', 1))
+    return path
+
+
+def test_a_loop_on_met1_loads(tmp_path):
+    case = cases.load(looped(tmp_path, layer="met1"))["two_sinks"]
+    assert case.loop == {"start_um": 5.0, "end_um": 15.0, "offset_um": 0.6}
+    assert hash(case)
+
+
+def test_a_loop_on_met2_fails(tmp_path):
+    refused(looped(tmp_path), "a loop is drawn on a met1 trunk")
+
+
+@pytest.mark.parametrize("loop, message", [
+    ('loop = {start_um = 5.0, end_um = 15.0}', "loop is a table of exactly"),
+    ('loop = {start_um = 5.0, end_um = 15.0, offset_um = 0.6, width_um = 1.0}', "loop is a table of exactly"),
+    ('loop = {start_um = 5.0, end_um = "15", offset_um = 0.6}', "numbers in um"),
+    ('loop = true', "loop is a table of exactly"),
+    ('loop = {start_um = 0.0, end_um = 15.0, offset_um = 0.6}', "must start after the driver's tap"),
+    ('loop = {start_um = 15.0, end_um = 15.0, offset_um = 0.6}', "must start after the driver's tap"),
+    ('loop = {start_um = 5.0, end_um = 40.001, offset_um = 0.6}', "end on the trunk"),
+])
+def test_a_garbled_or_misplaced_loop_fails(tmp_path, loop, message):
+    refused(looped(tmp_path, loop, layer="met1"), message)
+
+
+def test_a_loop_ending_at_the_last_tap_loads(tmp_path):
+    loop = 'loop = {start_um = 5.0, end_um = 40.0, offset_um = 0.6}'
+    assert cases.load(looped(tmp_path, loop, layer="met1"))["two_sinks"].loop["end_um"] == 40.0
+
+
+def test_a_recorded_shift_must_be_a_table(tmp_path):
+    path = variant(tmp_path, 'segment_um = 5.0\n', 'segment_um = 5.0\npi_swap_shift = 12.5\n')
+    refused(path, "pi_swap_shift is a table")

@@ -257,3 +257,43 @@ def test_not_toml(tmp_path):
     path.write_text("[[corner]\nname = tt\n")
     with pytest.raises(CornerError, match="not valid TOML"):
         corners.load(path)
+
+
+# every locked file that names corners
+
+def test_every_locked_file_with_corners_is_found():
+    names = [path.name for path in corners.locked_files()]
+    assert names == ["clock_cells.limits.toml", "clock_nets.limits.toml"]
+
+
+@pytest.mark.parametrize("locked", corners.locked_files(), ids=lambda path: path.name)
+def test_corner_table_against_each_locked_file(locked):
+    table = corners.load(TABLE)
+    corners.check_pairing(table, locked)
+    spec = corners.limits_corners(locked)
+    assert [corner.name for corner in table] == list(spec)
+    assert [spec[corner.name]["rc"] for corner in table] == ["nominal", "maximum", "minimum"]
+
+
+@pytest.mark.parametrize("name, set_", [
+    ("tt_025C_1v80", {"res": '"high"', "cap": '"high"'}),
+    ("ss_100C_1v60", {"res": '"low"', "cap": '"low"'}),
+    ("ff_n40C_1v95", {}),
+])
+def test_a_second_locked_file_that_pairs_one_corner_otherwise_fails(tmp_path, name, set_):
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    (folder / "clock_nets.limits.toml").write_text(LOCKED.read_text())
+    other = folder / "clock_cells.limits.toml"
+    other.write_text(edit_corner(LOCKED.read_text(), name, set_, drop=("res", "cap")))
+    found = corners.locked_files(folder)
+    assert found == [other, folder / "clock_nets.limits.toml"]
+    corners.check_pairing(corners.load(TABLE), found[1])
+    with pytest.raises(CornerError, match=f"corner {name}: RC corner"):
+        corners.check_pairing(corners.load(TABLE), found[0])
+
+
+def test_a_folder_without_a_locked_corner_fails(tmp_path):
+    (tmp_path / "reduction.limits.toml").write_text('kind = "models"\n')
+    with pytest.raises(CornerError, match="no limits file names a corner"):
+        corners.locked_files(tmp_path)

@@ -342,3 +342,53 @@ def test_build_repeats_committed_fixture(tmp_path):
     fixture = tmp_path / "seg_met2_100um.spice"
     extract.build(case, tmp_path / "layout", fixture)
     assert fixture.read_text().splitlines() == (HERE / "cases" / "seg_met2_100um.spice").read_text().splitlines()
+
+
+# loops
+
+def looped_case(start=20.0, end=60.0, offset=0.6, taps=(30.0, 80.0)):
+    sinks = tuple(cases.Sink("sky130_fd_sc_hd__dfxbp_1", "CLK", 1, tap) for tap in taps)
+    return cases.Case(name="ring", driver="sky130_fd_sc_hd__dlclkp_2", driver_pin="GCLK", sinks=sinks,
+                      trunk_layer="met1", trunk_width_um=0.14, segment_um=10.0,
+                      loop={"start_um": start, "end_um": end, "offset_um": offset})
+
+
+def test_a_loop_adds_a_wire_below_the_trunk_and_two_straps():
+    layout_plan = extract.plan(looped_case())
+    wire, *straps = layout_plan.shunt
+    origin = layout_plan.placed[0].tap[0]
+    assert (wire[0] + 14, wire[2] - 14) == (origin + 4000, origin + 12000)
+    assert (wire[1] + wire[3]) // 2 == extract.TRUNK_Y - 120
+    assert [(strap[0] + 14, strap[3]) for strap in straps] == [(origin + 4000, extract.TRUNK_Y),
+                                                               (origin + 12000, extract.TRUNK_Y)]
+    plain = extract.plan(placed_case([30.0, 80.0]))
+    assert layout_plan.route_um == pytest.approx(plain.route_um + 40.0 + 0.14 + 2 * (120 + 14) * extract.UNIT_UM)
+    assert "wire metal1" in extract.case_script(layout_plan).split("extract_bare")[1]
+
+
+@pytest.mark.parametrize("offset, fails", [(0.37, False), (0.365, True), (0.91, False), (0.915, True)])
+def test_a_loop_offset_at_and_past_the_channel_edges(offset, fails):
+    if fails:
+        with pytest.raises(ExtractError, match="leaves the channel"):
+            extract.plan(looped_case(offset=offset))
+    else:
+        assert extract.plan(looped_case(offset=offset)).shunt
+
+
+def test_a_strap_on_a_via_pad_fails():
+    with pytest.raises(ExtractError, match="a loop strap at 30 um touches a via pad"):
+        extract.plan(looped_case(start=30.0))
+
+
+def test_labels_keep_clear_of_the_straps():
+    layout_plan = extract.plan(looped_case())
+    origin = layout_plan.placed[0].tap[0]
+    joins = [origin + 4000, origin + 12000]
+    assert all(abs(x - join) > 2000 // 4 + extract.STUB for _, x, _ in layout_plan.labels for join in joins)
+
+
+def test_build_repeats_committed_loop_fixture(tmp_path):
+    case = cases.load()["dlclkp2_loop_fan4_300um"]
+    fixture = tmp_path / f"{case.name}.spice"
+    extract.build(case, tmp_path / "layout", fixture)
+    assert fixture.read_text().splitlines() == (HERE / "cases" / f"{case.name}.spice").read_text().splitlines()

@@ -621,7 +621,7 @@ def test_segment_without_partner_fails(tmp_path):
 
 def test_pair_with_equal_trunks_fails(tmp_path):
     table = tmp_path / "cases.toml"
-    table.write_text(cases.TABLE.read_text().replace("tap_um = 300.0", "tap_um = 100.0"))
+    table.write_text(cases.TABLE.read_text().replace("tap_um = 300.0}]", "tap_um = 100.0}]"))
     with pytest.raises(FixtureError, match="have trunks of one length"):
         segment_pairs(table)
 
@@ -670,3 +670,53 @@ def test_spicelib_comparison_names_a_value_it_reads_differently(tmp_path):
     problems = spicelib_disagreements(copy)
     assert len(problems) == 1
     assert problems[0].startswith(f"{copy}:{resistor.line}: {resistor.name} is ")
+
+
+# load on the driver
+
+def driver_load(case, subckt, library):
+    """Route capacitance plus the larger of each sink pin's rise and fall capacitance, and the driver's limit."""
+    cells = liberty.read_cells(library, sorted({case.driver, *(sink.cell for sink in case.sinks)}))
+    pins = []
+    for sink in case.sinks:
+        pin = cells[sink.cell].pins[sink.pin]
+        values = [value for value in (pin.rise_capacitance, pin.fall_capacitance, pin.capacitance) if value is not None]
+        if not values:
+            raise FixtureError(f"{library}: {sink.cell} pin {sink.pin} has no capacitance")
+        pins.append(max(values))
+    limit = cells[case.driver].pins[case.driver_pin].max_capacitance
+    if limit is None:
+        raise FixtureError(f"{library}: {case.driver} pin {case.driver_pin} has no max_capacitance")
+    return total_capacitance(subckt) + math.fsum(pins), limit
+
+
+def check_driver_load(case, subckt, library):
+    load, limit = driver_load(case, subckt, library)
+    if not load <= limit:
+        raise FixtureError(f"{subckt.path}:{subckt.line}: {case.name} loads {case.driver} {case.driver_pin} with "
+                           f"{load * 1e15:.2f} fF, over its max_capacitance of {limit * 1e15:.2f} fF in {library}")
+    return load, limit
+
+
+@pytest.mark.parametrize("corner", CORNER_IDS)
+@pytest.mark.parametrize("name", [case.name for case in cases.nets()])
+def test_net_is_within_the_driver_max_capacitance(name, corner):
+    case, corner = TABLE[name], CORNER_BY_NAME[corner]
+    check_driver_load(case, read_fixture(fixture_path(case))[f"{name}__{suffix(corner)}"], corner.liberty())
+
+
+@pytest.mark.parametrize("factor, fails", [(1 + 1e-6, True), (1 - 1e-6, False)])
+def test_driver_load_just_past_max_capacitance(tmp_path, factor, fails):
+    case, corner = TABLE["sdlclkp4_fan2_2800um"], CORNER_BY_NAME["ss_100C_1v60"]
+    path = fixture_path(case)
+    subckt = read_fixture(path)[f"{case.name}__max"]
+    load, limit = driver_load(case, subckt, corner.liberty())
+    capacitor = subckt.capacitors[0]
+    value = capacitor.value + (limit * factor - load)
+    copy = copy_with(path, tmp_path / path.name, {capacitor.line: element_line(capacitor, value)})
+    moved = netlist.read(copy)[subckt.name]
+    if fails:
+        with pytest.raises(FixtureError, match=re.escape(f"{copy}:{subckt.line}: {case.name} loads")):
+            check_driver_load(case, moved, corner.liberty())
+    else:
+        check_driver_load(case, moved, corner.liberty())

@@ -5,6 +5,7 @@ import pytest
 from nodred.netlist import NetlistError, check, parse_value, read
 
 BAD = Path(__file__).parent / "cases" / "bad"
+SUFFIX_FORMS = Path(__file__).parent / "cases" / "suffixes" / "suffix_forms.spice"
 
 BAD_FILES = {
     "after_end.spice": (7, "text after .end"),
@@ -17,10 +18,23 @@ BAD_FILES = {
     "empty.spice": (1, "file is empty"),
     "garbled_element.spice": (4, "garbled element line"),
     "nested_subckt.spice": (5, ".subckt inside subcircuit bad_nested__nom"),
+    "no_ports.spice": (2, "subcircuit bad_no_ports__nom has no port"),
     "no_subckt.spice": (3, "file holds no subcircuit"),
     "node_case.spice": (4, "nodes n1 and N1 differ only in case"),
     "stray_ends.spice": (6, ".ends without .subckt"),
     "truncated.spice": (6, "subcircuit bad_truncated__max has no .ends"),
+}
+
+# files that read but fail the fixture check: (driver, sinks, line, cause)
+FAILED_CHECKS = {
+    "driver_only.spice": ("drv_GCLK", [], 2, "no sink port, the net needs one or more besides driver drv_GCLK"),
+    "floating.spice": ("drv_GCLK", ["s1_CLK"], 7, "node n8 is not reached from drv_GCLK through resistors"),
+    "missing_driver.spice": ("drv_GCLK", ["s1_CLK", "s2_CLK"], 2, "port drv_GCLK is missing from the subcircuit"),
+    "missing_sink.spice": ("drv_GCLK", ["s1_CLK", "s2_CLK"], 2, "port s2_CLK is missing from the subcircuit"),
+    "negative_capacitance.spice": ("drv_GCLK", ["s1_CLK"], 5,
+                                   "node n1 has total grounded capacitance -2.5e-16 F (lines 5, 7)"),
+    "negative_resistor.spice": ("drv_GCLK", ["s1_CLK"], 4, "resistor R2 is -12.5 ohm"),
+    "zero_resistor.spice": ("drv_GCLK", ["s1_CLK"], 4, "resistor R2 is 0 ohm"),
 }
 
 SINKS = ["s1_CLK", "s2_CLK"]
@@ -148,8 +162,44 @@ def test_bad_file_is_refused(name):
     assert fragment in str(caught.value)
 
 
+@pytest.mark.parametrize("name", sorted(FAILED_CHECKS))
+def test_bad_file_fails_the_check(name):
+    driver, sinks, line, cause = FAILED_CHECKS[name]
+    path = BAD / name
+    subckt, = read(path).values()
+    with pytest.raises(NetlistError) as caught:
+        check(subckt, driver, sinks)
+    assert f"{path}:{line}: {cause}" in caught.value.problems
+    assert f"\n{path}:{line}: {cause}" in str(caught.value)
+
+
 def test_bad_corpus_is_listed():
-    assert sorted(path.name for path in BAD.iterdir()) == sorted(BAD_FILES)
+    assert sorted(path.name for path in BAD.iterdir()) == sorted(BAD_FILES | FAILED_CHECKS)
+
+
+@pytest.mark.parametrize("element, value", [
+    ("R1", 9.3),
+    ("R2", 12.5),
+    ("R3", 8.1),
+    ("R4", 10.5),
+    ("R5", 7.5),
+    ("C1", 1.2e-15),
+    ("C2", 1.2e-15),
+    ("C3", 1.2e-15),
+    ("C4", 1.2e-15),
+    ("C5", 1.2e-15),
+    ("C6", 0.5e-15),
+    ("C7", 0.4e-15),
+])
+def test_suffix_forms_file_value(element, value):
+    subckt = read(SUFFIX_FORMS)["suffix_forms__nom"]
+    found = {item.name: item.value for item in subckt.elements()}
+    assert found[element] == pytest.approx(value, rel=1e-15, abs=0)
+
+
+def test_suffix_forms_file_passes_the_check():
+    subckt = read(SUFFIX_FORMS)["suffix_forms__nom"]
+    check(subckt, "drv_GCLK", ["s1_CLK", "s2_CLK", "s3_CLK"])
 
 
 @pytest.mark.parametrize("line, fragment", [
@@ -169,6 +219,22 @@ def test_line_faults_are_refused(tmp_path, line, fragment):
         read(path)
     assert str(caught.value).startswith(f"{path}:4: ")
     assert fragment in str(caught.value)
+
+
+def test_subckt_with_one_port_is_read(tmp_path):
+    path = write(tmp_path, ".subckt one a\nC1 a 0 1f\n.ends one\n")
+    assert read(path)["one"].ports == ["a"]
+
+
+@pytest.mark.parametrize("line, fragment", [
+    (".subckt one", "subcircuit one has no port"),
+    (".subckt", "garbled .subckt line"),
+])
+def test_subckt_without_port_is_refused(tmp_path, line, fragment):
+    path = write(tmp_path, f"* no port\n{line}\nC1 a 0 1f\n.ends one\n")
+    with pytest.raises(NetlistError) as caught:
+        read(path)
+    assert str(caught.value).startswith(f"{path}:2: {fragment}")
 
 
 def test_continuation_without_line_is_refused(tmp_path):
@@ -221,6 +287,17 @@ def test_slightly_negative_node_capacitance_fails(tmp_path):
 def test_zero_node_capacitance_passes(tmp_path):
     subckt, _ = fixture_net(tmp_path, c1a="1f", c1b="-1f")
     check(subckt, "drv_GCLK", SINKS)
+
+
+def test_one_sink_passes(tmp_path):
+    path = write(tmp_path, ".subckt one drv_GCLK s1_CLK\nR1 drv_GCLK s1_CLK 9.3\nC1 s1_CLK 0 1.2f\n.ends one\n")
+    check(read(path)["one"], "drv_GCLK", ["s1_CLK"])
+
+
+def test_no_sink_fails(tmp_path):
+    subckt, path = fixture_net(tmp_path, ports="drv_GCLK")
+    message = check_message(subckt, sinks=[])
+    assert f"{path}:2: no sink port, the net needs one or more besides driver drv_GCLK" in message
 
 
 def test_missing_port_fails(tmp_path):

@@ -84,38 +84,38 @@ R28 trunk_20 trunk_21 1.78571
 R29 trunk_21 trunk_22 1.78571
 R30 trunk_22 trunk_23 1.78571
 R31 trunk_23 trunk_24 1.78571
-C1 drv_GCLK 0 1.556872e-16
-C2 n1 0 3.398691e-16
-C3 n2 0 3.577417e-16
-C4 n3 0 3.398691e-16
-C5 s1_CLK 0 1.879872e-16
-C6 s2_CLK 0 2.014016e-16
-C7 s3_GATE 0 1.499676e-16
-C8 s4_CLK 0 2.632993e-16
-C9 trunk_1 0 3.502027e-16
-C10 trunk_2 0 1.558124e-16
-C11 trunk_3 0 1.558124e-16
-C12 trunk_4 0 1.558124e-16
-C13 trunk_5 0 1.558124e-16
-C14 trunk_6 0 1.480218e-16
-C15 trunk_7 0 1.636033e-16
-C16 trunk_8 0 1.558124e-16
-C17 trunk_9 0 1.558124e-16
-C18 trunk_10 0 1.558124e-16
-C19 trunk_11 0 1.558124e-16
-C20 trunk_12 0 1.579550e-16
-C21 trunk_13 0 1.536702e-16
-C22 trunk_14 0 1.558124e-16
-C23 trunk_15 0 1.558124e-16
-C24 trunk_16 0 1.558124e-16
-C25 trunk_17 0 1.558124e-16
-C26 trunk_18 0 1.503591e-16
-C27 trunk_19 0 1.612660e-16
-C28 trunk_20 0 1.558124e-16
-C29 trunk_21 0 1.558124e-16
-C30 trunk_22 0 1.558124e-16
-C31 trunk_23 0 1.558124e-16
-C32 trunk_24 0 3.881643e-16
+C1 drv_GCLK 0 1.556871e-16
+C2 n1 0 3.398689e-16
+C3 n2 0 3.577415e-16
+C4 n3 0 3.398689e-16
+C5 s1_CLK 0 1.879873e-16
+C6 s2_CLK 0 2.014014e-16
+C7 s3_GATE 0 1.499675e-16
+C8 s4_CLK 0 2.632991e-16
+C9 trunk_1 0 3.502024e-16
+C10 trunk_2 0 1.558126e-16
+C11 trunk_3 0 1.558126e-16
+C12 trunk_4 0 1.558126e-16
+C13 trunk_5 0 1.558126e-16
+C14 trunk_6 0 1.480220e-16
+C15 trunk_7 0 1.636032e-16
+C16 trunk_8 0 1.558126e-16
+C17 trunk_9 0 1.558126e-16
+C18 trunk_10 0 1.558126e-16
+C19 trunk_11 0 1.558126e-16
+C20 trunk_12 0 1.579549e-16
+C21 trunk_13 0 1.536700e-16
+C22 trunk_14 0 1.558126e-16
+C23 trunk_15 0 1.558126e-16
+C24 trunk_16 0 1.558126e-16
+C25 trunk_17 0 1.558126e-16
+C26 trunk_18 0 1.503590e-16
+C27 trunk_19 0 1.612659e-16
+C28 trunk_20 0 1.558126e-16
+C29 trunk_21 0 1.558126e-16
+C30 trunk_22 0 1.558126e-16
+C31 trunk_23 0 1.558126e-16
+C32 trunk_24 0 3.881640e-16
 .ends dlclkp2_fan4_60um__nom
 .subckt dlclkp2_fan4_60um__max drv_GCLK s1_CLK s2_CLK s3_GATE s4_CLK
 R1 drv_GCLK trunk_1 19.2114

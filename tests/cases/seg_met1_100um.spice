@@ -59,8 +59,8 @@ R7 trunk_5 trunk_6 10.3571
 R8 trunk_6 trunk_7 10.3571
 R9 trunk_7 trunk_8 10.3571
 R10 trunk_8 trunk_9 10.3571
-C1 drv_GCLK 0 4.091085e-16
-C2 s1_CLK 0 5.694154e-16
+C1 drv_GCLK 0 4.091093e-16
+C2 s1_CLK 0 5.694153e-16
 C3 trunk_1 0 1.591433e-15
 C4 trunk_2 0 1.040339e-15
 C5 trunk_3 0 1.040339e-15

@@ -56,37 +56,37 @@ R27 trunk_25 trunk_26 8.92857
 R28 trunk_26 trunk_27 8.92857
 R29 trunk_27 trunk_28 8.92857
 R30 trunk_28 trunk_29 8.92857
-C1 drv_GCLK 0 4.694702e-16
-C2 s1_CLK 0 5.905980e-16
-C3 trunk_1 0 1.169432e-15
-C4 trunk_2 0 8.451372e-16
-C5 trunk_3 0 8.451372e-16
-C6 trunk_4 0 8.451372e-16
-C7 trunk_5 0 8.451372e-16
-C8 trunk_6 0 8.451372e-16
-C9 trunk_7 0 8.451372e-16
-C10 trunk_8 0 8.451372e-16
-C11 trunk_9 0 8.451372e-16
-C12 trunk_10 0 8.451372e-16
-C13 trunk_11 0 8.451372e-16
-C14 trunk_12 0 8.451372e-16
-C15 trunk_13 0 8.451372e-16
-C16 trunk_14 0 8.451372e-16
-C17 trunk_15 0 8.451372e-16
-C18 trunk_16 0 8.451372e-16
-C19 trunk_17 0 8.451372e-16
-C20 trunk_18 0 8.451372e-16
-C21 trunk_19 0 8.451372e-16
-C22 trunk_20 0 8.451372e-16
-C23 trunk_21 0 8.451372e-16
-C24 trunk_22 0 8.451372e-16
-C25 trunk_23 0 8.451372e-16
-C26 trunk_24 0 8.451372e-16
-C27 trunk_25 0 8.451372e-16
-C28 trunk_26 0 8.451372e-16
-C29 trunk_27 0 8.451372e-16
-C30 trunk_28 0 8.451372e-16
-C31 trunk_29 0 1.189322e-15
+C1 drv_GCLK 0 4.694703e-16
+C2 s1_CLK 0 5.905981e-16
+C3 trunk_1 0 1.169430e-15
+C4 trunk_2 0 8.451373e-16
+C5 trunk_3 0 8.451373e-16
+C6 trunk_4 0 8.451373e-16
+C7 trunk_5 0 8.451373e-16
+C8 trunk_6 0 8.451373e-16
+C9 trunk_7 0 8.451373e-16
+C10 trunk_8 0 8.451373e-16
+C11 trunk_9 0 8.451373e-16
+C12 trunk_10 0 8.451373e-16
+C13 trunk_11 0 8.451373e-16
+C14 trunk_12 0 8.451373e-16
+C15 trunk_13 0 8.451373e-16
+C16 trunk_14 0 8.451373e-16
+C17 trunk_15 0 8.451373e-16
+C18 trunk_16 0 8.451373e-16
+C19 trunk_17 0 8.451373e-16
+C20 trunk_18 0 8.451373e-16
+C21 trunk_19 0 8.451373e-16
+C22 trunk_20 0 8.451373e-16
+C23 trunk_21 0 8.451373e-16
+C24 trunk_22 0 8.451373e-16
+C25 trunk_23 0 8.451373e-16
+C26 trunk_24 0 8.451373e-16
+C27 trunk_25 0 8.451373e-16
+C28 trunk_26 0 8.451373e-16
+C29 trunk_27 0 8.451373e-16
+C30 trunk_28 0 8.451373e-16
+C31 trunk_29 0 1.189320e-15
 .ends seg_met1_300um__nom
 .subckt seg_met1_300um__max drv_GCLK s1_CLK
 R1 drv_GCLK trunk_1 42.4174
@@ -149,7 +149,7 @@ C27 trunk_25 0 1.041267e-15
 C28 trunk_26 0 1.041267e-15
 C29 trunk_27 0 1.041267e-15
 C30 trunk_28 0 1.041267e-15
-C31 trunk_29 0 1.616116e-15
+C31 trunk_29 0 1.616118e-15
 .ends seg_met1_300um__max
 .subckt seg_met1_300um__min drv_GCLK s1_CLK
 R1 drv_GCLK trunk_1 12.9919

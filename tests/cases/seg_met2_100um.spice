@@ -59,16 +59,16 @@ R7 trunk_5 trunk_6 10.3571
 R8 trunk_6 trunk_7 10.3571
 R9 trunk_7 trunk_8 10.3571
 R10 trunk_8 trunk_9 10.3571
-C1 drv_GCLK 0 3.549877e-16
-C2 s1_CLK 0 4.873056e-16
+C1 drv_GCLK 0 3.549884e-16
+C2 s1_CLK 0 4.873055e-16
 C3 trunk_1 0 1.410511e-15
-C4 trunk_2 0 9.631147e-16
-C5 trunk_3 0 9.631147e-16
-C6 trunk_4 0 9.631147e-16
-C7 trunk_5 0 9.631147e-16
-C8 trunk_6 0 9.631147e-16
-C9 trunk_7 0 9.631147e-16
-C10 trunk_8 0 9.631147e-16
+C4 trunk_2 0 9.631146e-16
+C5 trunk_3 0 9.631146e-16
+C6 trunk_4 0 9.631146e-16
+C7 trunk_5 0 9.631146e-16
+C8 trunk_6 0 9.631146e-16
+C9 trunk_7 0 9.631146e-16
+C10 trunk_8 0 9.631146e-16
 C11 trunk_9 0 1.440917e-15
 .ends seg_met2_100um__max
 .subckt seg_met2_100um__min drv_GCLK s1_CLK

@@ -1,0 +1,108 @@
+import subprocess
+
+import pytest
+
+from nodred import cases, flow, report
+
+BARS = flow.limits()
+SMALL = cases.ROOT / "tests" / "cases" / "extract" / "cases.toml"
+
+
+def entry(loop=False, ratio=0.7):
+    return {"sinks": {"s1_CLK": {"elmore": 1e-12, "t50_ngspice": ratio * 1e-12, "t50_over_elmore": ratio,
+                                 "first_moment_error_pct": 1e-9, "step_t50_error_pct": 2e-3}},
+            "terminations": {"s1_CLK": 1.8e-15}, "total_capacitance": 1e-14, "total_capacitance_ngspice": 1e-14,
+            "total_capacitance_error_pct": 0.0, "pi": {"near": 1e-15, "resistance": 10.0, "far": 9e-15},
+            "poles": 3, "slowest_pole": -1e12, "worst_sink": "s1_CLK", "rise_time": 1e-15, "loop": loop,
+            "misses": []}
+
+
+def results(nets):
+    return {"corners": {"tt_025C_1v80": nets}, "ngspice": "45", "limits": BARS}
+
+
+def git(folder, *words):
+    subprocess.run(["git", "-C", str(folder), *words], check=True, capture_output=True,
+                   env={"GIT_AUTHOR_NAME": "t", "GIT_AUTHOR_EMAIL": "t@t", "GIT_COMMITTER_NAME": "t",
+                        "GIT_COMMITTER_EMAIL": "t@t", "HOME": str(folder), "PATH": "/usr/bin:/bin"})
+
+
+# the run that made the figures
+
+def test_a_run_on_named_nets_names_them_and_its_command():
+    made = results({"dlclkp2_fan2_20um": entry(), "dlclkp2_fan4_60um": entry()})
+    command = report.command(["run", "dlclkp2_fan2_20um", "dlclkp2_fan4_60um", "--jobs", "2"], {})
+    assert command == "`nodred run dlclkp2_fan2_20um dlclkp2_fan4_60um --jobs 2`"
+    text = report.text(made, command, "abc1234", "2026-12-19")
+    assert "made by `nodred run dlclkp2_fan2_20um dlclkp2_fan4_60um --jobs 2` at commit abc1234 on 2026-12-19" in text
+    assert "Simulated: dlclkp2_fan2_20um, dlclkp2_fan4_60um at tt_025C_1v80." in text
+    assert "`make`" not in text
+    left = [case.name for case in cases.nets() if case.name not in ("dlclkp2_fan2_20um", "dlclkp2_fan4_60um")]
+    assert "Not simulated: " + ", ".join(left) + "." in text
+
+
+@pytest.mark.parametrize("caller, said", [("make", "`nodred run --jobs 2`, called by `make`,"),
+                                          ("make full", "`nodred run --jobs 2`, called by `make full`,"),
+                                          ("", "`nodred run --jobs 2`")])
+def test_the_make_target_that_called_the_run_is_named(caller, said):
+    assert report.command(["run", "--jobs", "2"], {"NODRED_CALLER": caller}) == said
+
+
+def test_a_tree_with_changes_is_marked(tmp_path):
+    git(tmp_path, "init", "-q")
+    (tmp_path / "a.txt").write_text("one\n")
+    git(tmp_path, "add", "a.txt")
+    git(tmp_path, "commit", "-q", "-m", "one")
+    clean = report.commit(tmp_path)
+    assert clean and " " not in clean
+    (tmp_path / "a.txt").write_text("two\n")
+    assert report.commit(tmp_path) == f"{clean} with uncommitted changes"
+    git(tmp_path, "checkout", "-q", "a.txt")
+    (tmp_path / "new.spice").write_text("* new\n")
+    assert report.commit(tmp_path) == f"{clean} with uncommitted changes"
+
+
+def test_a_folder_outside_git_is_said_so(tmp_path):
+    assert report.commit(tmp_path) == "none (not a git tree)"
+
+
+# segments
+
+def test_a_table_without_segments_writes_no_segment_sentence(tmp_path):
+    table = tmp_path / "cases.toml"
+    text = SMALL.read_text()
+    table.write_text(text[:text.index("[[segment]]")])
+    assert cases.segments(table) == []
+    written = report.text(results({"two_sinks": entry()}), "`nodred run`", "abc1234", "2026-12-19", table)
+    assert "segment" not in written.lower()
+    assert "Not simulated: none of the case table." in written
+
+
+def test_the_segments_are_named_when_they_exist_and_were_not_run():
+    written = report.text(results({"dlclkp2_fan4_60um": entry()}), "`nodred run`", "abc1234", "2026-12-19")
+    names = ", ".join(case.name for case in cases.segments())
+    assert f"The segments {names} check the extracted resistance" in written
+
+
+def test_a_segment_that_was_run_is_not_called_unsimulated():
+    written = report.text(results({"seg_met1_100um": entry()}), "`nodred run seg_met1_100um`", "abc1234",
+                          "2026-12-19")
+    assert "Simulated: seg_met1_100um at tt_025C_1v80." in written
+    sentence = next(line for line in written.splitlines() if line.startswith("The segments"))
+    assert "seg_met1_100um" not in sentence
+
+
+# loops
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_loop_ratio_stands_apart_from_the_trees(order):
+    nets = [("tree_net", entry(ratio=0.75)), ("loop_net", entry(loop=True, ratio=1.2))][::order]
+    written = report.text(results(dict(nets)), "`nodred run`", "abc1234", "2026-12-19")
+    row = next(line for line in written.splitlines() if line.startswith("| tt_025C_1v80"))
+    assert row.endswith("| 0.7500 (tree_net s1_CLK) | 1.2000 (loop_net s1_CLK) |")
+
+
+def test_a_run_without_a_loop_says_so():
+    written = report.text(results({"tree_net": entry()}), "`nodred run`", "abc1234", "2026-12-19")
+    row = next(line for line in written.splitlines() if line.startswith("| tt_025C_1v80"))
+    assert row.endswith("| no loop |")
