@@ -6,10 +6,10 @@ from . import cases as case_table
 from .cases import ROOT
 
 
-def _chosen(args):
+def _chosen(args, every=case_table.nets):
     table = case_table.load()
     if args.all:
-        return list(table.values())
+        return every()
     if not args.names:
         return case_table.sample()
     if unknown := [name for name in args.names if name not in table]:
@@ -20,7 +20,7 @@ def _chosen(args):
 def extract(args):
     from . import extract as extraction
 
-    for case in _chosen(args):
+    for case in _chosen(args, every=lambda: list(case_table.load().values())):
         fixture = ROOT / "tests" / "cases" / f"{case.name}.spice"
         networks = extraction.build(case, ROOT / "build" / "layout" / case.name, fixture)
         sizes = ", ".join(f"{net.corner} {len(net.resistors)} R {net.route_af / 1000:.3f} fF" for net in networks)
@@ -38,7 +38,7 @@ def run(args):
             state = "; ".join(figures["misses"]) or "within limits, model written"
             print(f"{corner} {name}: worst sink {figures['worst_sink']}, "
                   f"first moment error up to {worst['first_moment_error_pct']:.2e} %, {state}")
-    report.write(results, args.all)
+    report.write(results)
 
     # a missed net stands in signoff/pending by name until it passes
     unlisted, stale = flow.unlisted(results, ROOT / "signoff" / "pending")
@@ -68,6 +68,79 @@ def pending(args):
     return bool(gates)
 
 
+def load(args):
+    import json
+    import os
+    import tempfile
+
+    from . import moments, netlist
+    from .descriptor import stamp
+
+    path = Path(args.file)
+    out = Path(args.out) if args.out else ROOT / "build" / "loaded" / f"{path.stem}.json"
+    try:
+        circuits = netlist.read(path)
+    except OSError as error:
+        raise netlist.NetlistError(f"{path}: cannot read the file ({error.strerror})") from None
+
+    summary = {}
+    for name, subckt in circuits.items():
+        driver = args.driver or subckt.ports[0]
+        sinks = args.sinks or [port for port in subckt.ports if port != driver]
+
+        # fixture check, leading with its first problem
+        try:
+            netlist.check(subckt, driver, sinks)
+        except netlist.NetlistError as error:
+            raise netlist.NetlistError("\n".join([*error.problems, str(error).splitlines()[0]])) from None
+
+        # moments with bare sink pins
+        try:
+            found = moments.moments(stamp(subckt, driver, sinks, {sink: 0.0 for sink in sinks}), 1)
+            worst = moments.worst_sink(found.elmore)
+        except netlist.NetlistError:
+            raise
+        except (ValueError, ArithmeticError) as error:
+            raise netlist.NetlistError(f"{subckt.path}:{subckt.line}: {error}") from None
+
+        nodes = {node for element in subckt.elements() for node in element.nodes} | set(subckt.ports)
+        summary[name] = {
+            "line": subckt.line,
+            "driver": driver,
+            "sinks": sinks,
+            "nodes": len(nodes - {netlist.GROUND}),
+            "resistors": len(subckt.resistors),
+            "capacitors": len(subckt.capacitors),
+            "total_capacitance": found.admittance[0],
+            "elmore": found.elmore,
+            "worst_sink": worst,
+        }
+
+    # write through a temporary file and rename it, because a refused or broken run
+    # must leave any older summary as it was and no partial one
+    out.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=f".{out.name}.", suffix=".tmp", dir=out.parent)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            json.dump({"file": str(path), "subcircuits": summary}, stream, indent=2)
+            stream.write("\n")
+
+        # mkstemp makes the file readable by its owner only
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, out)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+    for name, figures in summary.items():
+        worst = figures["worst_sink"]
+        count = len(figures["sinks"])
+        print(f"{name}: {figures['driver']} to {count} sink{'' if count == 1 else 's'}, {figures['nodes']} nodes, "
+              f"{figures['resistors']} R, {figures['capacitors']} C, "
+              f"{figures['total_capacitance'] * 1e15:.4g} fF, worst sink {worst} "
+              f"Elmore {figures['elmore'][worst] * 1e12:.4g} ps")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nodred")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -79,7 +152,7 @@ def main(argv=None):
 
     one = commands.add_parser("run", help="nets, analysis, ngspice proofs, models and report")
     one.add_argument("names", nargs="*")
-    one.add_argument("--all", action="store_true", help="every case of the table")
+    one.add_argument("--all", action="store_true", help="every net of the table, segments left out")
     one.add_argument("--jobs", type=int, default=2, help="ngspice processes at once, one thread each")
     one.set_defaults(run=run)
 
@@ -90,11 +163,21 @@ def main(argv=None):
     one = commands.add_parser("pending", help="print signoff/pending and fail on an accuracy gate there")
     one.set_defaults(run=pending)
 
+    one = commands.add_parser("load", help="read and check a net file and write its Elmore summary")
+    one.add_argument("file")
+    one.add_argument("--driver", metavar="PORT", help="driver port, the first port of each subcircuit if not given")
+    one.add_argument("--sink", dest="sinks", metavar="PORT", nargs="+", action="extend",
+                     help="sink ports, the other ports in order if not given")
+    one.add_argument("--out", metavar="PATH", help="summary file, build/loaded/STEM.json if not given")
+    one.set_defaults(run=load)
+
     args = parser.parse_args(argv)
     try:
         failed = args.run(args)
     except (ValueError, RuntimeError, OSError, ArithmeticError) as error:
-        print(f"nodred {args.command}: {error}", file=sys.stderr)
+        # one line, even for a message that lists its problems on lines of their own
+        cause = " ".join(line.strip() for line in str(error).splitlines() if line.strip())
+        print(f"nodred {args.command}: {cause}", file=sys.stderr)
         return 1
     return 1 if failed else 0
 

@@ -29,7 +29,6 @@ class Descriptor:
     B: sp.csc_matrix
     sink_index: dict[str, int]
     G_dx: sp.csr_matrix
-    C_dx: sp.csr_matrix
     G_dd: float
     C_dd: float
     terminations: dict[str, float]
@@ -176,7 +175,6 @@ def stamp(subckt, driver, sinks, terminations):
         B=sp.hstack([-nodal_g[1:, [0]], incidence], format="csc"),
         sink_index=sink_index,
         G_dx=sp.csr_matrix(nodal_g[[0], 1:]),
-        C_dx=sp.csr_matrix(nodal_c[[0], 1:]),
         G_dd=float(nodal_g[0, 0]),
         C_dd=float(nodal_c[0, 0]),
         terminations=dict(terminations),

@@ -22,9 +22,21 @@ class FlowError(RuntimeError):
     pass
 
 
+def spec_rows(path=LIMITS):
+    """The [[spec]] rows of a limits file, each with a name and a figure."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise FlowError(f"{path}: {error}") from None
+    for index, row in enumerate(rows, 1):
+        if not isinstance(row.get("name"), str) or not isinstance(row.get("figure"), str):
+            raise FlowError(f"{path}: [[spec]] row {index} needs a name and a figure")
+    return rows
+
+
 def limits(path=LIMITS):
     """{figure: max} of the locked [[spec]] rows."""
-    rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    rows = spec_rows(path)
     found = {row["figure"]: row["max"] for row in rows if "max" in row}
     wanted = ("moments.first_moment_error_pct", "moments.total_capacitance_error_pct",
               "elmore.t50_over_elmore", "poles.step_t50_error_pct")
@@ -76,8 +88,10 @@ def terminations(case, corner_name):
         if pin != sink.pin:
             raise FlowError(f"{case.name}: {sink.cell} has clock pin {pin} in {library}, the case table says {sink.pin}")
         value = cells[sink.cell].pins[pin].rise_capacitance
-        if value is None or not value > 0:
+        if value is None:
             raise FlowError(f"{library}: {sink.cell} pin {pin} has no rise_capacitance")
+        if not value > 0:
+            raise FlowError(f"{library}: {sink.cell} pin {pin} has a rise_capacitance of {value!r} F, which is not positive")
         loads[port] = value
     return loads, library
 
@@ -213,7 +227,7 @@ def pending_rows(path):
 
 def accuracy_rows(rows, limits_path=LIMITS):
     """Rows that would leave an accuracy gate of the locked specification open."""
-    specs = tomllib.loads(Path(limits_path).read_text()).get("spec", [])
+    specs = spec_rows(limits_path)
     gates = [spec["name"] for spec in specs if not spec.get("stretch")]
     gates += [spec["figure"].rpartition(".")[2] for spec in specs if not spec.get("stretch")]
     stretch = {spec["name"] for spec in specs if spec.get("stretch")}
@@ -253,7 +267,8 @@ def _prove_job(job):
 def run(chosen, jobs, out=BUILD):
     """Nets, analysis, ngspice proofs and models of the chosen cases at every corner."""
     corners = corner_table.load()
-    corner_table.check_pairing(corners)
+    for locked in corner_table.locked_files():
+        corner_table.check_pairing(corners, locked)
     bars = limits()
     paths = write_nets(chosen, corners, out / "nets")
     by_corner = {corner.name: {case.name: paths[corner.name, case.name] for case in chosen} for corner in corners}
@@ -288,6 +303,9 @@ def run(chosen, jobs, out=BUILD):
 
 def bench(kind):
     """Print one bench's figures for the nets that signoff hands over, at its corner."""
+    names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR")
+    if missing := [name for name in names if not os.environ.get(name)]:
+        raise FlowError(f"the bench runs under signoff, which sets {', '.join(missing)}")
     netlist_file, header = Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"])
     corner_name, vdd, folder = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"])
     files = re.findall(r'(?m)^\.include\s+"([^"]+)"', netlist_file.read_text())

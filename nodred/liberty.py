@@ -28,7 +28,7 @@ _DIRECTIONS = ("input", "output", "inout", "internal")
 _PIN_CAPS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")
 
 
-class LibertyError(Exception):
+class LibertyError(ValueError):
     """A Liberty file that is missing, garbled or lacks what was asked for."""
 
     def __init__(self, path, line, message):
@@ -69,23 +69,23 @@ def kit_library(corner: str, pdk_root: str | os.PathLike | None = None) -> Path:
     """Path of the kit Liberty file for a corner such as tt_025C_1v80."""
     if not isinstance(corner, str) or not re.fullmatch(r"[A-Za-z0-9_]+", corner):
         raise LibertyError(None, None, f"not a Liberty corner name: {corner!r}")
+    relative = Path(KIT_VARIANT) / "libs.ref" / KIT_LIBRARY / "lib" / f"{KIT_LIBRARY}__{corner}.lib"
     if pdk_root is None:
         pdk_root = os.environ.get("PDK_ROOT")
         if not pdk_root:
             raise LibertyError(
-                None, None, "PDK_ROOT is not set; it must name the directory holding sky130A"
+                relative, None, "PDK_ROOT is not set, and it must name the directory holding sky130A"
             )
     root = Path(pdk_root)
-    lib_dir = root / KIT_VARIANT / "libs.ref" / KIT_LIBRARY / "lib"
-    path = lib_dir / f"{KIT_LIBRARY}__{corner}.lib"
+    path = root / relative
     if not path.is_file():
         if not root.is_dir():
             why = f"the kit root {root} does not exist"
-        elif not lib_dir.is_dir():
-            why = f"the kit root {root} has no {KIT_VARIANT}/libs.ref/{KIT_LIBRARY}/lib"
+        elif not path.parent.is_dir():
+            why = f"the kit root {root} has no {relative.parent}"
         else:
             why = f"the kit has no Liberty file for corner {corner!r}"
-        raise LibertyError(None, None, f"no kit Liberty file {path}: {why}")
+        raise LibertyError(path, None, f"no such kit Liberty file, because {why}")
     return path
 
 
@@ -275,7 +275,8 @@ def _parse_body(lexer, group, stop_at_cell=False):
 
 # library header, cell index and cells
 
-_CELL_HEAD = re.compile(r"^[ \t]*cell[ \t]*\(", re.M)
+# a stray mark where the parenthesis belongs still makes a cell head, so that its line is named
+_CELL_HEAD = re.compile(r"^[ \t]*cell[ \t]*[(){};,]", re.M)
 _COMMENT = re.compile(r"/\*.*?\*/", re.S)
 
 
@@ -420,7 +421,7 @@ class _Library:
             if not pin_group.args:
                 raise LibertyError(self.path, pin_group.line, "pin group has no name")
             props = dict(inherited)
-            props.update(self._pin_attrs(pin_group, capacitance_unit))
+            props.update(self._pin_attrs(pin_group, capacitance_unit, group.args[0]))
             if "direction" not in props:
                 raise LibertyError(
                     self.path, pin_group.line,
@@ -440,7 +441,7 @@ class _Library:
             if sub.name == "pin":
                 add(sub, {})
             elif sub.name in ("bus", "bundle"):
-                inherited = self._pin_attrs(sub, capacitance_unit)
+                inherited = self._pin_attrs(sub, capacitance_unit, group.args[0])
                 for member in sub.groups:
                     if member.name == "pin":
                         add(member, inherited)
@@ -449,10 +450,10 @@ class _Library:
             time_unit=time_unit, capacitance_unit=capacitance_unit,
         )
 
-    def _pin_attrs(self, pin_group: _Group, unit: float) -> dict:
+    def _pin_attrs(self, pin_group: _Group, unit: float, cell: str) -> dict:
         props: dict = {}
         seen: dict[str, int] = {}
-        what = f"{pin_group.name} {', '.join(pin_group.args)!r}"
+        what = f"cell {cell!r} {pin_group.name} {', '.join(pin_group.args)!r}"
         for attr in pin_group.attrs:
             if attr.name not in ("direction", "clock") + _PIN_CAPS:
                 continue

@@ -26,13 +26,10 @@ def state_moments(descriptor, count, lu=None):
 
 
 def admittance_moments(descriptor, states):
-    """y1, y2, y3 of the driver pin admittance from state moments m0 to m3."""
+    """y1, y2, y3 of the driver pin admittance from state moments m1 to m3."""
     driver_g = descriptor.G_dx.toarray().ravel()
-    driver_c = descriptor.C_dx.toarray().ravel()
-    values = []
-    for k in (1, 2, 3):
-        value = driver_g @ states[:, k] + driver_c @ states[:, k - 1]
-        values.append(float(value + (descriptor.C_dd if k == 1 else 0.0)))
+    values = [float(driver_g @ states[:, k]) for k in (1, 2, 3)]
+    values[0] += descriptor.C_dd
     return tuple(values)
 
 

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 from pathlib import Path
@@ -20,13 +21,42 @@ def _variant(style):
     return match[1], match[2]
 
 
+def _number(word):
+    value = float(word)
+    if not math.isfinite(value):
+        raise ValueError(word)
+    return value
+
+
+def _entry(words):
+    """(key, value) of a resist, defaultareacap or defaultperimeter line, or None for a resist of None."""
+
+    # resist takes an optional fourth word after its value, which is not the value
+    if words[0] == "resist":
+        if not 3 <= len(words) <= 4:
+            raise ValueError(words)
+        if words[2] == "None":
+            return None
+        for word in words[3:]:
+            _number(word)
+        return ("resist", words[1]), _number(words[2])
+    if not 4 <= len(words) <= 6:
+        raise ValueError(words)
+    return tuple(words[:-1]), _number(words[-1])
+
+
 def extract_values(style, path=None):
-    """{(keyword, types, plane): [values]} of one extraction style and variant, as Magic reads them."""
+    """{(keyword, types, plane): value} of one extraction style and variant, as Magic reads them.
+
+    Magic checks the word count of every line but reads the numbers of its own style only. Here the
+    resist and capacitance lines of every style and variant must parse, so that a garbled kit file
+    fails whichever style is asked for.
+    """
     path = Path(path or kit_techfile())
     if not path.is_file():
         raise TechError(f"{path}: missing")
     name, variant = _variant(style)
-    values, section, inside, active = {}, None, False, True
+    values, section, inside, found, active = {}, None, False, False, True
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         words = line.split("#", 1)[0].split()
         if not words:
@@ -37,12 +67,9 @@ def extract_values(style, path=None):
         if words[0] == "end":
             break
         if words[0] == "style":
-            if inside:
-                break
-            inside = words[1] == name
+            inside = words[1:2] == [name]
+            found = found or inside
             active = True
-            continue
-        if not inside:
             continue
         if words[0] == "variants":
             listed = re.findall(r"\((\w*)\)", " ".join(words[1:]))
@@ -50,16 +77,14 @@ def extract_values(style, path=None):
                 raise TechError(f"{path}:{number}: unreadable variants line")
             active = words[1:] == ["*"] or variant in listed
             continue
-        if active and words[0] in ("resist", "defaultareacap", "defaultperimeter"):
-            if words[0] == "resist" and words[2:3] == ["None"]:
-                continue
+        if words[0] in ("resist", "defaultareacap", "defaultperimeter"):
             try:
-                key = (words[0], *words[1:-1]) if words[0] != "resist" else ("resist", words[1])
-                number_words = words[-1:] if words[0] != "resist" else words[2:3]
-                values[key] = float(number_words[0])
-            except (IndexError, ValueError):
+                entry = _entry(words)
+            except ValueError:
                 raise TechError(f"{path}:{number}: unreadable line: {line.strip()}") from None
-    if not inside:
+            if entry is not None and inside and active:
+                values[entry[0]] = entry[1]
+    if not found:
         raise TechError(f"{path}: no extraction style {name}")
     return values
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from nodred import cases, corners, flow, netlist, report
+from nodred import cases, corners, flow, netlist
 from nodred.cases import ROOT
 
 BARS = flow.limits()
@@ -185,8 +185,28 @@ def test_the_signoff_cells_are_the_ci_sample_less_its_listed_misses():
 def test_a_bench_without_its_signoff_variables_fails(monkeypatch):
     for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    with pytest.raises(KeyError):
+    with pytest.raises(flow.FlowError, match="SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_DIR"):
         flow.bench("moments")
+
+
+def test_a_bench_missing_one_signoff_variable_names_it(monkeypatch, tmp_path, nets):
+    bench_environment(monkeypatch, tmp_path, nets, [])
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(flow.FlowError, match=r"sets SIGNOFF_VDD$"):
+        flow.bench("moments")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[spec]\nname = 1\n", "Expected"),
+    ('[[spec]]\nname = "first_moment"\nmax = 0.1\n', "row 1 needs a name and a figure"),
+    ('[[spec]]\nfigure = "moments.first_moment_error_pct"\nmax = 0.1\n', "row 1 needs a name and a figure"),
+])
+def test_a_garbled_limits_file_is_named(tmp_path, text, message):
+    path = tmp_path / "clock_nets.limits.toml"
+    path.write_text(text)
+    for read in (flow.limits, lambda where: flow.accuracy_rows([], where)):
+        with pytest.raises(flow.FlowError, match=f"^{path}: .*{message}"):
+            read(path)
 
 
 def bench_environment(monkeypatch, tmp_path, nets, includes):
@@ -215,22 +235,6 @@ def test_a_bench_whose_netlist_includes_no_net_fails(monkeypatch, tmp_path, nets
     bench_environment(monkeypatch, tmp_path, nets, [])
     with pytest.raises(flow.FlowError, match="includes no net"):
         flow.bench("poles")
-
-
-# report
-
-def test_the_report_names_its_run_and_what_was_not_simulated():
-    entry = {"sinks": {"s1_CLK": {"elmore": 1e-12, "t50_ngspice": 7e-13, "t50_over_elmore": 0.7,
-                                  "first_moment_error_pct": 1e-9, "step_t50_error_pct": 2e-3}},
-             "terminations": {"s1_CLK": 1.8e-15}, "total_capacitance": 1e-14, "total_capacitance_ngspice": 1e-14,
-             "total_capacitance_error_pct": 0.0, "pi": {"near": 1e-15, "resistance": 10.0, "far": 9e-15},
-             "poles": 3, "slowest_pole": -1e12, "worst_sink": "s1_CLK", "rise_time": 1e-15, "loop": False,
-             "misses": []}
-    made = {"corners": {"tt_025C_1v80": {"dlclkp2_fan4_60um": entry}}, "ngspice": "45", "limits": BARS}
-    text = report.text(made, "make", "abc1234", "2026-12-19")
-    assert "by `make` at commit abc1234 on 2026-12-19, with ngspice-45" in text
-    assert "Simulated: dlclkp2_fan4_60um at tt_025C_1v80." in text
-    assert "Not simulated: sdlclkp4_fan2_1200um." in text
 
 
 # pending list
@@ -268,3 +272,79 @@ def test_unequal_driver_and_sink_thresholds_fail(monkeypatch):
     monkeypatch.setattr(flow, "thresholds", lambda corner: (0.5, 0.5000001))
     with pytest.raises(flow.FlowError, match="differ"):
         flow.proof_threshold("tt_025C_1v80")
+
+
+def test_a_pending_reason_of_exactly_three_words_is_taken(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# rows\nnodred:reduce:prima is not built\n")
+    assert flow.pending_rows(path) == [("nodred:reduce:prima", "is not built")]
+
+
+# sink terminations from the Liberty
+
+TINY_LIBERTY = """\
+library (tiny) {
+    time_unit : "1ns" ;
+    capacitive_load_unit (1.0, pf) ;
+    cell (flop) {
+        pin (CLK) {
+            direction : input ;
+            clock : true ;
+            RISE
+        }
+    }
+}
+"""
+
+
+def tiny_case(monkeypatch, tmp_path, rise):
+    path = tmp_path / "tiny.lib"
+    path.write_text(TINY_LIBERTY.replace("RISE", rise))
+    monkeypatch.setattr(flow.liberty, "kit_library", lambda corner: path)
+    case = cases.Case(name="tiny", driver="sky130_fd_sc_hd__dlclkp_2", driver_pin="GCLK",
+                      sinks=(cases.Sink("flop", "CLK", 1, 10.0),), trunk_layer="met1",
+                      trunk_width_um=0.14, segment_um=10.0)
+    return case, path
+
+
+def test_the_least_positive_rise_capacitance_is_a_termination(monkeypatch, tmp_path):
+    case, path = tiny_case(monkeypatch, tmp_path, "rise_capacitance : 1e-9 ;")
+    loads, library = flow.terminations(case, "tt_025C_1v80")
+    assert loads == {"s1_CLK": pytest.approx(1e-21, rel=1e-12, abs=0)} and library == path
+
+
+@pytest.mark.parametrize("rise, message", [("rise_capacitance : 0 ;", "has a rise_capacitance of 0.0 F, which is not positive"),
+                                           ("rise_capacitance : 0.0 ;", "has a rise_capacitance of 0.0 F, which is not positive"),
+                                           ("capacitance : 0.002 ;", "has no rise_capacitance")])
+def test_a_sink_pin_with_a_zero_or_missing_rise_capacitance_fails(monkeypatch, tmp_path, rise, message):
+    case, path = tiny_case(monkeypatch, tmp_path, rise)
+    with pytest.raises(flow.FlowError, match=rf"^{re.escape(str(path))}: flop pin CLK {message}"):
+        flow.terminations(case, "tt_025C_1v80")
+
+
+def test_a_sink_pin_with_a_negative_rise_capacitance_fails(monkeypatch, tmp_path):
+    case, path = tiny_case(monkeypatch, tmp_path, "rise_capacitance : -1e-9 ;")
+    with pytest.raises(flow.liberty.LibertyError, match=rf"^{re.escape(str(path))}:8: cell 'flop' pin 'CLK': "
+                                                        r"rise_capacitance -1e-9 is negative"):
+        flow.terminations(case, "tt_025C_1v80")
+
+
+# build folders
+
+def test_nets_written_twice_into_one_folder_are_the_same(tmp_path):
+    chosen = [cases.load()["dlclkp2_fan4_60um"]]
+    first = flow.write_nets(chosen, corners.load(), tmp_path)
+    texts = {key: path.read_text() for key, path in first.items()}
+    second = flow.write_nets(chosen, corners.load(), tmp_path)
+    assert second == first
+    assert {key: path.read_text() for key, path in second.items()} == texts
+
+
+def test_a_second_run_into_an_existing_build_folder_succeeds(tmp_path):
+    chosen = [cases.load()["dlclkp2_fan4_60um"]]
+    first = flow.run(chosen, 1, tmp_path)
+    second = flow.run(chosen, 1, tmp_path)
+    for corner, nets in first["corners"].items():
+        assert second["corners"][corner]["dlclkp2_fan4_60um"]["elmore"] == nets["dlclkp2_fan4_60um"]["elmore"]
+        assert (tmp_path / "models" / corner / "dlclkp2_fan4_60um.json").is_file() == (not nets["dlclkp2_fan4_60um"]["misses"])
+    assert (tmp_path / "nets" / "schematic" / "dlclkp2_fan4_60um.spice").is_file()

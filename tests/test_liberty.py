@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -328,3 +329,52 @@ def test_good_cell_beside_garbled_ones():
 def test_missing_file(tmp_path):
     with pytest.raises(LibertyError, match="no such Liberty file"):
         liberty.read_cells(tmp_path / "absent.lib", ["x"])
+
+
+# limits of the header thresholds
+
+@pytest.mark.parametrize("value, accepted", [("0", True), ("-1e-9", False), ("100", True), ("100.000000001", False)])
+def test_threshold_percentage_just_inside_and_just_past_each_end(tmp_path, value, accepted):
+    path = tmp_path / "pct.lib"
+    path.write_text((CASES / "small_ff.lib").read_text().replace(
+        "input_threshold_pct_rise : 40 ;", f"input_threshold_pct_rise : {value} ;"
+    ))
+    if accepted:
+        assert liberty.thresholds(path)["input_threshold_pct_rise"] == float(value)
+        return
+    with pytest.raises(LibertyError, match=rf"input_threshold_pct_rise {re.escape(value)} is not a percentage") as info:
+        liberty.thresholds(path)
+    assert_names(info.value, path, line_of(path, "input_threshold_pct_rise"))
+
+
+# group heads
+
+@pytest.mark.parametrize("mark", [",", ")", "{", "}", ";"])
+def test_a_stray_mark_where_a_pin_head_wants_its_parenthesis_fails(tmp_path, mark):
+    path = tmp_path / "stray.lib"
+    path.write_text((CASES / "small_ff.lib").read_text().replace("pin (EN) {", f"pin {mark} EN) {{"))
+    with pytest.raises(LibertyError, match=rf"expected ':' or '\(' after 'pin', found '{re.escape(mark)}'") as info:
+        liberty.read_cells(path, ["latch_a"])
+    assert_names(info.value, path, line_of(path, f"pin {mark} EN)"))
+
+
+@pytest.mark.parametrize("mark", [",", ")", "{", "}", ";"])
+def test_a_stray_mark_where_a_cell_head_wants_its_parenthesis_fails(tmp_path, mark):
+    path = tmp_path / "stray.lib"
+    path.write_text((CASES / "small_ff.lib").read_text().replace('cell ("flop_b") {', f'cell {mark} "flop_b") {{'))
+    with pytest.raises(LibertyError, match=r"garbled header of cell 'flop_b': expected ':' or '\('") as info:
+        liberty.read_cells(path, ["latch_a", "flop_b"])
+    assert_names(info.value, path, line_of(path, f'cell {mark} "flop_b")'))
+    assert liberty.clock_pin(liberty.read_cells(path, ["latch_a"])["latch_a"]) == "EN"
+
+
+def test_a_negative_pin_capacitance_names_the_cell_and_pin(tmp_path):
+    path = tmp_path / "negative.lib"
+    path.write_text((CASES / "small_ff.lib").read_text().replace("rise_capacitance : 1.6 ;", "rise_capacitance : -1.6 ;"))
+    with pytest.raises(LibertyError, match=r"cell 'latch_a' pin 'D': rise_capacitance -1.6 is negative") as info:
+        liberty.read_cells(path, ["latch_a"])
+    assert_names(info.value, path, line_of(path, "rise_capacitance : -1.6"))
+
+
+def test_a_liberty_error_is_a_value_error():
+    assert issubclass(LibertyError, ValueError)

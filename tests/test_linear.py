@@ -62,8 +62,7 @@ def dense_reference(subckt, driver, terminations, count):
     states = [np.linalg.solve(conductance[np.ix_(x, x)], -conductance[x, d])]
     for _ in range(count - 1):
         states.append(np.linalg.solve(conductance[np.ix_(x, x)], -capacitance[np.ix_(x, x)] @ states[-1]))
-    admittance = [conductance[d, x] @ states[k] + capacitance[d, x] @ states[k - 1]
-                  + (capacitance[d, d] if k == 1 else 0.0) for k in (1, 2, 3)]
+    admittance = [conductance[d, x] @ states[k] + (capacitance[d, d] if k == 1 else 0.0) for k in (1, 2, 3)]
     rows = {node: x.index(index[node]) for node in terminations}
     return {sink: np.array([m[row] for m in states]) for sink, row in rows.items()}, admittance
 
@@ -228,11 +227,21 @@ def test_moments_match_dense_solve_of_unreduced_net(tmp_path):
     np.testing.assert_allclose(result.admittance, admittance, rtol=1e-10)
 
 
-def test_driver_capacitor_to_a_state_is_refused(tmp_path):
+@pytest.mark.parametrize("value", [1e-16, 5e-324, -1e-16])
+def test_driver_capacitor_to_a_state_is_refused(tmp_path, value):
     subckt = one_resistor(tmp_path, 1e-15, 2e-15, 50.0)
-    subckt.capacitors.append(type(subckt.capacitors[0])("C9", ("drv", "snk"), 1e-16, 9))
+    subckt.capacitors.append(type(subckt.capacitors[0])("C9", ("drv", "snk"), value, 9))
     with pytest.raises(NetlistError, match=r"wire\.spice:9: capacitor C9 joins driver pin drv"):
         descriptor_of(subckt)
+
+
+def test_driver_capacitor_of_zero_to_a_state_changes_no_moment(tmp_path):
+    plain = one_resistor(tmp_path, 1e-15, 2e-15, 50.0)
+    zero = one_resistor(tmp_path, 1e-15, 2e-15, 50.0, name="zero")
+    zero.capacitors.append(type(zero.capacitors[0])("C9", ("drv", "snk"), 0.0, 9))
+    expected, found = moments(descriptor_of(plain), 3), moments(descriptor_of(zero), 3)
+    assert found.admittance == expected.admittance
+    np.testing.assert_array_equal(found.transfer["snk"], expected.transfer["snk"])
 
 
 def test_terminations_must_name_every_sink(tmp_path):

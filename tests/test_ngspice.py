@@ -433,3 +433,36 @@ def test_elmore_bench_prints_one_ratio_per_sink(tmp_path, proofs):
     ladder = proofs["nets"]["ladder"]["sinks"]
     expected = [ladder[sink]["t50"] / ladder[sink]["first_moment"] for sink in ["s1_CLK", "s2_GATE"]]
     assert tree == pytest.approx(expected, rel=1e-6)
+
+
+# blame of a run that fails
+
+def fake_run(tmp_path, monkeypatch, figures, log_text, status):
+    """The error of run_ngspice against a stand-in binary that prints log_text and exits with status."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tmp_path / "log.txt").write_text(log_text)
+    binary = tools / "ngspice"
+    binary.write_text(f"#!/bin/sh\ncat '{tmp_path / 'log.txt'}'\nexit {status}\n")
+    binary.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(NgspiceError) as error:
+        ngspice.run_ngspice(folder / "proofs.sp", CORNER, figures)
+    return error.value
+
+
+@pytest.mark.parametrize("problem, status", [
+    ("Error: vector ladder__s2_gate is not available", 0),
+    ("Error: measure failed", 1),
+    ("", 1),
+])
+def test_a_run_that_leaves_one_figure_unprinted_blames_that_figure(tmp_path, monkeypatch, problem, status):
+    figures = ngspice.proof_figures([("single", ["drv_GCLK", "s1_CLK"]), ("ladder", LADDER_PORTS)])
+    missing = Figure("ladder", "s2_GATE", "t50")
+    assert figures.index(missing) > figures.index(Figure("ladder", "s1_CLK", "first_moment"))
+    printed = "".join(f"{figure.name} = 1.0e-12\n" for figure in figures if figure != missing)
+    error = fake_run(tmp_path, monkeypatch, figures, f"** ngspice-45\n{printed}{problem}\n", status)
+    assert (error.corner, error.net, error.sink, error.quantity) == (CORNER, "ladder", "s2_GATE", "t50")
+    assert f"ngspice exited {status}" in str(error)

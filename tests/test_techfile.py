@@ -113,3 +113,44 @@ def test_missing_layer_value_fails(tmp_path):
     path = garbled(tmp_path, 31, "")
     with pytest.raises(TechError, match=rf"^{re.escape(str(path))}: style ngspice\(\) gives no area or fringe"):
         wire_capacitance("ngspice()", "met2", path)
+
+
+# resist lines
+
+def test_a_resist_line_with_its_fourth_word_reads_the_third(tmp_path):
+    path = garbled(tmp_path, 12, " resist (allm1)/metal1 125 0.5")
+    assert sheet_resistance("ngspice()", "met1", path) == 0.125
+    assert extract_values("ngspice()", path)[("resist", "(allm1)/metal1")] == 125
+
+
+def test_a_kit_resist_line_with_four_words_reads_the_third():
+    # sky130A.tech, style ngspice(): resist (rpw)/well 3050000 0.5
+    assert extract_values("ngspice()")[("resist", "(rpw)/well")] == 3050000
+
+
+@pytest.mark.parametrize("text", [
+    " resist (allm1)/metal1 125 0,5",
+    " resist (allm1)/metal1 125 0.5 1",
+    " defaultareacap     allm1 metal1 well space substrate 25.78",
+    " defaultareacap     allm1 metal1 inf",
+])
+def test_a_line_past_its_word_count_or_with_a_bad_number_fails(tmp_path, text):
+    number = 12 if "resist" in text else 28
+    path = garbled(tmp_path, number, text)
+    with pytest.raises(TechError, match=rf"^{re.escape(str(path))}:{number}: unreadable line"):
+        extract_values("ngspice()", path)
+
+
+# lines of the styles and variants not asked for must parse too
+
+@pytest.mark.parametrize("number, text", [
+    (16, " resist (allm1)/metal1 14S"),
+    (34, " defaultareacap     allm1 metal1 20,2"),
+    (48, " resist (allm1)/metal1"),
+    (49, " defaultareacap     allm1 metal1 l"),
+])
+def test_a_garbled_line_of_another_variant_or_style_fails(tmp_path, number, text):
+    assert SMALL.read_text().splitlines()[number - 1].split()[0] == text.split()[0]
+    path = garbled(tmp_path, number, text)
+    with pytest.raises(TechError, match=rf"^{re.escape(str(path))}:{number}: unreadable line"):
+        wire_capacitance("ngspice()", "met1", path)
