@@ -1,4 +1,5 @@
 import argparse
+import shlex
 import sys
 from pathlib import Path
 
@@ -38,7 +39,11 @@ def run(args):
             state = "; ".join(figures["misses"]) or "within limits, model written"
             print(f"{corner} {name}: worst sink {figures['worst_sink']}, "
                   f"first moment error up to {worst['first_moment_error_pct']:.2e} %, {state}")
-    report.write(results)
+
+    # only the run of every net rewrites the committed report
+    written = report.write(results, report.REPORT if args.all else ROOT / "build" / "reports" / "release1.md",
+                           report.command(args.argv))
+    print(f"report: {written.relative_to(ROOT)}")
 
     # a missed net stands in signoff/pending by name until it passes
     unlisted, stale = flow.unlisted(results, ROOT / "signoff" / "pending")
@@ -141,6 +146,21 @@ def load(args):
               f"Elmore {figures['elmore'][worst] * 1e12:.4g} ps")
 
 
+def shift(args):
+    import json
+
+    from . import shift as fault_shift
+
+    table = case_table.load()
+    if unknown := [name for name in args.names if name not in table]:
+        raise SystemExit(f"nodred: unknown cases {unknown}")
+    for name in args.names:
+        folder = ROOT / "build" / "shift" / name
+        record = fault_shift.measure(table[name], folder, command="nodred " + shlex.join(args.argv))
+        (folder / "shift.json").write_text(json.dumps(record, indent=1) + "\n")
+        print(fault_shift.table_line(record))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nodred")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -155,6 +175,10 @@ def main(argv=None):
     one.add_argument("--all", action="store_true", help="every net of the table, segments left out")
     one.add_argument("--jobs", type=int, default=2, help="ngspice processes at once, one thread each")
     one.set_defaults(run=run)
+
+    one = commands.add_parser("shift", help="the pi-swap shift of the gating cell's delay, as the case table records it")
+    one.add_argument("names", nargs="+")
+    one.set_defaults(run=shift)
 
     one = commands.add_parser("bench", help="a signoff command bench, from the SIGNOFF_ variables")
     one.add_argument("kind", choices=["moments", "poles"])
@@ -171,7 +195,9 @@ def main(argv=None):
     one.add_argument("--out", metavar="PATH", help="summary file, build/loaded/STEM.json if not given")
     one.set_defaults(run=load)
 
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
+    args.argv = argv
     try:
         failed = args.run(args)
     except (ValueError, RuntimeError, OSError, ArithmeticError) as error:

@@ -154,7 +154,7 @@ def _render(items, scope, path):
     return out
 
 
-def _fill(template, scope):
+def fill(template, scope):
     template = Path(template)
     items, _ = _parse_template(template.read_text().splitlines(), template)
     return "\n".join(_render(items, scope, template)) + "\n"
@@ -208,7 +208,7 @@ def write_proofs_deck(folder, corner, vdd, nets, threshold, rise_fraction=RISE_F
     deck = folder / DECK_NAME
     if header is not None and not Path(header).is_file():
         raise FileNotFoundError(f"corner {corner}: no deck header {header}")
-    text = _fill(template, {
+    text = fill(template, {
         "corner": corner,
         "header": f'.include "{Path(header).resolve()}"' if header is not None else "",
         "vdd": _number(vdd),
@@ -232,7 +232,7 @@ def write_elmore_bench(path, nets, rise_fraction=RISE_FRACTION, template=ELMORE_
     for name, ports, has_loop in nets:
         ratio = "loop_t50_over_elmore" if has_loop else "t50_over_elmore"
         scopes.append(_net_scope(name, list(ports), ratio=ratio))
-    text = _fill(template, {
+    text = fill(template, {
         "frequency": _number(AC_FREQUENCY),
         "rise_fraction": _number(rise_fraction),
         "stop_multiple": STOP_MULTIPLE,

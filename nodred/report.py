@@ -2,7 +2,6 @@ import datetime
 import os
 import shlex
 import subprocess
-import sys
 
 from . import cases as case_table
 from .cases import ROOT
@@ -20,9 +19,8 @@ def commit(root=ROOT):
     return described.stdout.strip() + changed
 
 
-def command(argv=None, environ=None):
+def command(argv, environ=None):
     """The command line that ran, and the make target that called it where make did."""
-    argv = sys.argv[1:] if argv is None else argv
     environ = os.environ if environ is None else environ
     line = "`nodred " + shlex.join(argv) + "`"
     caller = environ.get("NODRED_CALLER", "").strip()
@@ -102,7 +100,7 @@ def text(results, command, commit, day, table=case_table.TABLE):
     return "\n".join(lines)
 
 
-def write(results, path=REPORT):
+def write(results, path, command):
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text(results, command(), commit(), datetime.date.today().isoformat()))
+    path.write_text(text(results, command, commit(), datetime.date.today().isoformat()))
     return path

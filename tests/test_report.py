@@ -106,3 +106,25 @@ def test_a_run_without_a_loop_says_so():
     written = report.text(results({"tree_net": entry()}), "`nodred run`", "abc1234", "2026-12-19")
     row = next(line for line in written.splitlines() if line.startswith("| tt_025C_1v80"))
     assert row.endswith("| no loop |")
+
+
+# where the report goes
+
+@pytest.mark.parametrize("argv, where", [(["run", "--all"], "reports/release1.md"),
+                                         (["run", "dlclkp2_fan2_20um"], "build/reports/release1.md"),
+                                         (["run"], "build/reports/release1.md")])
+def test_only_the_run_of_every_net_rewrites_the_committed_report(monkeypatch, tmp_path, capsys, argv, where):
+    from nodred import cli
+
+    chosen = []
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    monkeypatch.setattr(report, "REPORT", tmp_path / "reports" / "release1.md")
+    monkeypatch.setattr(report, "commit", lambda: "abc1234")
+    monkeypatch.setattr(flow, "run", lambda nets, jobs: chosen.extend(nets) or results({"dlclkp2_fan2_20um": entry()}))
+    assert cli.main(argv) == 0
+    written = [path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*.md")]
+    assert written == [where]
+    assert f"report: {where}" in capsys.readouterr().out
+    assert f"`nodred {' '.join(argv)}`" in (tmp_path / where).read_text()
+    if "--all" in argv:
+        assert [case.name for case in chosen] == [case.name for case in cases.nets()]

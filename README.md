@@ -2,7 +2,9 @@
 
 Nodred reduces the extracted RC networks of gated clock branches to small models by the projection methods of model order reduction (Parasitic Extraction, Step 2: Model Order Reduction), and proves every figure against ngspice with the kit's sky130_fd_sc_hd transistor netlists. Each net runs from the GCLK pin of a clock gating cell (sky130_fd_sc_hd__dlclkp_2 or sky130_fd_sc_hd__sdlclkp_4) over a met1/met2 route to the clock pins of two to eight sequential cells, each pin taken from its cell's `clock : true` in the kit Liberty.
 
-The nets are drawn and extracted by the project in Magic. `layout/cases.toml` lists them, `layout/route.tcl` places the kit's cells in rows and draws the route, and `nodred extract` extracts each net at the nominal, maximum and minimum RC corners into `tests/cases/NET.spice`. The resistors come from Magic's extresist. The capacitance that the route adds to the bare pins is spread over the route's nodes by extresist's area weights, because Magic 8.3.629's own ext2spice output with extresist lumps the net's substrate capacitance on one node and counts its coupling capacitance twice.
+The nets are drawn and extracted by the project in Magic. `layout/cases.toml` lists them, `layout/route.tcl` places the kit's cells in rows and draws the route, and `nodred extract` extracts each net at the nominal, maximum and minimum RC corners into `tests/cases/NET.spice`. The resistors come from Magic's extresist. The capacitance that the route adds to the bare pins is spread over the route's nodes by extresist's area weights, because Magic 8.3.629's own ext2spice output with extresist lumps the net's substrate capacitance on one node and counts its coupling capacitance twice. Magic runs with address randomization off, a fixed environment and relative paths in a scratch folder, because extresist's last digits otherwise change with the run folder's path.
+
+The case table holds sixteen nets. They cover both gating cells, every sink cell on its own clock pin (GATE for dlxtp_1), 2, 4, 6 and 8 sinks, met1 and met2 trunks from 20 um to 3 mm, and one net whose trunk is strapped to a second met1 wire, a resistive loop on which the Elmore delay is no bound. The stress case sdlclkp4_fan2_2800um carries 2.8 mm of minimum-width met1 to two sinks, and the table records for it and for dlclkp2_fan2_1500um how far swapping the pi model's near and far capacitors moves the gating cell's delay in ngspice (`nodred shift`). Every net loads its driver within the kit Liberty's max_capacitance at all three corners. The CI sample, which `make` and CI run, is the six nets named by `ci_sample` in the table, among them the stress case, the loop and a dlxtp_1 sink.
 
 A net is stamped in one descriptor form: the driver pin is a voltage input, the other node voltages are the states, and the sink pins are current inputs and voltage outputs, so that E and G are symmetric positive definite and every pole is real and negative. Nodes without capacitance are eliminated first. Moments come from one sparse LU factorisation, the Elmore delay at a sink is its first moment, the admittance moments y1 to y3 at the driver give the pi model, and poles and residues come from the generalised eigenproblem of G and E.
 
@@ -12,7 +14,9 @@ A net is stamped in one descriptor form: the driver pin is a voltage input, the 
 | nets | `nodred run` | `build/nets/CORNER/NET.spice`, the RC corner paired with the corner and the sink terminations |
 | analyse and prove | `nodred run` | `build/proofs/CORNER/`, one ngspice session per corner, `build/results.json` |
 | models | `nodred run` | `build/models/CORNER/NET.json` for every net whose figures meet the limits |
-| report | `nodred run` | `reports/release1.md` |
+| report | `nodred run` | `reports/release1.md` from `nodred run --all` (`make full`), `build/reports/release1.md` from any other run |
+| load | `nodred load FILE` | checks one net file and writes its Elmore delays to `build/loaded/FILE.json`; a refused file leaves no output |
+| fault shift | `nodred shift NET` | the pi-swap shift of the gating cell's delay in ngspice, as the line the case table records |
 | sign off | `signoff run signoff/clock_nets.toml` | `build/signoff/clock_nets/` |
 
 `corners.toml` pairs tt_025C_1v80 with nominal RC, ss_100C_1v60 with maximum RC and ff_n40C_1v95 with minimum RC, as the locked `signoff/clock_nets.limits.toml` does. Delay thresholds are read from each corner's kit Liberty header.
@@ -24,7 +28,7 @@ The EDA tools and the kit come with the machine: ngspice 45, Magic 8.3.629, Open
     make        # the main job on the CI sample: nets, analysis, ngspice proofs, models, report
     make test   # the tests
 
-`make full` runs every case of the table, and `make fixtures` draws and extracts every case again in Magic.
+`make full` runs all sixteen nets and rewrites `reports/release1.md`, and `make fixtures` draws and extracts every case and segment again in Magic. `.venv/bin/python bench/scaling.py` times the linear analysis against one ngspice transient on synthetic trees and ladders of 10^2 to 10^5 nodes and writes `reports/scaling.md`. It is a benchmark, not a test.
 
 ## Sign-off
 
@@ -37,7 +41,8 @@ The project needs `signoff`, the sign-off tool on this machine, which the projec
 | `nodred/` | the package and its command line |
 | `nodred/decks/` | ngspice deck templates |
 | `layout/` | the case table and the Magic Tcl |
-| `tests/cases/` | nets extracted by the project, and inputs that the tests write |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/cases/` | nets extracted by the project, the bad-input corpus (`bad/`) and other inputs that the project writes |
+| `signoff/` | sign-off configuration, the locked limits files of the specification and the pending list |
+| `bench/` | the scaling benchmark |
 | `reports/` | committed reports, each naming the run that made it |
 | `doc/` | the design review table |
