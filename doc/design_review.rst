@@ -48,9 +48,16 @@ that covers it. A case whose part is not built yet names that part and stands in
    * - 5
      - On dlclkp_2 nets up to 1.5 mm the pi swap moves the arrival by less than the bound.
      - serious
-     - A fault's case is chosen by its computed shift. The stress case is sdlclkp_4 with 2.5 to 3 mm of
-       minimum-width met1.
-     - Not built: ``nodred:review:5``.
+     - A fault's case is chosen by its computed shift. The stress case is sdlclkp4_fan2_2800um,
+       sdlclkp_4 with 2.8 mm of minimum-width met1 and two sinks. ``nodred shift`` measures in ngspice
+       how far swapping the pi model's near and far capacitors moves the gating cell's delay on each
+       edge at tt, and the case table records the shift with the run that made it. The stress case
+       shows at least 31% on both edges at 40, 150 and 400 ps. dlclkp2_fan2_1500um shows 7.4% to 8.6%
+       on the rising edge, under twice the 5% bound, so it is no fault case, as the review predicted.
+     - The ``pi_swap_shift`` entries of ``layout/cases.toml`` and ``tests/test_shift.py``, whose
+       linear stand-in for the cell matches a second computation on both edges and both pi copies.
+       The fault entry judged on the stress case waits for the SPEF writer and STA
+       (``nodred:review:5``).
    * - 6
      - On a 20 um net the Elmore delay is about 0.13 ps, and a 1 ps edge decides the bound by rounding.
      - minor
@@ -126,3 +133,12 @@ that covers it. A case whose part is not built yet names that part and stands in
      - ``nodred extract`` reads Magic's ``.ext`` and ``.res.ext`` instead. The capacitance that the
        route adds to the bare pins is spread over the route's nodes by extresist's area weights.
      - The segment tests of ``tests/test_fixtures.py``, and ``tests/test_extract.py``.
+   * - 2
+     - extresist's last digits followed Magic's memory layout. With address randomization off, the
+       loop net rebuilt in a temporary folder differed from the same build in ``build/layout`` in the
+       seventh digit of its node capacitances, so a fixture could not be rebuilt in a clone elsewhere.
+     - minor
+     - Magic runs in a scratch folder whose path has one length, with one fixed environment and paths
+       relative to that folder.
+     - ``test_build_repeats_committed_fixture`` and ``test_build_repeats_committed_loop_fixture`` in
+       ``tests/test_extract.py``, which build in a temporary folder.
