@@ -19,6 +19,7 @@ import numpy as np  # noqa: E402
 
 from nodred import descriptor, moments, modes, netlist  # noqa: E402
 from nodred.ngspice import NGSPICE_VERSION  # noqa: E402
+from nodred.report import commit as report_commit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = (100, 1_000, 10_000, 100_000)
@@ -310,9 +311,7 @@ def main(argv=None):
     parser.add_argument("--report", type=Path, default=ROOT / "reports" / "scaling.md")
     args = parser.parse_args(argv)
 
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, check=True,
-                            capture_output=True, text=True).stdout.strip()
-    run = {"command": _command(), "commit": commit, "date": datetime.date.today().isoformat(),
+    run = {"command": _command(), "commit": report_commit(ROOT), "date": datetime.date.today().isoformat(),
            "cores": os.cpu_count(), "load": os.getloadavg()[0]}
 
     rows = []

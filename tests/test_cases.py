@@ -250,3 +250,23 @@ def test_a_loop_ending_at_the_last_tap_loads(tmp_path):
 def test_a_recorded_shift_must_be_a_table(tmp_path):
     path = variant(tmp_path, 'segment_um = 5.0\n', 'segment_um = 5.0\npi_swap_shift = 12.5\n')
     refused(path, "pi_swap_shift is a table")
+
+
+# recorded fault shifts
+
+DRIVER_ARC_BOUND_PCT = 5.0
+
+
+@pytest.mark.parametrize("name", ["sdlclkp4_fan2_2800um", "dlclkp2_fan2_1500um"])
+def test_a_recorded_shift_names_its_run_and_its_least_value(name):
+    shift = cases.load()[name].pi_swap_shift
+    assert set(shift) == {"corner", "slews_ps", "rise_pct", "fall_pct", "least_pct", "run", "commit"}
+    assert shift["run"] == f"nodred shift {name}" and shift["corner"] == "tt_025C_1v80"
+    assert len(shift["rise_pct"]) == len(shift["fall_pct"]) == len(shift["slews_ps"])
+    assert shift["least_pct"] == min(abs(value) for value in shift["rise_pct"] + shift["fall_pct"])
+
+
+def test_the_stress_case_shifts_by_twice_the_driver_arc_bound_on_both_edges():
+    shift = cases.load()["sdlclkp4_fan2_2800um"].pi_swap_shift
+    assert min(shift["rise_pct"]) >= 2 * DRIVER_ARC_BOUND_PCT
+    assert min(shift["fall_pct"]) >= 2 * DRIVER_ARC_BOUND_PCT

@@ -46,6 +46,20 @@ def test_worst_sink_is_the_same_named_sink_in_both_orders(nets, tmp_path):
         assert backward["elmore"][sink] == pytest.approx(delays[sink], rel=1e-12)
 
 
+@pytest.mark.parametrize("name", ["sdlclkp4_fan8_240um", "dlclkp2_fan2_1500um", "dlclkp2_loop_fan4_300um"])
+def test_worst_sink_of_a_new_net_is_named_in_both_orders(tmp_path, name):
+    path = flow.write_nets([cases.load()[name]], corners.load()[:1], tmp_path)["tt_025C_1v80", name]
+    net, loads = flow.read_net(path, name)
+    forward = flow.analyse(net, loads)
+    sinks = net.ports[1:]
+    backward = flow.analyse(*flow.read_net(reorder(path, name, sinks[::-1], tmp_path), name))
+    delays = forward["elmore"]
+    assert forward["worst_sink"] == backward["worst_sink"] == max(delays, key=delays.get)
+    assert len(set(delays.values())) == len(delays)
+    for sink in sinks:
+        assert backward["elmore"][sink] == pytest.approx(delays[sink], rel=1e-12)
+
+
 # limits
 
 def figures(**changes):

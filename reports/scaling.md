@@ -6,17 +6,17 @@ ngspice runs one transient per net with one thread and KLU. The driver pin is dr
 
 Poles are run up to 2,000 states, because the dense eigenproblem holds two full matrices and its work grows with the cube of the state count. They were not run on the nets of 10,000 and 100,000 nodes. Every other stage ran on every net.
 
-The figures were made by `.venv/bin/python bench/scaling.py` at commit 3f1c5c0-dirty on 2026-12-19, on a machine with 8 cores and a load average of 1.32 at the start, with ngspice-45.
+The figures were made by `.venv/bin/python bench/scaling.py` at commit 63d0c06 on 2026-12-19, on a machine with 8 cores and a load average of 0.47 at the start, with ngspice-45.
 
 | Net | Nodes | Load | Stamp | Moments | Poles | ngspice wall clock | ngspice analysis | Nodred over ngspice |
 |---|---|---|---|---|---|---|---|---|
-| tree_100 | 100 | 19.6 | 35.2 | 6.23 | 32.8 | 360 | 265 | 0.17 |
-| tree_1000 | 1,000 | 10.7 | 10.7 | 0.976 | 273 | 159 | 143 | 0.141 |
-| tree_10000 | 10,000 | 16.4 | 12.5 | 0.534 | not run | 269 | 254 | 0.109 |
-| tree_100000 | 100,000 | 22.7 | 21 | 0.859 | not run | 663 | 643 | 0.0674 |
-| ladder_100 | 100 | 12.4 | 20.8 | 3.74 | 20.3 | 275 | 197 | 0.134 |
-| ladder_1000 | 1,000 | 18.9 | 21.6 | 1.14 | 342 | 272 | 248 | 0.153 |
-| ladder_10000 | 10,000 | 21.3 | 18.7 | 0.45 | not run | 336 | 315 | 0.12 |
-| ladder_100000 | 100,000 | 26.6 | 22.8 | 0.829 | not run | 491 | 472 | 0.102 |
+| tree_100 | 100 | 17.1 | 31.5 | 5.85 | 33.7 | 496 | 412 | 0.11 |
+| tree_1000 | 1,000 | 40.2 | 20.8 | 2.16 | 328 | 295 | 268 | 0.214 |
+| tree_10000 | 10,000 | 16.7 | 12.3 | 0.584 | not run | 313 | 294 | 0.0943 |
+| tree_100000 | 100,000 | 22.2 | 20.8 | 0.87 | not run | 602 | 578 | 0.0729 |
+| ladder_100 | 100 | 18.5 | 30.9 | 5.6 | 29.6 | 382 | 284 | 0.144 |
+| ladder_1000 | 1,000 | 20.2 | 21.2 | 1.17 | 364 | 210 | 183 | 0.203 |
+| ladder_10000 | 10,000 | 29.4 | 21.9 | 0.819 | not run | 372 | 352 | 0.14 |
+| ladder_100000 | 100,000 | 22.6 | 19.6 | 0.454 | not run | 464 | 444 | 0.0918 |
 
 Times are in microseconds per node. The last column is the time of load, stamp and moments over the ngspice wall-clock time.
