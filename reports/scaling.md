@@ -6,17 +6,17 @@ ngspice runs one transient per net with one thread and KLU. The driver pin is dr
 
 Poles are run up to 2,000 states, because the dense eigenproblem holds two full matrices and its work grows with the cube of the state count. They were not run on the nets of 10,000 and 100,000 nodes. Every other stage ran on every net.
 
-The figures were made by `.venv/bin/python bench/scaling.py` at commit 63d0c06 on 2026-12-19, on a machine with 8 cores and a load average of 0.47 at the start, with ngspice-45.
+The figures were made by `.venv/bin/python bench/scaling.py` at commit 0cc3c05 on 2026-12-19, on a machine with 8 cores and a load average of 0.28 at the start, with ngspice-45.
 
 | Net | Nodes | Load | Stamp | Moments | Poles | ngspice wall clock | ngspice analysis | Nodred over ngspice |
 |---|---|---|---|---|---|---|---|---|
-| tree_100 | 100 | 17.1 | 31.5 | 5.85 | 33.7 | 496 | 412 | 0.11 |
-| tree_1000 | 1,000 | 40.2 | 20.8 | 2.16 | 328 | 295 | 268 | 0.214 |
-| tree_10000 | 10,000 | 16.7 | 12.3 | 0.584 | not run | 313 | 294 | 0.0943 |
-| tree_100000 | 100,000 | 22.2 | 20.8 | 0.87 | not run | 602 | 578 | 0.0729 |
-| ladder_100 | 100 | 18.5 | 30.9 | 5.6 | 29.6 | 382 | 284 | 0.144 |
-| ladder_1000 | 1,000 | 20.2 | 21.2 | 1.17 | 364 | 210 | 183 | 0.203 |
-| ladder_10000 | 10,000 | 29.4 | 21.9 | 0.819 | not run | 372 | 352 | 0.14 |
-| ladder_100000 | 100,000 | 22.6 | 19.6 | 0.454 | not run | 464 | 444 | 0.0918 |
+| tree_100 | 100 | 20.7 | 35.6 | 5.96 | 32.6 | 402 | 283 | 0.155 |
+| tree_1000 | 1,000 | 21.3 | 21.2 | 1.76 | 372 | 276 | 248 | 0.16 |
+| tree_10000 | 10,000 | 24.8 | 16.6 | 0.961 | not run | 545 | 530 | 0.0776 |
+| tree_100000 | 100,000 | 27.6 | 21.8 | 0.841 | not run | 628 | 611 | 0.0799 |
+| ladder_100 | 100 | 16.5 | 29.8 | 5.04 | 25.2 | 288 | 211 | 0.178 |
+| ladder_1000 | 1,000 | 12.4 | 16.4 | 1.16 | 335 | 291 | 263 | 0.103 |
+| ladder_10000 | 10,000 | 25.9 | 12.8 | 0.489 | not run | 357 | 343 | 0.11 |
+| ladder_100000 | 100,000 | 24.2 | 19.8 | 0.536 | not run | 475 | 458 | 0.0937 |
 
 Times are in microseconds per node. The last column is the time of load, stamp and moments over the ngspice wall-clock time.
