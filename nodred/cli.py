@@ -74,69 +74,12 @@ def pending(args):
 
 
 def load(args):
-    import json
-    import os
-    import tempfile
-
-    from . import moments, netlist
-    from .descriptor import stamp
+    from . import load as loading
 
     path = Path(args.file)
     out = Path(args.out) if args.out else ROOT / "build" / "loaded" / f"{path.stem}.json"
-    try:
-        circuits = netlist.read(path)
-    except OSError as error:
-        raise netlist.NetlistError(f"{path}: cannot read the file ({error.strerror})") from None
-
-    summary = {}
-    for name, subckt in circuits.items():
-        driver = args.driver or subckt.ports[0]
-        sinks = args.sinks or [port for port in subckt.ports if port != driver]
-
-        # fixture check, leading with its first problem
-        try:
-            netlist.check(subckt, driver, sinks)
-        except netlist.NetlistError as error:
-            raise netlist.NetlistError("\n".join([*error.problems, str(error).splitlines()[0]])) from None
-
-        # moments with bare sink pins
-        try:
-            found = moments.moments(stamp(subckt, driver, sinks, {sink: 0.0 for sink in sinks}), 1)
-            worst = moments.worst_sink(found.elmore)
-        except netlist.NetlistError:
-            raise
-        except (ValueError, ArithmeticError) as error:
-            raise netlist.NetlistError(f"{subckt.path}:{subckt.line}: {error}") from None
-
-        nodes = {node for element in subckt.elements() for node in element.nodes} | set(subckt.ports)
-        summary[name] = {
-            "line": subckt.line,
-            "driver": driver,
-            "sinks": sinks,
-            "nodes": len(nodes - {netlist.GROUND}),
-            "resistors": len(subckt.resistors),
-            "capacitors": len(subckt.capacitors),
-            "total_capacitance": found.admittance[0],
-            "elmore": found.elmore,
-            "worst_sink": worst,
-        }
-
-    # write through a temporary file and rename it, because a refused or broken run
-    # must leave any older summary as it was and no partial one
-    out.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{out.name}.", suffix=".tmp", dir=out.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            json.dump({"file": str(path), "subcircuits": summary}, stream, indent=2)
-            stream.write("\n")
-
-        # mkstemp makes the file readable by its owner only
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, out)
-    except BaseException:
-        os.unlink(temporary)
-        raise
-
+    summary = loading.summarise(path, args.driver, args.sinks)
+    loading.write(out, {"file": str(path), "subcircuits": summary})
     for name, figures in summary.items():
         worst = figures["worst_sink"]
         count = len(figures["sinks"])
