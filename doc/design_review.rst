@@ -2,7 +2,8 @@ Design review
 =============
 
 The failing cases below come from the design review held before the build, from a second reading of
-the plan, and from building the first release. Each is kept with its fix and with the test or run
+the plan, from building the first release, and from the review of the reduction design, which was
+written before PRIMA was built and reviewed while the build went on. Each is kept with its fix and with the test or run
 that covers it. A case whose part is not built yet names that part and stands in
 ``signoff/pending`` until it is.
 
@@ -142,3 +143,70 @@ that covers it. A case whose part is not built yet names that part and stands in
        relative to that folder.
      - ``test_build_repeats_committed_fixture`` and ``test_build_repeats_committed_loop_fixture`` in
        ``tests/test_extract.py``, which build in a temporary folder.
+
+.. list-table:: Review of the reduction plan
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The training ramps started at 5 ps, which is a slow ramp on a net of 0.1 to 0.8 ps, so any model
+       that matched two moments passed training there. The rule chose one block (q = 5) for
+       dlclkp2_fan4_60um at ss_100C_1v60, with a training error of 0.064%, and that model missed the
+       1% bound by 1.22% at s1_CLK against the release 1 near step in ngspice. The short nets missed
+       by 0.15% to 1.22% on delay in the same way. The near step was also no unseen point, because on
+       the long nets it gave the same error as the 5 ps training ramp to four digits.
+     - serious
+     - The ideal step joins the training ramps, and every short net now takes two blocks. The
+       validation point is a ramp of the net's largest first moment with 10 fF extra at each sink,
+       between the training points on both axes, run in ngspice for every net and corner. The near
+       step is still reported and gates nothing.
+     - ``tests/test_validation.py``, the regeneration test of ``orders.toml`` in
+       ``tests/test_choose.py``, and the linear step figures of the release 2 report.
+   * - 2
+     - The sweep starts at 1/100 of the slowest pole, and a model whose G_dd is short of the reduced
+       network's DC conductance is not passive at DC. With G_dd lowered by 1e-6 of itself, the sweep
+       passed 20 of 36 sample models (dlclkp2_fan2_20um at tt: sweep ratio +7.3e-11, DC ratio -3.1e-3).
+       A model rounded to nine digits was judged by chance.
+     - serious
+     - An exact driver test, G_dd - b̂ᵀĜ⁻¹b̂ not below -1e-10 of G_dd and C_dd not negative, which
+       with definite Ĝ and Ê is the remaining condition of passivity. Model files carry full double
+       precision, and the subcircuit writer of the next release must write 17 digits.
+     - The driver tolerance cases of ``tests/test_passivity.py``.
+   * - 3
+     - The planted one-sided projection breaks passivity through a unit error. B̂ = WᵀB serves the
+       outputs too, so the sink DC gain is 143 to 1.8e5. The one-sided bug that keeps the outputs on
+       the unprojected ports breaks only the symmetry of Ê and passes the sweep on many nets.
+     - minor
+     - The reduction design says which test catches which form of the bug, and the fault report
+       records the unit error.
+     - ``reports/faults.md``.
+   * - 4
+     - With J = I in place of diag(-1, 1, ...), clean models give the same verdicts, so a test on clean
+       models cannot pin the sign of the hybrid matrix.
+     - minor
+     - The sign is pinned by hand-calculated entries and by a model with G_dd 0.1% short, which the
+       sweep fails under J.
+     - The hybrid matrix tests of ``tests/test_passivity.py``.
+   * - 5
+     - At the second expansion point the start vectors of sdlclkp4_fan8_240um have deflation ratios
+       near the 1e-8 tolerance (1.10e-8 at tt, kept, 9.70e-9 at ss, dropped), so q can change with the
+       BLAS build. No such candidate is chosen in the case table.
+     - minor
+     - ``orders.toml`` keys each model by its blocks per point, and a run whose PRIMA gives another q
+       than the recorded one stops and names both. Each drop's ratio is written with the model.
+     - The order check of ``nodred/reduce.py`` and its test in ``tests/test_choose.py``.
+   * - 6
+     - The plan reversed the delay thresholds in words, claimed κ(V) of 1e16 to 1e18 on every net
+       where V with more columns than states is singular by count, claimed real poles under the
+       one-sided fault where one net has a complex pair, failed a run whose validation ramp came near
+       a training ramp, and did not say what the passivity bench checks for a net without a chosen
+       model or that it reduces afresh.
+     - minor
+     - The reduction design states each point as built. A validation ramp near a training ramp is
+       moved off it, and ``nodred choose`` stops on a net that has no candidate within target.
+     - ``tests/test_validation.py``.

@@ -29,7 +29,8 @@ def extract(args):
 
 
 def run(args):
-    from . import flow, report
+    from . import choose as orders
+    from . import flow, report, validation
 
     chosen = _chosen(args)
     results = flow.run(chosen, args.jobs)
@@ -40,9 +41,14 @@ def run(args):
             print(f"{corner} {name}: worst sink {figures['worst_sink']}, "
                   f"first moment error up to {worst['first_moment_error_pct']:.2e} %, {state}")
 
-    # only the run of every net rewrites the committed report
+    # only the run of every net rewrites the committed reports
     written = report.write(results, report.REPORT if args.all else ROOT / "build" / "reports" / "release1.md",
                            report.command(args.argv))
+    print(f"report: {written.relative_to(ROOT)}")
+    training = {"ramps": orders.TRAINING_RAMPS, "loads": orders.TRAINING_LOADS, "target": orders.TARGET_PCT,
+                "validation_load": validation.EXTRA_LOAD}
+    written = report.write_release2(results, report.REPORT2 if args.all else ROOT / "build" / "reports" / "release2.md",
+                                    report.command(args.argv), training)
     print(f"report: {written.relative_to(ROOT)}")
 
     # a missed net stands in signoff/pending by name until it passes
@@ -52,6 +58,45 @@ def run(args):
     for key in stale:
         print(f"nodred run: {key} passes, so its row nodred:model:{key} must leave signoff/pending", file=sys.stderr)
     return bool(unlisted or stale)
+
+
+def choose(args):
+    from . import choose as orders
+    from . import corners as corner_table
+    from . import flow
+    from .reduce import playback_form
+
+    chosen = _chosen(args)
+    corners = corner_table.load()
+    paths = flow.write_nets(chosen, corners)
+    rows = dict(orders.recorded()) if orders.ORDERS.is_file() else {}
+    for corner in corners:
+        for case in chosen:
+            net, loads = flow.read_net(paths[corner.name, case.name], case.name)
+            choice = orders.choose(playback_form(net), loads, orders.thresholds(corner.name))
+            rows[case.name, corner.name] = orders.row(case.name, corner.name, choice)
+            points = ", ".join(f"{expansion.point:.4g}/s x{expansion.blocks}" for expansion in choice.expansions)
+            print(f"{corner.name} {case.name}: q = {choice.order} at {points}, "
+                  f"training error {choice.error_pct:.3g}% ({choice.where})")
+    order = {case.name: index for index, case in enumerate(case_table.nets())}
+    corner_order = {corner.name: index for index, corner in enumerate(corners)}
+    keys = sorted(rows, key=lambda key: (order.get(key[0], len(order)), key[0], corner_order.get(key[1], 0)))
+    orders.ORDERS.write_text(orders.text([rows[key] for key in keys]))
+    print(f"orders: {orders.ORDERS.relative_to(ROOT)}")
+
+
+def passive(args):
+    from . import passivity, reduced
+
+    failed = False
+    for path in args.files:
+        model, _ = reduced.read(path)
+        verdict = passivity.check(model)
+        state = "passive" if verdict.passive else "not passive: " + "; ".join(verdict.failures)
+        print(f"{path}: {model.name}, G {verdict.g_smallest:.3g}, E {verdict.e_smallest:.3g}, "
+              f"hermitian {verdict.hermitian_smallest:.3g} at {verdict.frequency:.4g} rad/s, {state}")
+        failed |= not verdict.passive
+    return failed
 
 
 def bench(args):
@@ -123,8 +168,17 @@ def main(argv=None):
     one.add_argument("names", nargs="+")
     one.set_defaults(run=shift)
 
+    one = commands.add_parser("choose", help="choose each net's order and expansion points on the training set")
+    one.add_argument("names", nargs="*")
+    one.add_argument("--all", action="store_true", help="every net of the table, segments left out")
+    one.set_defaults(run=choose)
+
+    one = commands.add_parser("passivity", help="check reduced model files for passivity")
+    one.add_argument("files", nargs="+")
+    one.set_defaults(run=passive)
+
     one = commands.add_parser("bench", help="a signoff command bench, from the SIGNOFF_ variables")
-    one.add_argument("kind", choices=["moments", "poles"])
+    one.add_argument("kind", choices=["moments", "poles", "passivity"])
     one.set_defaults(run=bench)
 
     one = commands.add_parser("pending", help="print signoff/pending and fail on an accuracy gate there")

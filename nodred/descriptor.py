@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import networkx as nx
 import numpy as np
@@ -27,15 +27,23 @@ class Descriptor:
     E: sp.csc_matrix
     G: sp.csc_matrix
     B: sp.csc_matrix
-    sink_index: dict[str, int]
-    G_dx: sp.csr_matrix
     G_dd: float
     C_dd: float
     terminations: dict[str, float]
+    sink_index: dict[str, int] | None = None
 
     @property
     def b(self):
         return self.B[:, 0].toarray().ravel()
+
+    @property
+    def L(self):
+        """Sink columns of B, through which the sink voltages are read."""
+        return sp.csc_matrix(self.B[:, 1:])
+
+    @property
+    def G_dx(self):
+        return sp.csr_matrix(-self.B[:, [0]].T)
 
 
 def graph(subckt):
@@ -173,9 +181,21 @@ def stamp(subckt, driver, sinks, terminations):
         E=sp.csc_matrix(nodal_c[1:, 1:]),
         G=sp.csc_matrix(nodal_g[1:, 1:]),
         B=sp.hstack([-nodal_g[1:, [0]], incidence], format="csc"),
-        sink_index=sink_index,
-        G_dx=sp.csr_matrix(nodal_g[[0], 1:]),
         G_dd=float(nodal_g[0, 0]),
         C_dd=float(nodal_c[0, 0]),
         terminations=dict(terminations),
+        sink_index=sink_index,
     )
+
+
+def terminate(descriptor, loads):
+    """The model with a grounded capacitor added at each sink port, E + L diag(loads) L^T."""
+    if sorted(loads) != sorted(descriptor.sinks):
+        raise ValueError(f"{descriptor.name}: loads are given for {sorted(loads)}, sinks are {sorted(descriptor.sinks)}")
+    values = np.array([loads[sink] for sink in descriptor.sinks], dtype=float)
+    if not np.all(np.isfinite(values) & (values >= 0)):
+        raise ValueError(f"{descriptor.name}: loads {loads} are not all finite and non-negative")
+    L = descriptor.L
+    added = L @ sp.diags(values) @ L.T
+    return replace(descriptor, E=sp.csc_matrix(descriptor.E + added),
+                   terminations={sink: descriptor.terminations.get(sink, 0.0) + loads[sink] for sink in descriptor.sinks})

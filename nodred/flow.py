@@ -9,7 +9,8 @@ from pathlib import Path
 import networkx
 
 from . import corners as corner_table
-from . import liberty, moments, modes, netlist, ngspice, pimodel
+from . import choose, liberty, moments, modes, netlist, ngspice, passivity, pimodel, reduce, validation
+from .prima import prima
 from .cases import ROOT
 from .descriptor import stamp
 
@@ -225,9 +226,22 @@ def pending_rows(path):
     return rows
 
 
-def accuracy_rows(rows, limits_path=LIMITS):
+def included_limits(config=ROOT / "signoff" / "clock_nets.toml"):
+    """The limits files that the signoff configuration includes."""
+    try:
+        included = tomllib.loads(Path(config).read_text()).get("include", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise FlowError(f"{config}: {error}") from None
+    included = [included] if isinstance(included, str) else included
+    if not included or not all(isinstance(path, str) for path in included):
+        raise FlowError(f"{config}: includes no limits file")
+    return [ROOT / path for path in included]
+
+
+def accuracy_rows(rows, limits_path=None):
     """Rows that would leave an accuracy gate of the locked specification open."""
-    specs = spec_rows(limits_path)
+    paths = included_limits() if limits_path is None else [limits_path]
+    specs = [spec for path in paths for spec in spec_rows(path)]
     gates = [spec["name"] for spec in specs if not spec.get("stretch")]
     gates += [spec["figure"].rpartition(".")[2] for spec in specs if not spec.get("stretch")]
     stretch = {spec["name"] for spec in specs if spec.get("stretch")}
@@ -247,6 +261,13 @@ def unlisted(results, pending):
     missed = {f"{name}/{corner}" for corner, nets in results["corners"].items()
               for name, figures in nets.items() if figures["misses"]}
     ran = {f"{name}/{corner}" for corner, nets in results["corners"].items() for name in nets}
+    for corner, nets in results.get("reduction", {}).items():
+        for name, models in nets.items():
+            for figures in models.values():
+                key = f"{name}/{corner}/q{figures['order']}"
+                ran.add(key)
+                if figures["misses"]:
+                    missed.add(key)
     return sorted(missed - rows), sorted((rows & ran) - missed)
 
 
@@ -257,6 +278,19 @@ def prove_corner(corner, paths, folder):
         net, _ = read_net(path, name)
         nets.append((name, path, net.ports))
     return ngspice.prove(corner.name, corner.vdd, nets, threshold, folder)
+
+
+def _validation_job(job):
+    corner, paths, proof, folder = job
+    nets = []
+    for name, path in paths.items():
+        net, _ = read_net(path, name)
+        try:
+            settings = validation.point(proof["nets"][name])
+        except validation.ValidationError as error:
+            raise validation.ValidationError(f"corner {corner.name}, net {name}: {error}") from None
+        nets.append((name, path, net.ports, settings))
+    return validation.run(corner.name, corner.vdd, nets, proof_threshold(corner.name), folder)
 
 
 def _prove_job(job):
@@ -290,6 +324,23 @@ def run(chosen, jobs, out=BUILD):
             model.unlink(missing_ok=True)
             if not missed:
                 model.write_text(json.dumps(table[case.name], indent=1) + "\n")
+
+    # the full nets at the validation point, unseen by the choice of orders
+    work = [(corner, {case.name: paths[corner.name, case.name] for case in chosen}, proofs[corner.name],
+             out / "validation" / corner.name) for corner in corners]
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        checked = dict(zip((corner.name for corner in corners), pool.map(_validation_job, work)))
+
+    # reduced models, their passivity and their delays against the full net's transients
+    results["reduction"] = {}
+    results["validation"] = checked
+    for corner in corners:
+        table = results["reduction"][corner.name] = {}
+        for case in chosen:
+            net, loads = read_net(paths[corner.name, case.name], case.name)
+            proof = proofs[corner.name]["nets"][case.name]
+            table[case.name] = reduce.reduce_net(case.name, corner.name, net, loads, proof,
+                                                 checked[corner.name][case.name], out)
     (out / "results.json").write_text(json.dumps(results, indent=1) + "\n")
 
     # the elmore bench that signoff simulates with its own copy of each net
@@ -317,6 +368,8 @@ def bench(kind):
             if name.endswith("__load"):
                 nets[name.removesuffix("__load")] = Path(file)
     read = {name: read_net(path, name) for name, path in nets.items()}
+    if kind == "passivity":
+        return passivity_lines(read, corner_name)
     listed = [(name, nets[name], net.ports) for name, (net, _) in read.items()]
     proof = ngspice.prove(corner_name, vdd, listed, proof_threshold(corner_name), folder / f"{kind}_proofs", header=header)
     lines = []
@@ -329,4 +382,28 @@ def bench(kind):
         else:
             for sink, values in figures["sinks"].items():
                 lines += [f"# {name} {sink}", f"step_t50_error_pct = {values['step_t50_error_pct']:.6g}"]
+    return lines
+
+
+def passivity_lines(read, corner_name):
+    """failed_models of each net: 1 when its chosen or its stress model fails the passivity check."""
+    lines = []
+    for name, (net, _) in read.items():
+        playback = reduce.playback_form(net)
+        chosen, _ = choose.lookup(name, corner_name)
+        failed = 0
+        for role, expansions in (("chosen", chosen), ("stress", choose.STRESS)):
+            points = ", ".join(f"{expansion.point:.4g}/s x{expansion.blocks}" for expansion in expansions)
+            try:
+                reduction = prima(playback, expansions)
+            except (ArithmeticError, ValueError) as error:
+                lines.append(f"# {name} {role} at {points}: not built, {error}")
+                failed = 1
+                continue
+            verdict = passivity.check(reduction.model)
+            state = "passive" if verdict.passive else "; ".join(verdict.failures)
+            lines.append(f"# {name} {role} q{reduction.order} at {points}, {len(reduction.deflations)} deflated: "
+                         f"hermitian {verdict.hermitian_smallest:.3g} at {verdict.frequency:.4g} rad/s, {state}")
+            failed |= not verdict.passive
+        lines.append(f"failed_models = {int(failed)}")
     return lines

@@ -6,6 +6,7 @@ from scipy.linalg import eigh
 from nodred.descriptor import SingularNetError, factorise
 
 BISECTION_STEPS = 100
+SYMMETRY_RTOL = 1e-10
 BRACKET_DOUBLINGS = 200
 
 
@@ -25,19 +26,23 @@ class Modes:
 
 def modes(descriptor):
     """Poles and residues at the sinks from the generalised eigenproblem of G and E."""
+    G, E = descriptor.G.toarray(), descriptor.E.toarray()
+    # eigh reads one triangle only, so a model that is not symmetric would pass unnoticed
+    for label, matrix in (("G", G), ("E", E)):
+        if not np.linalg.norm(matrix - matrix.T) <= SYMMETRY_RTOL * np.linalg.norm(matrix):
+            raise SingularNetError(f"{descriptor.name}: {label} is not symmetric")
     factorise(descriptor.G, descriptor.name, descriptor.states)
     factorise(descriptor.E, descriptor.name, descriptor.states)
-    rates, vectors = eigh(descriptor.G.toarray(), descriptor.E.toarray())
+    rates, vectors = eigh(G, E)
     if not np.all(rates > 0):
         raise SingularNetError(f"{descriptor.name}: pole at {-rates.min():.6g} 1/s is not negative")
 
-    rows = [descriptor.sink_index[sink] for sink in descriptor.sinks]
     weights = vectors.T @ descriptor.b
     return Modes(
         name=descriptor.name,
         sinks=list(descriptor.sinks),
         poles=-rates,
-        residues=vectors[rows, :] * weights,
+        residues=(descriptor.L.T @ vectors) * weights,
         terminations=dict(descriptor.terminations),
     )
 

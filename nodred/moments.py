@@ -15,14 +15,22 @@ class Moments:
     terminations: dict[str, float]
 
 
-def state_moments(descriptor, count, lu=None):
-    """Columns m0, m1, ... of X(s) = sum m_k s^k for a unit driver voltage."""
+def state_moments(descriptor, count, lu=None, point=0.0):
+    """Columns m0, m1, ... of X(s) = sum m_k (s - point)^k for a unit driver voltage."""
     if lu is None:
-        lu = factorise(descriptor.G, descriptor.name, descriptor.states)
+        lu = factorise(descriptor.G + point * descriptor.E, descriptor.name, descriptor.states)
     columns = [lu.solve(descriptor.b)]
     for _ in range(count - 1):
         columns.append(-lu.solve(descriptor.E @ columns[-1]))
     return np.column_stack(columns)
+
+
+def transfer_moments(descriptor, count, point=0.0):
+    """Moments 0 to count - 1 of each sink voltage for a unit driver voltage about s = point, sinks as rows."""
+    if not (np.isfinite(point) and point >= 0):
+        raise ValueError(f"{descriptor.name}: expansion point {point} is not finite and non-negative")
+    states = state_moments(descriptor, count, point=point)
+    return descriptor.L.T @ states
 
 
 def admittance_moments(descriptor, states):
@@ -39,7 +47,8 @@ def moments(descriptor, order):
         raise ValueError(f"moment order {order} is below 1")
     lu = factorise(descriptor.G, descriptor.name, descriptor.states)
     states = state_moments(descriptor, max(order, 3) + 1, lu)
-    rows = {sink: states[descriptor.sink_index[sink]] for sink in descriptor.sinks}
+    outputs = descriptor.L.T @ states
+    rows = {sink: outputs[index] for index, sink in enumerate(descriptor.sinks)}
     return Moments(
         name=descriptor.name,
         transfer={sink: row[:order + 1].copy() for sink, row in rows.items()},

@@ -7,6 +7,7 @@ from . import cases as case_table
 from .cases import ROOT
 
 REPORT = ROOT / "reports" / "release1.md"
+REPORT2 = ROOT / "reports" / "release2.md"
 
 
 def commit(root=ROOT):
@@ -103,4 +104,67 @@ def text(results, command, commit, day, table=case_table.TABLE):
 def write(results, path, command):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text(results, command, commit(), datetime.date.today().isoformat()))
+    return path
+
+
+def _points(figures):
+    return ", ".join(f"{point:.4g}/s x{blocks}" for point, blocks in zip(figures["points"], figures["blocks"]))
+
+
+def _passivity(figures):
+    if figures["passive"]:
+        return f"passive ({figures['passivity']['hermitian_smallest']:.2g})"
+    return "fails: " + "; ".join(figures["passivity"]["failures"])
+
+
+def release2_text(results, command, commit, day, training, table=case_table.TABLE):
+    reduction = results["reduction"]
+    corners = list(reduction)
+    simulated = list(next(iter(reduction.values())))
+    left = [case.name for case in case_table.nets(table) if case.name not in simulated]
+    ramps = ", ".join(f"{ramp * 1e12:g} ps" for ramp in training["ramps"])
+    loads = ", ".join(f"{load * 1e15:g} fF" for load in training["loads"])
+    lines = [
+        "# Release 2, part 1: PRIMA models and their passivity",
+        "",
+        "Each net is reduced by PRIMA in its playback form (driver pin voltage and sink currents as inputs, no",
+        "termination), at the order and expansion points recorded in orders.toml, and by a stress model of six",
+        "blocks at s0 = 0. Each model is checked for passivity, and its sink delays, with the sinks terminated by",
+        "the kit Liberty's clock pin capacitance, are compared with the ngspice transient of the full net.",
+        "",
+        f"The figures below were made by {command} at commit {commit} on {day}, with ngspice-{results['ngspice']}.",
+        f"Reduced: {', '.join(simulated)} at {', '.join(corners)}.",
+        "Not reduced: " + (", ".join(left) if left else "none of the case table") + ".",
+        "",
+        f"Training points, on which orders.toml was chosen: driver ramps of {ramps} (0 to 100%), each with an",
+        f"extra capacitance of {loads} at every sink, against the full net's own poles and residues, with a target",
+        f"of {training['target']:g}% on sink delay and slew.",
+        "Validation point, which the choice never saw: a ramp of the net's largest first moment, with an extra",
+        f"{training['validation_load'] * 1e15:g} fF at every sink, against a transient of the full net in ngspice. The bound is 1% of each",
+        "sink's delay. The near step beside it is the ramp of the release 1 proofs deck (1% of the net's smallest",
+        "first moment, no extra load), which lies next to the training set's ideal step, so it gates nothing.",
+        "",
+    ]
+    for corner, nets in reduction.items():
+        lines += [f"## {corner}", "",
+                  "| Net | Role | q | Expansion points | Deflated | Validation ramp (ps) | Step error at validation (%) "
+                  "| Near-step error (%) | Passivity |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for name, models in nets.items():
+            ramp = results["validation"][corner][name]["rise_time"]
+            for role, figures in models.items():
+                worst, near = figures["worst_sink"], figures["near_worst_sink"]
+                deflated = len(figures["deflations"])
+                lines.append(f"| {name} | {role} | {figures['order']} | {_points(figures)} | {deflated} "
+                             f"| {ramp * 1e12:.4g} | {figures['step_error_pct'][worst]:.3g} ({worst}) "
+                             f"| {figures['near_step_error_pct'][near]:.3g} ({near}) | {_passivity(figures)} |")
+        missed = [f"{name} q{figures['order']}: " + "; ".join(figures["misses"])
+                  for name, models in nets.items() for figures in models.values() if figures["misses"]]
+        lines += ["", ("Missed, listed in signoff/pending: " + "; ".join(missed) + ".") if missed else "No model missed.", ""]
+    return "\n".join(lines)
+
+
+def write_release2(results, path, command, training):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(release2_text(results, command, commit(), datetime.date.today().isoformat(), training))
     return path

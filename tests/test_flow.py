@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from nodred import cases, corners, flow, netlist
+from nodred import cases, choose, corners, flow, netlist
 from nodred.cases import ROOT
 
 BARS = flow.limits()
@@ -184,9 +184,28 @@ def test_a_missed_net_needs_its_pending_row_and_a_passing_net_must_not_keep_one(
     assert flow.unlisted(results(False), pending) == ([], ["net_a/tt_025C_1v80"])
 
 
+def reduced_results(missed):
+    models = {"chosen": {"order": 5, "misses": ["linear step error 1.2% at s1 (bound 1%)"] if missed else []},
+              "stress": {"order": 13, "misses": []}}
+    return {"corners": {"tt_025C_1v80": {"net_a": {"misses": []}}},
+            "reduction": {"tt_025C_1v80": {"net_a": models}}}
+
+
+def test_a_missed_reduced_model_needs_its_own_row_by_order(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# rows\n")
+    assert flow.unlisted(reduced_results(True), pending) == (["net_a/tt_025C_1v80/q5"], [])
+    pending.write_text("nodred:model:net_a/tt_025C_1v80/q13  linear step error 1.2% at s1\n")
+    assert flow.unlisted(reduced_results(True), pending) == (["net_a/tt_025C_1v80/q5"], ["net_a/tt_025C_1v80/q13"])
+    pending.write_text("nodred:model:net_a/tt_025C_1v80/q5  linear step error 1.2% at s1\n")
+    assert flow.unlisted(reduced_results(True), pending) == ([], [])
+    assert flow.unlisted(reduced_results(False), pending) == ([], ["net_a/tt_025C_1v80/q5"])
+
+
 def test_the_signoff_cells_are_the_ci_sample_less_its_listed_misses():
     config = tomllib.loads((ROOT / "signoff" / "clock_nets.toml").read_text())
-    listed = set(re.findall(r"(?m)^nodred:model:([^/\s]+)/", (ROOT / "signoff" / "pending").read_text()))
+    # a reduced model's row, NET/CORNER/qN, leaves its net in: the net's own figures still pass
+    listed = set(re.findall(r"(?m)^nodred:model:([^/\s]+)/[^/\s]+\s", (ROOT / "signoff" / "pending").read_text()))
     sample = [case.name for case in cases.sample()]
     assert [cell["name"] for cell in config["cell"]] == [name for name in sample if name not in listed]
     for bench in config["bench"]:
@@ -245,6 +264,38 @@ def test_the_moments_bench_prints_a_figure_per_sink_and_per_net(monkeypatch, tmp
     assert all(" = " not in line for line in lines if line.startswith("#"))
 
 
+def test_the_passivity_bench_prints_one_figure_per_net_and_a_line_per_model(monkeypatch, tmp_path, nets):
+    bench_environment(monkeypatch, tmp_path, nets, [nets["tt_025C_1v80", "dlclkp2_fan4_60um"]])
+    lines = flow.bench("passivity")
+    assert [line for line in lines if " = " in line] == ["failed_models = 0"]
+    comments = [line for line in lines if line.startswith("#")]
+    assert [line.split()[2] for line in comments] == ["chosen", "stress"]
+    assert all(" = " not in line for line in comments)
+    assert all(line.endswith("passive") for line in comments)
+
+
+def test_a_model_that_cannot_be_built_is_a_failed_model_not_a_crash(monkeypatch, tmp_path, nets):
+    bench_environment(monkeypatch, tmp_path, nets, [nets["tt_025C_1v80", "dlclkp2_fan4_60um"]])
+
+    def broken(descriptor, expansions):
+        raise ArithmeticError(f"{descriptor.name}: every Krylov vector deflated")
+
+    monkeypatch.setattr(flow, "prima", broken)
+    lines = flow.bench("passivity")
+    assert lines[-1] == "failed_models = 1"
+    assert "not built, dlclkp2_fan4_60um: every Krylov vector deflated" in lines[0]
+
+
+def test_the_passivity_bench_fails_on_a_net_with_no_recorded_order(monkeypatch, tmp_path, nets):
+    bench_environment(monkeypatch, tmp_path, nets, [nets["tt_025C_1v80", "dlclkp2_fan4_60um"]])
+    empty = tmp_path / "orders.toml"
+    empty.write_text("# no model\n")
+    monkeypatch.setattr(choose, "ORDERS", empty)
+    monkeypatch.setattr(choose.lookup, "__defaults__", (empty,))
+    with pytest.raises(choose.OrderError, match="no recorded order for dlclkp2_fan4_60um at tt_025C_1v80"):
+        flow.bench("passivity")
+
+
 def test_a_bench_whose_netlist_includes_no_net_fails(monkeypatch, tmp_path, nets):
     bench_environment(monkeypatch, tmp_path, nets, [])
     with pytest.raises(flow.FlowError, match="includes no net"):
@@ -261,10 +312,27 @@ def test_an_accuracy_gate_may_not_stand_on_the_pending_list():
     assert flow.accuracy_rows(rows) == [key for key, _ in rows]
 
 
+def test_the_passivity_row_is_a_gate_that_may_not_stand():
+    rows = [("clock_nets:spec:passivity", "one net fails"),
+            ("nodred:passivity:failed_models", "one net fails"),
+            ("nodred:reduce:passivity", "the check is not built yet")]
+    assert flow.accuracy_rows(rows) == [key for key, _ in rows]
+
+
+def test_a_configuration_that_includes_no_limits_fails(tmp_path):
+    config = tmp_path / "clock_nets.toml"
+    config.write_text('name = "clock_nets"\n')
+    with pytest.raises(flow.FlowError, match="includes no limits file"):
+        flow.included_limits(config)
+    config.write_text('include = "signoff/clock_nets.limits.toml"\n')
+    assert flow.included_limits(config) == [ROOT / "signoff" / "clock_nets.limits.toml"]
+
+
 def test_a_stretch_row_a_missed_net_and_an_unbuilt_part_may_stand():
     rows = [("clock_nets:spec:elmore_bound_loops", "the loop case is not drawn yet"),
             ("nodred:model:dlclkp2_fan4_60um/tt_025C_1v80", "first moment error 0.2% at s1_CLK"),
-            ("nodred:reduce:prima", "PRIMA is not built yet")]
+            ("nodred:model:dlclkp2_fan4_60um/tt_025C_1v80/q5", "linear step error 1.2% at s1_CLK"),
+            ("nodred:reduce:tbr", "balanced truncation is not built yet")]
     assert flow.accuracy_rows(rows) == []
 
 

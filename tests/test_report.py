@@ -17,8 +17,19 @@ def entry(loop=False, ratio=0.7):
             "misses": []}
 
 
-def results(nets):
-    return {"corners": {"tt_025C_1v80": nets}, "ngspice": "45", "limits": BARS}
+def reduced_entry(order=5, error=0.02, passive=True, misses=()):
+    return {"order": order, "points": [0.0], "blocks": [2], "deflations": [], "passive": passive,
+            "passivity": {"hermitian_smallest": 1e-10, "failures": [] if passive else ["symmetry: G or E is 0.2 from symmetric"]},
+            "step_error_pct": {"s1_CLK": error}, "worst_sink": "s1_CLK", "misses": list(misses),
+            "near_step_error_pct": {"s1_CLK": 0.5}, "near_worst_sink": "s1_CLK"}
+
+
+def results(nets, reduction=None):
+    if reduction is None:
+        reduction = {name: {"chosen": reduced_entry(), "stress": reduced_entry(order=13)} for name in nets}
+    return {"corners": {"tt_025C_1v80": nets}, "ngspice": "45", "limits": BARS,
+            "reduction": {"tt_025C_1v80": reduction},
+            "validation": {"tt_025C_1v80": {name: {"rise_time": 3e-12} for name in reduction}}}
 
 
 def git(folder, *words):
@@ -110,21 +121,42 @@ def test_a_run_without_a_loop_says_so():
 
 # where the report goes
 
-@pytest.mark.parametrize("argv, where", [(["run", "--all"], "reports/release1.md"),
-                                         (["run", "dlclkp2_fan2_20um"], "build/reports/release1.md"),
-                                         (["run"], "build/reports/release1.md")])
-def test_only_the_run_of_every_net_rewrites_the_committed_report(monkeypatch, tmp_path, capsys, argv, where):
+@pytest.mark.parametrize("argv, where", [(["run", "--all"], "reports"),
+                                         (["run", "dlclkp2_fan2_20um"], "build/reports"),
+                                         (["run"], "build/reports")])
+def test_only_the_run_of_every_net_rewrites_the_committed_reports(monkeypatch, tmp_path, capsys, argv, where):
     from nodred import cli
 
     chosen = []
     monkeypatch.setattr(cli, "ROOT", tmp_path)
     monkeypatch.setattr(report, "REPORT", tmp_path / "reports" / "release1.md")
+    monkeypatch.setattr(report, "REPORT2", tmp_path / "reports" / "release2.md")
     monkeypatch.setattr(report, "commit", lambda: "abc1234")
     monkeypatch.setattr(flow, "run", lambda nets, jobs: chosen.extend(nets) or results({"dlclkp2_fan2_20um": entry()}))
     assert cli.main(argv) == 0
-    written = [path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*.md")]
-    assert written == [where]
-    assert f"report: {where}" in capsys.readouterr().out
-    assert f"`nodred {' '.join(argv)}`" in (tmp_path / where).read_text()
+    written = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*.md"))
+    assert written == [f"{where}/release1.md", f"{where}/release2.md"]
+    printed = capsys.readouterr().out
+    for name in written:
+        assert f"report: {name}" in printed
+        assert f"`nodred {' '.join(argv)}`" in (tmp_path / name).read_text()
     if "--all" in argv:
         assert [case.name for case in chosen] == [case.name for case in cases.nets()]
+
+
+# release 2
+
+def test_release2_names_training_and_validation_points_and_lists_misses():
+    reduction = {"net_a": {"chosen": reduced_entry(error=1.3, misses=["linear step error 1.3% at s1_CLK (bound 1%)"]),
+                           "stress": reduced_entry(order=13, passive=False)}}
+    made = results({"net_a": entry()}, reduction)
+    training = {"ramps": (0.0, 5e-12, 50e-12), "loads": (0.0, 2e-14), "target": 0.1, "validation_load": 1e-14}
+    written = report.release2_text(made, "`nodred run net_a`", "abc1234", "2026-12-19", training)
+    assert "driver ramps of 0 ps, 5 ps, 50 ps (0 to 100%)" in written
+    assert "extra capacitance of 0 fF, 20 fF" in written
+    assert "Validation point, which the choice never saw" in written
+    assert "with an extra\n10 fF at every sink" in written
+    assert "| net_a | chosen | 5 | 0/s x2 | 0 | 3 | 1.3 (s1_CLK) | 0.5 (s1_CLK) | passive (1e-10) |" in written
+    assert ("| net_a | stress | 13 | 0/s x2 | 0 | 3 | 0.02 (s1_CLK) | 0.5 (s1_CLK) "
+            "| fails: symmetry: G or E is 0.2 from symmetric |") in written
+    assert "Missed, listed in signoff/pending: net_a q5: linear step error 1.3% at s1_CLK (bound 1%)." in written

@@ -1,0 +1,100 @@
+import math
+
+from nodred import choose, modes, passivity, reduced
+from nodred.descriptor import stamp, terminate
+from nodred.prima import prima
+
+STEP_BOUND_PCT = 1.0
+# a validation ramp this close to a training ramp would not be unseen
+UNSEEN_RTOL = 0.01
+
+
+class ReductionError(RuntimeError):
+    pass
+
+
+def playback_form(net):
+    """The net with its driver pin as voltage input and every sink a current input with no termination."""
+    return stamp(net, net.ports[0], net.ports[1:], {sink: 0.0 for sink in net.ports[1:]})
+
+
+def check_unseen(name, corner, ramp):
+    if not (isinstance(ramp, (int, float)) and math.isfinite(ramp) and ramp > 0):
+        raise ReductionError(f"corner {corner}, net {name}: validation ramp {ramp!r} s is not a positive time")
+    for training in choose.TRAINING_RAMPS:
+        if abs(ramp - training) <= UNSEEN_RTOL * training:
+            raise ReductionError(f"corner {corner}, net {name}: validation ramp {ramp:.6g} s is within "
+                                 f"{UNSEEN_RTOL:.0%} of the training ramp {training:.6g} s")
+
+
+def step_errors(model, loads, proof, thresholds):
+    """Error in percent of the reduced model's sink delays against the ngspice transient of the full net."""
+    extra = proof.get("extra_load", 0.0)
+    delays = modes.t50(modes.modes(terminate(model, {sink: value + extra for sink, value in loads.items()})),
+                       proof["rise_time"], input_threshold=thresholds.driver, output_threshold=thresholds.sink)
+    errors = {}
+    for sink, delay in delays.items():
+        if sink not in proof["sinks"]:
+            raise ReductionError(f"{model.name}: the ngspice proof has no sink {sink}")
+        wanted = proof["sinks"][sink]["t50"]
+        if not (math.isfinite(delay) and math.isfinite(wanted) and wanted > 0):
+            raise ReductionError(f"{model.name}: sink {sink} delay {delay!r} s against ngspice {wanted!r} s")
+        errors[sink] = abs(delay - wanted) / wanted * 100
+    return errors
+
+
+def check_unseen_load(name, corner, extra):
+    if not (isinstance(extra, (int, float)) and math.isfinite(extra) and extra >= 0):
+        raise ReductionError(f"corner {corner}, net {name}: validation load {extra!r} F is not a capacitance")
+    for training in choose.TRAINING_LOADS:
+        if abs(extra - training) <= UNSEEN_RTOL * training:
+            raise ReductionError(f"corner {corner}, net {name}: validation load {extra:.6g} F is the training "
+                                 f"load {training:.6g} F")
+
+
+def reduce_net(name, corner, net, loads, proof, validation, out, orders=choose.ORDERS):
+    """The chosen and the stress model of one net at one corner, written, checked and proved.
+
+    The validation point is unseen by the choice, and the release 1 proof's near step is reported beside it.
+    """
+    if "rise_time" not in validation or "rise_time" not in proof:
+        raise ReductionError(f"corner {corner}, net {name}: the validation point and the proof each need a rise_time")
+    check_unseen(name, corner, validation["rise_time"])
+    check_unseen_load(name, corner, validation.get("extra_load", 0.0))
+    thresholds = choose.thresholds(corner)
+    playback = playback_form(net)
+    chosen, order = choose.lookup(name, corner, orders)
+    found = {}
+    for role, expansions in (("chosen", chosen), ("stress", choose.STRESS)):
+        reduction = prima(playback, expansions)
+        if role == "chosen" and reduction.order != order:
+            raise ReductionError(f"corner {corner}, net {name}: the recorded order is {order} and PRIMA gives "
+                                 f"{reduction.order}; run nodred choose {name}")
+        path = reduced.write(reduction, name, corner, out / "reduced" / corner / f"{name}_q{reduction.order}.json")
+        verdict = passivity.check(reduction.model)
+        try:
+            errors = step_errors(reduction.model, loads, validation, thresholds)
+            near = step_errors(reduction.model, loads, proof, thresholds)
+        except ReductionError as error:
+            raise ReductionError(f"corner {corner}: {error}") from None
+        worst = min(errors, key=lambda sink: (-errors[sink], sink))
+        found[role] = {
+            "order": reduction.order,
+            "points": [expansion.point for expansion in reduction.expansions],
+            "blocks": [expansion.blocks for expansion in reduction.expansions],
+            "deflations": [list(item) for item in reduction.deflations],
+            "smallest_kept_ratio": reduction.smallest_kept,
+            "file": str(path),
+            "passive": verdict.passive,
+            "passivity": {"asymmetry": verdict.asymmetry, "g_smallest": verdict.g_smallest,
+                          "e_smallest": verdict.e_smallest, "hermitian_smallest": verdict.hermitian_smallest,
+                          "frequency": verdict.frequency, "failures": verdict.failures},
+            "step_error_pct": errors,
+            "worst_sink": worst,
+            "near_step_error_pct": near,
+            "near_worst_sink": min(near, key=lambda sink: (-near[sink], sink)),
+            "misses": ([f"linear step error {errors[worst]:.4g}% at {worst} (bound {STEP_BOUND_PCT:g}%)"]
+                       if not errors[worst] <= STEP_BOUND_PCT else [])
+                      + [f"passivity: {failure}" for failure in verdict.failures],
+        }
+    return found

@@ -8,13 +8,19 @@ The case table holds sixteen nets. They cover both gating cells, every sink cell
 
 A net is stamped in one descriptor form: the driver pin is a voltage input, the other node voltages are the states, and the sink pins are current inputs and voltage outputs, so that E and G are symmetric positive definite and every pole is real and negative. Nodes without capacitance are eliminated first. Moments come from one sparse LU factorisation, the Elmore delay at a sink is its first moment, the admittance moments y1 to y3 at the driver give the pi model, and poles and residues come from the generalised eigenproblem of G and E.
 
+Each net is reduced by PRIMA: block Arnoldi with full orthogonalisation and deflation at one or more real expansion points, then a congruence projection, which keeps the reduced G and E symmetric positive definite. The reduced model is a descriptor of the same class, so the moments, poles and pi model run on it unchanged. The order and expansion points of each net and corner are chosen on a fixed training set of driver ramps and sink loads and recorded in `orders.toml` by `nodred choose`, and the sink delays are then compared with ngspice at a ramp that the choice never saw. The passivity check tests the reduced G and E and the Hermitian part of the hybrid matrix on a frequency sweep. `doc/reduction.rst` gives the method, its tolerances and the two planted faults, and `reports/faults.md` what each fault does to the sample nets.
+
 | Stage | Command | Output |
 |---|---|---|
 | extract | `nodred extract` | `tests/cases/NET.spice`, committed |
 | nets | `nodred run` | `build/nets/CORNER/NET.spice`, the RC corner paired with the corner and the sink terminations |
 | analyse and prove | `nodred run` | `build/proofs/CORNER/`, one ngspice session per corner, `build/results.json` |
 | models | `nodred run` | `build/models/CORNER/NET.json` for every net whose figures meet the limits |
-| report | `nodred run` | `reports/release1.md` from `nodred run --all` (`make full`), `build/reports/release1.md` from any other run |
+| choose orders | `nodred choose` | `orders.toml`, committed: each net's PRIMA order and expansion points per corner, chosen on the training set |
+| validate | `nodred run` | `build/validation/CORNER/`, one ngspice session per corner with every net at its validation point, a ramp and sink load that the choice of orders never saw |
+| reduce | `nodred run` | `build/reduced/CORNER/NET_qN.json`, the chosen and the stress PRIMA model of each net, with their passivity and their sink delays against the validation run |
+| report | `nodred run` | `reports/release1.md` and `reports/release2.md` from `nodred run --all` (`make full`), the same names under `build/reports/` from any other run |
+| passivity | `nodred passivity FILE...` | the passivity check of reduced model files |
 | load | `nodred load FILE` | checks one net file and writes its Elmore delays to `build/loaded/FILE.json`; a refused file leaves no output |
 | fault shift | `nodred shift NET` | the pi-swap shift of the gating cell's delay in ngspice, as the line the case table records |
 | sign off | `signoff run signoff/clock_nets.toml` | `build/signoff/clock_nets/` |
@@ -28,11 +34,11 @@ The EDA tools and the kit come with the machine: ngspice 45, Magic 8.3.629, Open
     make        # the main job on the CI sample: nets, analysis, ngspice proofs, models, report
     make test   # the tests
 
-`make full` runs all sixteen nets and rewrites `reports/release1.md`, and `make fixtures` draws and extracts every case and segment again in Magic. `.venv/bin/python bench/scaling.py` times the linear analysis against one ngspice transient on synthetic trees and ladders of 10^2 to 10^5 nodes and writes `reports/scaling.md`. It is a benchmark, not a test.
+`make full` runs all sixteen nets and rewrites `reports/release1.md` and `reports/release2.md`, and `make fixtures` draws and extracts every case and segment again in Magic. `.venv/bin/python bench/scaling.py` times the linear analysis against one ngspice transient on synthetic trees and ladders of 10^2 to 10^5 nodes and writes `reports/scaling.md`. It is a benchmark, not a test.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool on this machine, which the project does not own. `signoff run signoff/clock_nets.toml` simulates the Elmore bench itself and runs the project's moment and pole benches at every corner. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists every part of the specification that is not built or not met yet, and `.ci/run` prints it.
+The project needs `signoff`, the sign-off tool on this machine, which the project does not own. `signoff run signoff/clock_nets.toml` simulates the Elmore bench itself and runs the project's moment, pole and passivity benches at every corner, and plants the one-sided projection and the Arnoldi step without orthogonalisation (`tests/faults/`) in copies of the project to see the passivity bench fail. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists every part of the specification that is not built or not met yet, and `.ci/run` prints it.
 
 ## Layout
 
@@ -43,6 +49,7 @@ The project needs `signoff`, the sign-off tool on this machine, which the projec
 | `layout/` | the case table and the Magic Tcl |
 | `tests/cases/` | nets extracted by the project, the bad-input corpus (`bad/`) and other inputs that the project writes |
 | `signoff/` | sign-off configuration, the locked limits files of the specification and the pending list |
-| `bench/` | the scaling benchmark |
+| `bench/` | the scaling benchmark and the measurement of the planted faults |
 | `reports/` | committed reports, each naming the run that made it |
-| `doc/` | the design review table |
+| `doc/` | the reduction method and the design review table |
+| `tests/faults/` | the planted faults that signoff applies to copies of the project |
