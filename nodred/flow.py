@@ -369,6 +369,7 @@ def bench(kind):
                 nets[name.removesuffix("__load")] = Path(file)
     read = {name: read_net(path, name) for name, path in nets.items()}
     if kind == "passivity":
+        check_header(header, corner_name)
         return passivity_lines(read, corner_name)
     listed = [(name, nets[name], net.ports) for name, (net, _) in read.items()]
     proof = ngspice.prove(corner_name, vdd, listed, proof_threshold(corner_name), folder / f"{kind}_proofs", header=header)
@@ -383,6 +384,22 @@ def bench(kind):
             for sink, values in figures["sinks"].items():
                 lines += [f"# {name} {sink}", f"step_t50_error_pct = {values['step_t50_error_pct']:.6g}"]
     return lines
+
+
+RESCAP = {"nominal": ("typical", "typical"), "maximum": ("high", "high"), "minimum": ("low", "low")}
+
+
+def check_header(header, corner_name):
+    """The header's resistor and capacitor corner must be the RC corner that the net files were written for."""
+    table = {corner.name: corner for corner in corner_table.load()}
+    if corner_name not in table:
+        raise FlowError(f"corner {corner_name} is not in the corner table")
+    found = set(re.findall(r"(?m)^\.include\s+\S*/rescap/res_(\w+?)__cap_(\w+?)(?:__lin)?\.spice\s*$",
+                           Path(header).read_text()))
+    wanted = RESCAP[table[corner_name].rc]
+    if found != {wanted}:
+        raise FlowError(f"{header}: resistor and capacitor corner {sorted(found) or 'none'}, "
+                        f"but {corner_name} takes {table[corner_name].rc} RC, res_{wanted[0]}__cap_{wanted[1]}")
 
 
 def passivity_lines(read, corner_name):

@@ -264,8 +264,46 @@ def test_the_moments_bench_prints_a_figure_per_sink_and_per_net(monkeypatch, tmp
     assert all(" = " not in line for line in lines if line.startswith("#"))
 
 
+RESCAP = "/pdk/sky130A/libs.tech/combined/rescap"
+
+
+def rescap_header(path, resistance, capacitance):
+    path.write_text(f".temp 25\n.include {RESCAP}/res_{resistance}__cap_{capacitance}.spice\n"
+                    f".include {RESCAP}/res_{resistance}__cap_{capacitance}__lin.spice\n")
+    return path
+
+
+@pytest.mark.parametrize("corner, rc", [("tt_025C_1v80", "typical"), ("ss_100C_1v60", "high"), ("ff_n40C_1v95", "low")])
+def test_a_header_of_the_paired_rc_corner_passes(tmp_path, corner, rc):
+    flow.check_header(rescap_header(tmp_path / "header.spice", rc, rc), corner)
+
+
+@pytest.mark.parametrize("corner, resistance, capacitance", [
+    ("tt_025C_1v80", "high", "high"), ("ss_100C_1v60", "typical", "typical"), ("ff_n40C_1v95", "low", "high")])
+def test_a_header_of_another_rc_corner_fails(tmp_path, corner, resistance, capacitance):
+    with pytest.raises(flow.FlowError, match=f"but {corner} takes"):
+        flow.check_header(rescap_header(tmp_path / "header.spice", resistance, capacitance), corner)
+
+
+def test_a_header_without_an_rc_corner_or_of_an_unknown_corner_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    with pytest.raises(flow.FlowError, match="corner none, but tt_025C_1v80 takes nominal RC"):
+        flow.check_header(header, "tt_025C_1v80")
+    with pytest.raises(flow.FlowError, match="corner nokit is not in the corner table"):
+        flow.check_header(rescap_header(header, "typical", "typical"), "nokit")
+
+
+def test_the_passivity_bench_reads_the_header_of_its_corner(monkeypatch, tmp_path, nets):
+    bench_environment(monkeypatch, tmp_path, nets, [nets["tt_025C_1v80", "dlclkp2_fan4_60um"]])
+    rescap_header(tmp_path / "header.spice", "high", "high")
+    with pytest.raises(flow.FlowError, match="but tt_025C_1v80 takes nominal RC"):
+        flow.bench("passivity")
+
+
 def test_the_passivity_bench_prints_one_figure_per_net_and_a_line_per_model(monkeypatch, tmp_path, nets):
     bench_environment(monkeypatch, tmp_path, nets, [nets["tt_025C_1v80", "dlclkp2_fan4_60um"]])
+    rescap_header(tmp_path / "header.spice", "typical", "typical")
     lines = flow.bench("passivity")
     assert [line for line in lines if " = " in line] == ["failed_models = 0"]
     comments = [line for line in lines if line.startswith("#")]
@@ -276,6 +314,7 @@ def test_the_passivity_bench_prints_one_figure_per_net_and_a_line_per_model(monk
 
 def test_a_model_that_cannot_be_built_is_a_failed_model_not_a_crash(monkeypatch, tmp_path, nets):
     bench_environment(monkeypatch, tmp_path, nets, [nets["tt_025C_1v80", "dlclkp2_fan4_60um"]])
+    rescap_header(tmp_path / "header.spice", "typical", "typical")
 
     def broken(descriptor, expansions):
         raise ArithmeticError(f"{descriptor.name}: every Krylov vector deflated")
@@ -288,6 +327,7 @@ def test_a_model_that_cannot_be_built_is_a_failed_model_not_a_crash(monkeypatch,
 
 def test_the_passivity_bench_fails_on_a_net_with_no_recorded_order(monkeypatch, tmp_path, nets):
     bench_environment(monkeypatch, tmp_path, nets, [nets["tt_025C_1v80", "dlclkp2_fan4_60um"]])
+    rescap_header(tmp_path / "header.spice", "typical", "typical")
     empty = tmp_path / "orders.toml"
     empty.write_text("# no model\n")
     monkeypatch.setattr(choose, "ORDERS", empty)
