@@ -2,7 +2,7 @@ This report is written by `bench/fault_effects.py`.
 
 # Effects of the planted faults
 
-`.venv/bin/python bench/fault_effects.py` ran at commit 28238c8 with uncommitted changes on 2026-12-19. It wrote the CI sample's nets at every corner from the committed fixtures, applied each fault's patch with `patch -p1` to a copy of the package and measured that copy, and an unpatched one, each in a process of its own. The models are the chosen order of orders.toml, the stress order and, for the Arnoldi fault, the least number of blocks at s0 = 0 (of up to 12) whose faulty E fails the definite test. Every cell gives the faulty model, then the clean one of the same expansion points and blocks. κ(V) is the 2-norm condition number of the basis. E and G give the smallest over the largest eigenvalue, of the symmetric part where marked * (not symmetric to 1e-10). Moments counts the leading sink transfer moments about s = 0 that match the full net's to 1e-8, and the delay error is the worst over the sinks for a 5 ps ramp at the Liberty thresholds, both with the kit pin capacitances at the sinks. A reduced model's poles come from the general eigenproblem of its G and E. A figure that could not be computed refers to a note with the reason.
+`.venv/bin/python bench/fault_effects.py` ran at commit cc86919 on 2026-12-19. It wrote the CI sample's nets at every corner from the committed fixtures, applied each fault's patch with `patch -p1` to a copy of the package and measured that copy, and an unpatched one, each in a process of its own. The models are the chosen order of orders.toml, the stress order and, for the Arnoldi fault, the least number of blocks at s0 = 0 (of up to 12) whose faulty E fails the definite test. Every cell gives the faulty model, then the clean one of the same expansion points and blocks. κ(V) is the 2-norm condition number of the basis. E and G give the smallest over the largest eigenvalue, of the symmetric part where marked * (not symmetric to 1e-10). Moments counts the leading sink transfer moments about s = 0 that match the full net's to 1e-8, and the delay error is the worst over the sinks for a 5 ps ramp at the Liberty thresholds, both with the kit pin capacitances at the sinks. A reduced model's poles come from the general eigenproblem of its G and E. A figure that could not be computed refers to a note with the reason.
 
 ## One-sided projection
 
