@@ -41,14 +41,15 @@ def run(args):
             print(f"{corner} {name}: worst sink {figures['worst_sink']}, "
                   f"first moment error up to {worst['first_moment_error_pct']:.2e} %, {state}")
 
-    # only the run of every net rewrites the committed reports
+    # only the run of every net rewrites the committed reports, and both name the tree as it was before
+    made_at = report.commit()
     written = report.write(results, report.REPORT if args.all else ROOT / "build" / "reports" / "release1.md",
-                           report.command(args.argv))
+                           report.command(args.argv), made_at)
     print(f"report: {written.relative_to(ROOT)}")
     training = {"ramps": orders.TRAINING_RAMPS, "loads": orders.TRAINING_LOADS, "target": orders.TARGET_PCT,
                 "validation_load": validation.EXTRA_LOAD}
     written = report.write_release2(results, report.REPORT2 if args.all else ROOT / "build" / "reports" / "release2.md",
-                                    report.command(args.argv), training)
+                                    report.command(args.argv), training, made_at)
     print(f"report: {written.relative_to(ROOT)}")
 
     # a missed net stands in signoff/pending by name until it passes

@@ -101,9 +101,9 @@ def text(results, command, commit, day, table=case_table.TABLE):
     return "\n".join(lines)
 
 
-def write(results, path, command):
+def write(results, path, command, made_at=None):
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text(results, command, commit(), datetime.date.today().isoformat()))
+    path.write_text(text(results, command, made_at or commit(), datetime.date.today().isoformat()))
     return path
 
 
@@ -164,7 +164,7 @@ def release2_text(results, command, commit, day, training, table=case_table.TABL
     return "\n".join(lines)
 
 
-def write_release2(results, path, command, training):
+def write_release2(results, path, command, training, made_at=None):
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(release2_text(results, command, commit(), datetime.date.today().isoformat(), training))
+    path.write_text(release2_text(results, command, made_at or commit(), datetime.date.today().isoformat(), training))
     return path

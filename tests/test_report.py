@@ -136,6 +136,8 @@ def test_only_the_run_of_every_net_rewrites_the_committed_reports(monkeypatch, t
     assert cli.main(argv) == 0
     written = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*.md"))
     assert written == [f"{where}/release1.md", f"{where}/release2.md"]
+    for name in written:
+        assert "at commit abc1234 on" in (tmp_path / name).read_text()
     printed = capsys.readouterr().out
     for name in written:
         assert f"report: {name}" in printed
@@ -160,3 +162,17 @@ def test_release2_names_training_and_validation_points_and_lists_misses():
     assert ("| net_a | stress | 13 | 0/s x2 | 0 | 3 | 0.02 (s1_CLK) | 0.5 (s1_CLK) "
             "| fails: symmetry: G or E is 0.2 from symmetric |") in written
     assert "Missed, listed in signoff/pending: net_a q5: linear step error 1.3% at s1_CLK (bound 1%)." in written
+
+
+def test_both_reports_name_the_tree_as_it_was_before_either_was_written(monkeypatch, tmp_path):
+    from nodred import cli
+
+    states = iter(["abc1234", "abc1234 with uncommitted changes", "abc1234 with uncommitted changes"])
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    monkeypatch.setattr(report, "REPORT", tmp_path / "reports" / "release1.md")
+    monkeypatch.setattr(report, "REPORT2", tmp_path / "reports" / "release2.md")
+    monkeypatch.setattr(report, "commit", lambda: next(states))
+    monkeypatch.setattr(flow, "run", lambda nets, jobs: results({"dlclkp2_fan2_20um": entry()}))
+    assert cli.main(["run", "--all"]) == 0
+    for name in ("release1.md", "release2.md"):
+        assert "at commit abc1234 on" in (tmp_path / "reports" / name).read_text()
