@@ -5,7 +5,7 @@ termination), at the order and expansion points recorded in orders.toml, and by 
 blocks at s0 = 0. Each model is checked for passivity, and its sink delays, with the sinks terminated by
 the kit Liberty's clock pin capacitance, are compared with the ngspice transient of the full net.
 
-The figures below were made by `nodred run --all --jobs 2`, called by `make full`, at commit 7bdc799 with uncommitted changes on 2026-12-19, with ngspice-45.
+The figures below were made by `nodred run --all --jobs 2`, called by `make full`, at commit 74dcf5a on 2026-12-19, with ngspice-45.
 Reduced: dlclkp2_fan4_60um, sdlclkp4_fan2_1200um, dlclkp2_fan2_20um, sdlclkp4_fan2_30um, dlclkp2_fan6_150um, sdlclkp4_fan8_240um, dlclkp2_loop_fan4_300um, dlclkp2_fan4_400um, dlclkp2_fan8_500um, sdlclkp4_fan6_700um, sdlclkp4_fan8_800um, dlclkp2_fan6_1000um, dlclkp2_fan2_1500um, sdlclkp4_fan4_2000um, sdlclkp4_fan2_2800um, sdlclkp4_fan6_3000um at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95.
 Not reduced: none of the case table.
 
