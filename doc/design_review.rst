@@ -189,8 +189,8 @@ that covers it. A case whose part is not built yet names that part and stands in
      - With J = I in place of diag(-1, 1, ...), clean models give the same verdicts, so a test on clean
        models cannot pin the sign of the hybrid matrix.
      - minor
-     - The sign is pinned by hand-calculated entries and by a model with G_dd 0.1% short, which the
-       sweep fails under J.
+     - The sign is pinned by the closed-form entries of a one-resistor net and by a model with G_dd
+       0.1% short, which the sweep fails under J.
      - The hybrid matrix tests of ``tests/test_passivity.py``.
    * - 5
      - At the second expansion point the start vectors of sdlclkp4_fan8_240um have deflation ratios

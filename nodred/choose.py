@@ -16,6 +16,8 @@ TRAINING_LOADS = (0.0, 20e-15)
 TARGET_PCT = 0.1
 MOST_BLOCKS = 6
 STRESS = (Expansion(0.0, 6),)
+# a point this close to a training point is not unseen
+UNSEEN_RTOL = 0.01
 
 
 class OrderError(ValueError):
@@ -36,6 +38,11 @@ class Thresholds:
     sink: float
     lower: float
     upper: float
+
+
+def near_training(value, points):
+    """The training point that value lies within UNSEEN_RTOL of, or None."""
+    return next((point for point in points if abs(value - point) <= UNSEEN_RTOL * point), None)
 
 
 def candidates(time_constant):
@@ -173,3 +180,9 @@ def lookup(net, corner, path=ORDERS):
     if entry is None:
         raise OrderError(f"{path}: no recorded order for {net} at {corner}; run nodred choose {net}")
     return expansions(entry), entry["order"]
+
+
+def models(net, corner, path=ORDERS):
+    """(role, expansions) of the chosen and the stress model of a net, and the chosen model's recorded order."""
+    chosen, order = lookup(net, corner, path)
+    return [("chosen", chosen), ("stress", STRESS)], order

@@ -48,8 +48,8 @@ def limits(path=LIMITS):
 
 def thresholds(corner_name):
     """(driver pin, sink pin) crossing fractions for a rising edge, from the corner's kit Liberty."""
-    values = liberty.thresholds(liberty.kit_library(corner_name))
-    return values["output_threshold_pct_rise"] / 100, values["input_threshold_pct_rise"] / 100
+    found = choose.thresholds(corner_name)
+    return found.driver, found.sink
 
 
 def proof_threshold(corner_name):
@@ -407,9 +407,9 @@ def passivity_lines(read, corner_name):
     lines = []
     for name, (net, _) in read.items():
         playback = reduce.playback_form(net)
-        chosen, _ = choose.lookup(name, corner_name)
+        roles, _ = choose.models(name, corner_name)
         failed = 0
-        for role, expansions in (("chosen", chosen), ("stress", choose.STRESS)):
+        for role, expansions in roles:
             points = ", ".join(f"{expansion.point:.4g}/s x{expansion.blocks}" for expansion in expansions)
             try:
                 reduction = prima(playback, expansions)

@@ -2,11 +2,11 @@ import math
 
 from nodred import choose, modes, passivity, reduced
 from nodred.descriptor import stamp, terminate
+from nodred.moments import worst_sink
 from nodred.prima import prima
 
 STEP_BOUND_PCT = 1.0
-# a validation ramp this close to a training ramp would not be unseen
-UNSEEN_RTOL = 0.01
+UNSEEN_RTOL = choose.UNSEEN_RTOL
 
 
 class ReductionError(RuntimeError):
@@ -21,10 +21,10 @@ def playback_form(net):
 def check_unseen(name, corner, ramp):
     if not (isinstance(ramp, (int, float)) and math.isfinite(ramp) and ramp > 0):
         raise ReductionError(f"corner {corner}, net {name}: validation ramp {ramp!r} s is not a positive time")
-    for training in choose.TRAINING_RAMPS:
-        if abs(ramp - training) <= UNSEEN_RTOL * training:
-            raise ReductionError(f"corner {corner}, net {name}: validation ramp {ramp:.6g} s is within "
-                                 f"{UNSEEN_RTOL:.0%} of the training ramp {training:.6g} s")
+    training = choose.near_training(ramp, choose.TRAINING_RAMPS)
+    if training is not None:
+        raise ReductionError(f"corner {corner}, net {name}: validation ramp {ramp:.6g} s is within "
+                             f"{UNSEEN_RTOL:.0%} of the training ramp {training:.6g} s")
 
 
 def step_errors(model, loads, proof, thresholds):
@@ -46,10 +46,10 @@ def step_errors(model, loads, proof, thresholds):
 def check_unseen_load(name, corner, extra):
     if not (isinstance(extra, (int, float)) and math.isfinite(extra) and extra >= 0):
         raise ReductionError(f"corner {corner}, net {name}: validation load {extra!r} F is not a capacitance")
-    for training in choose.TRAINING_LOADS:
-        if abs(extra - training) <= UNSEEN_RTOL * training:
-            raise ReductionError(f"corner {corner}, net {name}: validation load {extra:.6g} F is the training "
-                                 f"load {training:.6g} F")
+    training = choose.near_training(extra, choose.TRAINING_LOADS)
+    if training is not None:
+        raise ReductionError(f"corner {corner}, net {name}: validation load {extra:.6g} F is the training "
+                             f"load {training:.6g} F")
 
 
 def reduce_net(name, corner, net, loads, proof, validation, out, orders=choose.ORDERS):
@@ -63,9 +63,9 @@ def reduce_net(name, corner, net, loads, proof, validation, out, orders=choose.O
     check_unseen_load(name, corner, validation.get("extra_load", 0.0))
     thresholds = choose.thresholds(corner)
     playback = playback_form(net)
-    chosen, order = choose.lookup(name, corner, orders)
+    roles, order = choose.models(name, corner, orders)
     found = {}
-    for role, expansions in (("chosen", chosen), ("stress", choose.STRESS)):
+    for role, expansions in roles:
         reduction = prima(playback, expansions)
         if role == "chosen" and reduction.order != order:
             raise ReductionError(f"corner {corner}, net {name}: the recorded order is {order} and PRIMA gives "
@@ -77,7 +77,7 @@ def reduce_net(name, corner, net, loads, proof, validation, out, orders=choose.O
             near = step_errors(reduction.model, loads, proof, thresholds)
         except ReductionError as error:
             raise ReductionError(f"corner {corner}: {error}") from None
-        worst = min(errors, key=lambda sink: (-errors[sink], sink))
+        worst = worst_sink(errors)
         found[role] = {
             "order": reduction.order,
             "points": [expansion.point for expansion in reduction.expansions],
@@ -87,12 +87,13 @@ def reduce_net(name, corner, net, loads, proof, validation, out, orders=choose.O
             "file": str(path),
             "passive": verdict.passive,
             "passivity": {"asymmetry": verdict.asymmetry, "g_smallest": verdict.g_smallest,
-                          "e_smallest": verdict.e_smallest, "hermitian_smallest": verdict.hermitian_smallest,
+                          "e_smallest": verdict.e_smallest, "driver": verdict.driver,
+                          "hermitian_smallest": verdict.hermitian_smallest,
                           "frequency": verdict.frequency, "failures": verdict.failures},
             "step_error_pct": errors,
             "worst_sink": worst,
             "near_step_error_pct": near,
-            "near_worst_sink": min(near, key=lambda sink: (-near[sink], sink)),
+            "near_worst_sink": worst_sink(near),
             "misses": ([f"linear step error {errors[worst]:.4g}% at {worst} (bound {STEP_BOUND_PCT:g}%)"]
                        if not errors[worst] <= STEP_BOUND_PCT else [])
                       + [f"passivity: {failure}" for failure in verdict.failures],

@@ -1,5 +1,4 @@
 import math
-import re
 from pathlib import Path
 
 from nodred import choose, ngspice
@@ -32,7 +31,7 @@ def ramp(largest_moment):
     if not (math.isfinite(largest_moment) and largest_moment > 0):
         raise ValidationError(f"first moment {largest_moment!r} s is not a positive time")
     value = _round(largest_moment, up=False)
-    while any(abs(value - training) <= 0.01 * training for training in choose.TRAINING_RAMPS):
+    while choose.near_training(value, choose.TRAINING_RAMPS) is not None:
         value = _round(value * RAMP_STEP, up=False)
     return value
 
@@ -96,7 +95,7 @@ def run(corner, vdd, nets, threshold, folder, header=None):
     wanted = figures(nets)
     log = ngspice.run_ngspice(deck, corner, wanted)
     text = log.read_text(errors="replace")
-    versions = set(re.findall(r"^\*\* ngspice-(\S+)$", text, re.MULTILINE))
+    versions = set(ngspice._VERSION.findall(text))
     if versions != {ngspice.NGSPICE_VERSION}:
         raise ValidationError(f"corner {corner}: ngspice version {sorted(versions)} in {log}, "
                               f"wanted {ngspice.NGSPICE_VERSION}")

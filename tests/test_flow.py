@@ -331,7 +331,7 @@ def test_the_passivity_bench_fails_on_a_net_with_no_recorded_order(monkeypatch, 
     empty = tmp_path / "orders.toml"
     empty.write_text("# no model\n")
     monkeypatch.setattr(choose, "ORDERS", empty)
-    monkeypatch.setattr(choose.lookup, "__defaults__", (empty,))
+    monkeypatch.setattr(choose.models, "__defaults__", (empty,))
     with pytest.raises(choose.OrderError, match="no recorded order for dlclkp2_fan4_60um at tt_025C_1v80"):
         flow.bench("passivity")
 

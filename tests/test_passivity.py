@@ -62,7 +62,7 @@ def failed_tests(record):
     return [failure.split(":")[0] for failure in record.failures]
 
 
-# hybrid matrix by hand
+# hybrid matrix against its closed form
 
 def one_state(tmp_path, near):
     elements = [f"R1 drv snk {R!r}", f"C1 snk 0 {C!r}"] + ([f"C0 drv 0 {near!r}"] if near else [])
