@@ -183,6 +183,19 @@ def lookup(net, corner, path=ORDERS):
 
 
 def models(net, corner, path=ORDERS):
-    """(role, expansions) of the chosen and the stress model of a net, and the chosen model's recorded order."""
-    chosen, order = lookup(net, corner, path)
-    return [("chosen", chosen), ("stress", STRESS)], order
+    """(role, expansions) of every model of a net that is played back, and the chosen model's recorded order.
+
+    The chosen models of the other corners are built at this corner too, because one playback deck serves
+    every corner and names the same subcircuits at each.
+    """
+    table = recorded(path)
+    if (net, corner) not in table:
+        raise OrderError(f"{path}: no recorded order for {net} at {corner}; run nodred choose {net}")
+    chosen, order = expansions(table[net, corner]), table[net, corner]["order"]
+    roles = [("chosen", chosen)]
+    for (name, other), entry in table.items():
+        if name == net and other != corner and expansions(entry) not in [item for _, item in roles]:
+            roles.append((f"chosen at {other}", expansions(entry)))
+    if STRESS not in [item for _, item in roles]:
+        roles.append(("stress", STRESS))
+    return roles, order

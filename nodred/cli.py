@@ -32,14 +32,23 @@ def run(args):
     from . import choose as orders
     from . import flow, report, validation
 
+    from . import playback
+
     chosen = _chosen(args)
-    results = flow.run(chosen, args.jobs)
+    results = flow.run(chosen, args.jobs, points=playback.FULL_POINTS if args.all else playback.CI_POINTS)
     for corner, nets in results["corners"].items():
         for name, figures in nets.items():
             worst = max(figures["sinks"].values(), key=lambda sink: sink["first_moment_error_pct"])
             state = "; ".join(figures["misses"]) or "within limits, model written"
             print(f"{corner} {name}: worst sink {figures['worst_sink']}, "
                   f"first moment error up to {worst['first_moment_error_pct']:.2e} %, {state}")
+
+    for corner, entry in results["playback"].items():
+        for model, record in entry["models"].items():
+            state = "; ".join(record["misses"]) or "within the bounds"
+            print(f"{corner} {model}: playback delay error up to {record['worst_delay_error_of_bound']['value']:.3g} "
+                  f"of its bound, slew {record['worst_slew_error_of_bound']['value']:.3g}, {state}")
+        print(f"{corner}: {entry['transients']} playback transients in {len(entry['sessions'])} ngspice sessions")
 
     # only the run of every net rewrites the committed reports, and both name the tree as it was before
     made_at = report.commit()
@@ -48,8 +57,12 @@ def run(args):
     print(f"report: {written.relative_to(ROOT)}")
     training = {"ramps": orders.TRAINING_RAMPS, "loads": orders.TRAINING_LOADS, "target": orders.TARGET_PCT,
                 "validation_load": validation.EXTRA_LOAD}
+    drivers = sorted({case.driver for case in chosen})
+    grid = sorted({round(slew, 15) for corner in results["corners"]
+                   for grid in playback.slew_grids(drivers, corner).values() for slew in grid})
     written = report.write_release2(results, report.REPORT2 if args.all else ROOT / "build" / "reports" / "release2.md",
-                                    report.command(args.argv), training, made_at)
+                                    report.command(args.argv), training, made_at, slew_grid=grid,
+                                    thresholds=playback.common_thresholds(list(results["corners"])))
     print(f"report: {written.relative_to(ROOT)}")
 
     # a missed net stands in signoff/pending by name until it passes

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import networkx
 
+from . import cases as case_table
 from . import corners as corner_table
-from . import choose, liberty, moments, modes, netlist, ngspice, passivity, pimodel, reduce, validation
+from . import choose, liberty, moments, modes, netlist, ngspice, passivity, pimodel, playback, reduce, reduced, subckt, validation
 from .prima import prima
 from .cases import ROOT
 from .descriptor import stamp
@@ -298,12 +299,14 @@ def _prove_job(job):
     return prove_corner(corner, paths, folder)
 
 
-def run(chosen, jobs, out=BUILD):
+def run(chosen, jobs, out=BUILD, points=playback.CI_POINTS):
     """Nets, analysis, ngspice proofs and models of the chosen cases at every corner."""
     corners = corner_table.load()
     for locked in corner_table.locked_files():
         corner_table.check_pairing(corners, locked)
     bars = limits()
+    drivers = sorted({case.driver for case in chosen})
+    points = playback_points(points, drivers, corners, list(choose.TRAINING_RAMPS))
     paths = write_nets(chosen, corners, out / "nets")
     by_corner = {corner.name: {case.name: paths[corner.name, case.name] for case in chosen} for corner in corners}
     work = [(corner, by_corner[corner.name], out / "proofs" / corner.name) for corner in corners]
@@ -331,23 +334,185 @@ def run(chosen, jobs, out=BUILD):
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
         checked = dict(zip((corner.name for corner in corners), pool.map(_validation_job, work)))
 
+    # playback points, unseen by the training set, the validation point and the drivers' Liberty grid
+    ramps = list(choose.TRAINING_RAMPS) + [nets[name]["rise_time"] for nets in checked.values() for name in nets]
+    for corner in corners:
+        try:
+            playback.check_points(points[corner.name], playback.slew_grids(drivers, corner.name),
+                                  playback.common_thresholds([corner.name]), ramps,
+                                  list(choose.TRAINING_LOADS) + [validation.EXTRA_LOAD])
+        except playback.PlaybackError as error:
+            raise FlowError(f"corner {corner.name}: playback points: {error}") from None
+
     # reduced models, their passivity and their delays against the full net's transients
     results["reduction"] = {}
+    results["skipped"] = {}
     results["validation"] = checked
     for corner in corners:
         table = results["reduction"][corner.name] = {}
         for case in chosen:
             net, loads = read_net(paths[corner.name, case.name], case.name)
             proof = proofs[corner.name]["nets"][case.name]
+            skipped = results["skipped"].setdefault(corner.name, {}).setdefault(case.name, [])
             table[case.name] = reduce.reduce_net(case.name, corner.name, net, loads, proof,
-                                                 checked[corner.name][case.name], out)
+                                                 checked[corner.name][case.name], out, skipped=skipped)
+
+    # every reduced model as a subcircuit, checked in AC, then played back with the kit cells
+    names = model_names(results["reduction"])
+    results["subckt"] = write_subckts(results["reduction"], out)
+    listed = listed_models(ROOT / "signoff" / "pending")
+    plans = [playback.net_plan(case, names[case.name]) for case in chosen]
+    results["playback"] = play(plans, corners, results, paths, listed, points, jobs, out)
+    deliver(results, out)
     (out / "results.json").write_text(json.dumps(results, indent=1) + "\n")
 
-    # the elmore bench that signoff simulates with its own copy of each net
+    # the benches that signoff simulates with its own copy of each net and cell
     first = results["corners"][corners[0].name]
     ngspice.write_elmore_bench(out / "benches" / "elmore.sp",
                                [(case.name, case.ports, first[case.name]["loop"]) for case in chosen])
+    cells = playback.extract_cells(playback.cell_view(), out / "extracted")
+    # signoff plays back the CI sample at the CI points, whatever this run covered
+    sample = [plan for plan in plans if plan.name in {case.name for case in case_table.sample()}]
+    if sample:
+        bench_points = playback_points(playback.CI_POINTS, drivers, corners, list(choose.TRAINING_RAMPS))
+        playback.write_bench(out / "benches" / "playback.sp", sample, bench_corners(sample, corners, results, bench_points),
+                             listed, {cell: playback.pins(path, cell) for cell, path in cells.items()})
     return results
+
+
+def playback_points(spec, drivers, corners, ramps):
+    """{corner: [(slew, load)]} of a point set, checked at each corner against the training values."""
+    found = {}
+    for corner in corners:
+        try:
+            grids = playback.slew_grids(drivers, corner.name)
+            found[corner.name] = playback.corner_points(spec, grids)
+            playback.check_points(found[corner.name], grids, playback.common_thresholds([corner.name]), ramps,
+                                  list(choose.TRAINING_LOADS) + [validation.EXTRA_LOAD])
+        except playback.PlaybackError as error:
+            raise FlowError(f"corner {corner.name}: playback points: {error}") from None
+    return found
+
+
+# reduced subcircuits and their playback
+
+def model_names(reduction):
+    """{net: [NET_qN]} of the models built at every corner, which must be the same at each."""
+    found = {}
+    for corner, nets in reduction.items():
+        for name, models in nets.items():
+            orders = {}
+            for role, figures in models.items():
+                key = (tuple(figures["points"]), tuple(figures["blocks"]))
+                if orders.setdefault(figures["order"], key) != key:
+                    raise FlowError(f"corner {corner}, net {name}: two models of order {figures['order']} have "
+                                    f"different expansion points, and a subcircuit is named by its order")
+            found.setdefault(name, {})[corner] = [subckt.name(name, order) for order in sorted(orders)]
+    names = {}
+    for name, by_corner in found.items():
+        first = next(iter(by_corner.values()))
+        if differ := [f"{corner} {models}" for corner, models in by_corner.items() if models != first]:
+            raise FlowError(f"net {name}: the models {first} of {next(iter(by_corner))} differ from "
+                            f"{'; '.join(differ)}, and one playback deck names the same subcircuits at every corner")
+        names[name] = first
+    return names
+
+
+def write_subckts(reduction, out):
+    """Write each model's subcircuit beside its model file and check every one of a corner in one AC run."""
+    checked = {}
+    for corner, nets in reduction.items():
+        entries = []
+        for name, models in nets.items():
+            for figures in models.values():
+                model, record = reduced.read(figures["file"])
+                path = Path(figures["file"]).with_suffix(".sp")
+                if path not in [item for item, _ in entries]:
+                    subckt.write(model, record, path)
+                    entries.append((path, model))
+                figures["subckt"] = str(path)
+        try:
+            checked[corner] = subckt.ac_check(entries, out / "subckt" / corner, corner)
+        except (subckt.SubcircuitError, ValueError) as error:
+            raise FlowError(f"the reduced subcircuits of {corner} fail their AC check: {error}") from None
+    return checked
+
+
+def listed_models(pending):
+    """(NET_qN, CORNER) of every nodred:model:NET/CORNER/qN row of the pending list."""
+    listed = set()
+    for key, _ in pending_rows(pending) if Path(pending).is_file() else []:
+        parts = key.removeprefix("nodred:model:").split("/")
+        if key.startswith("nodred:model:") and len(parts) == 3 and re.fullmatch(r"q\d+", parts[2]):
+            listed.add((f"{parts[0]}_{parts[2]}", parts[1]))
+    return listed
+
+
+def bench_corners(plans, corners, results, points):
+    """(corner, vdd, settling time, points) for a deck of these nets."""
+    found = []
+    for corner in corners:
+        load = max(extra for _, extra in points[corner.name])
+        settle = max(playback.settle_time(results["corners"][corner.name][plan.name], load, plan.driver_cell)
+                     for plan in plans)
+        found.append((corner.name, corner.vdd, settle, points[corner.name]))
+    return found
+
+
+def _playback_job(job):
+    corner, plans, points, listed, cells, files, settle, folder = job
+    return playback.simulate(corner, plans, points, listed, cells, files, settle, folder)
+
+
+def play(plans, corners, results, paths, listed, points, jobs, out):
+    """Own playback runs, one ngspice session per corner and shard of nets, merged per corner."""
+    cells = playback.extract_cells(playback.cell_view(), out / "extracted")
+    work = []
+    for corner in corners:
+        # nets of like settling time share a session, which is as long as its slowest net needs
+        ranked = sorted(plans, key=lambda plan: bench_corners([plan], [corner], results, points)[0][2])
+        shards = [ranked[start:start + playback.SHARD_NETS] for start in range(0, len(ranked), playback.SHARD_NETS)]
+        for number, shard in enumerate(shards, 1):
+            files = [paths[corner.name, plan.name] for plan in shard]
+            files += [Path(results["reduction"][corner.name][plan.name][role]["subckt"]) for plan in shard
+                      for role in results["reduction"][corner.name][plan.name]]
+            files = list(dict.fromkeys(files))
+            settle = bench_corners(shard, [corner], results, points)[0][2]
+            work.append((corner, shard, points[corner.name], listed, cells, files, settle,
+                         out / "playback" / corner.name / f"shard{number}"))
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = list(pool.map(_playback_job, work))
+    merged = {}
+    for run in runs:
+        entry = merged.setdefault(run["corner"], {"models": {}, "full": {}, "sessions": [], "transients": 0})
+        entry["models"].update(run["models"])
+        entry["full"].update(run["full"])
+        entry["transients"] += run["transients"]
+        entry["sessions"].append({key: run[key] for key in ("settle", "deck", "log", "transients")})
+    for corner, entry in merged.items():
+        entry["points"] = [list(point) for point in points[corner]]
+        for name, models in results["reduction"][corner].items():
+            for figures in models.values():
+                record = entry["models"][subckt.name(name, figures["order"])]
+                figures["playback_misses"] = record["misses"]
+                figures["misses"] = figures["misses"] + [f"playback {miss}" for miss in record["misses"]
+                                                         if f"playback {miss}" not in figures["misses"]]
+    return merged
+
+
+def deliver(results, out):
+    """Copy every model without a miss to build/models/CORNER/, and no other."""
+    for corner, nets in results["reduction"].items():
+        folder = out / "models" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        for stale in [*folder.glob("*_q*.sp"), *folder.glob("*_q*.json")]:
+            stale.unlink()
+        for name, models in nets.items():
+            for figures in models.values():
+                figures["delivered"] = not figures["misses"]
+                if figures["delivered"]:
+                    for source in (Path(figures["file"]), Path(figures["subckt"])):
+                        (folder / source.name).write_bytes(source.read_bytes())
 
 
 # signoff command benches

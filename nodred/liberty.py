@@ -389,6 +389,11 @@ class _Library:
     def cell(self, name: str) -> Cell:
         if name in self._cells:
             return self._cells[name]
+        cell = self._make_cell(self.cell_group(name))
+        self._cells[name] = cell
+        return cell
+
+    def cell_group(self, name: str) -> _Group:
         if self._index is None:
             self._build_index()
         where = self._index.get(name)
@@ -408,9 +413,7 @@ class _Library:
         lexer = _Lexer(self.path, self.text, offset, line)
         _, group = _parse_head(lexer)
         _parse_body(lexer, group)
-        cell = self._make_cell(group)
-        self._cells[name] = cell
-        return cell
+        return group
 
     def _make_cell(self, group: _Group) -> Cell:
         capacitance_unit = self.capacitance_unit
@@ -562,3 +565,43 @@ def time_unit(path) -> float:
 def capacitance_unit(path) -> float:
     """The library's capacitive load unit in farads."""
     return _library(path).capacitance_unit
+
+
+_DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _template_variable(library, name, line):
+    found = [group for group in library.header.groups if group.name == "lu_table_template" and group.args == [name]]
+    if len(found) != 1:
+        raise LibertyError(library.path, line, f"table template {name!r} is defined {len(found)} times, not once")
+    variables = [attr.value for attr in found[0].attrs if attr.name == "variable_1"]
+    if len(variables) != 1:
+        raise LibertyError(library.path, found[0].line, f"table template {name!r} has no single variable_1")
+    return variables[0]
+
+
+def transition_index(path, cell_name, related_pin) -> list[float]:
+    """Input transitions, in seconds, of every delay and slew table of the arcs from a related pin."""
+    library = _library(path)
+    unit = library.time_unit
+    group = library.cell_group(cell_name)
+    found = set()
+    for pin in (sub for sub in group.groups if sub.name == "pin"):
+        for timing in (sub for sub in pin.groups if sub.name == "timing"):
+            related = [attr.value for attr in timing.attrs if attr.name == "related_pin"]
+            if related != [related_pin]:
+                continue
+            for table in (sub for sub in timing.groups if sub.name in _DELAY_TABLES):
+                if not table.args or _template_variable(library, table.args[0], table.line) != "input_net_transition":
+                    raise LibertyError(library.path, table.line, f"{table.name} of cell {cell_name!r} does not "
+                                       f"index input_net_transition first")
+                index = [entry for entry in table.complexes if entry.name == "index_1"]
+                if len(index) != 1 or len(index[0].args) != 1:
+                    raise LibertyError(library.path, table.line, f"{table.name} of cell {cell_name!r} has no single index_1")
+                values = [value.strip() for value in index[0].args[0].split(",")]
+                if not all(_NUMBER.fullmatch(value) for value in values):
+                    raise LibertyError(library.path, index[0].line, f"index_1 {index[0].args[0]!r} is not a list of numbers")
+                found.update(float(value) * unit for value in values)
+    if not found:
+        raise LibertyError(library.path, group.line, f"cell {cell_name!r} has no delay table related to pin {related_pin!r}")
+    return sorted(found)

@@ -25,7 +25,7 @@ _NUMBER = re.compile(r"[-+]?\d+(\.\d+)?([eE][-+]?\d+)?\Z")
 _PROBLEM = re.compile(r"\b(error|warning|failed|aborted|fatal|too small|singular)\b", re.IGNORECASE)
 _VERSION = re.compile(r"^\*\* ngspice-(\S+)$", re.MULTILINE)
 _PLACEHOLDER = re.compile(r"<<(\w+)>>")
-_BLOCK = re.compile(r"\*@each (net|sink)\s*\Z")
+_BLOCK = re.compile(r"\*@each (\w+)\s*\Z")
 _BLOCK_END = re.compile(r"\*@end\s*\Z")
 
 NET_QUANTITIES = ("total_capacitance", "rise_time", "step_limit", "stop_time", "step_count")
@@ -140,7 +140,10 @@ def _render(items, scope, path):
     for item in items:
         if isinstance(item, tuple):
             kind, body = item
-            for child in scope["nets"] if kind == "net" else scope["sinks"]:
+            key = kind[:-1] + "ies" if kind.endswith("y") else kind + "s"
+            if not isinstance(scope.get(key), list):
+                raise ValueError(f"{path}: block '*@each {kind}' has no list {key} here")
+            for child in scope[key]:
                 out += _render(body, {**scope, **child}, path)
             continue
 

@@ -52,10 +52,12 @@ def check_unseen_load(name, corner, extra):
                              f"load {training:.6g} F")
 
 
-def reduce_net(name, corner, net, loads, proof, validation, out, orders=choose.ORDERS):
-    """The chosen and the stress model of one net at one corner, written, checked and proved.
+def reduce_net(name, corner, net, loads, proof, validation, out, orders=choose.ORDERS, skipped=None):
+    """Every played-back model of one net at one corner, written, checked and proved.
 
     The validation point is unseen by the choice, and the release 1 proof's near step is reported beside it.
+    A model whose order an earlier role already has is not written, since a subcircuit is named by its order,
+    and is told in skipped, without which it fails the net.
     """
     if "rise_time" not in validation or "rise_time" not in proof:
         raise ReductionError(f"corner {corner}, net {name}: the validation point and the proof each need a rise_time")
@@ -70,6 +72,14 @@ def reduce_net(name, corner, net, loads, proof, validation, out, orders=choose.O
         if role == "chosen" and reduction.order != order:
             raise ReductionError(f"corner {corner}, net {name}: the recorded order is {order} and PRIMA gives "
                                  f"{reduction.order}; run nodred choose {name}")
+        same = next((other for other, figures in found.items() if figures["order"] == reduction.order), None)
+        if same is not None:
+            if skipped is None:
+                raise ReductionError(f"corner {corner}, net {name}: the {role} model has the order "
+                                     f"{reduction.order} of the {same} model, and no list takes the skip")
+            skipped.append(f"{role} (q{reduction.order} at {', '.join(f'{item.point:.4g}/s x{item.blocks}' for item in expansions)}) "
+                           f"has the order of the {same} model and is not played back")
+            continue
         path = reduced.write(reduction, name, corner, out / "reduced" / corner / f"{name}_q{reduction.order}.json")
         verdict = passivity.check(reduction.model)
         try:

@@ -1,13 +1,27 @@
+import bisect
 import datetime
+import math
 import os
 import shlex
 import subprocess
+import textwrap
 
 from . import cases as case_table
+from . import playback
 from .cases import ROOT
 
 REPORT = ROOT / "reports" / "release1.md"
 REPORT2 = ROOT / "reports" / "release2.md"
+
+# delay error bins in seconds, 1-2-5 steps from 1 fs to 10 ps, so that the bound's 2 ps floor is an edge
+HISTOGRAM_EDGES = (1e-15, 2e-15, 5e-15, 1e-14, 2e-14, 5e-14, 1e-13, 2e-13, 5e-13, 1e-12, 2e-12, 5e-12, 1e-11)
+BAR_WIDTH = 10
+HISTOGRAM_COLUMNS = 6
+FIGURES = (*playback.JUDGED, "full_delay", "model_delay", "full_slew", "model_slew")
+
+
+class ReportError(ValueError):
+    pass
 
 
 def commit(root=ROOT):
@@ -117,7 +131,13 @@ def _passivity(figures):
     return "fails: " + "; ".join(figures["passivity"]["failures"])
 
 
-def release2_text(results, command, commit, day, training, table=case_table.TABLE):
+def release2_text(results, command, commit, day, training, table=case_table.TABLE,
+                  bound=(playback.BOUND_FRACTION, playback.BOUND_FLOOR), slew_grid=None, thresholds=None):
+    """Part 1, the PRIMA models and their passivity, then part 2, their playback with the kit cells.
+
+    bound is the playback bound as (fraction of the full net's value, floor in s), slew_grid the drivers' Liberty
+    slew index in s and thresholds the Liberty thresholds in percent, both as the run used them; without the last
+    two the text names neither."""
     reduction = results["reduction"]
     corners = list(reduction)
     simulated = list(next(iter(reduction.values())))
@@ -125,7 +145,7 @@ def release2_text(results, command, commit, day, training, table=case_table.TABL
     ramps = ", ".join(f"{ramp * 1e12:g} ps" for ramp in training["ramps"])
     loads = ", ".join(f"{load * 1e15:g} fF" for load in training["loads"])
     lines = [
-        "# Release 2, part 1: PRIMA models and their passivity",
+        "# Release 2: PRIMA models, their passivity and their playback",
         "",
         "Each net is reduced by PRIMA in its playback form (driver pin voltage and sink currents as inputs, no",
         "termination), at the order and expansion points recorded in orders.toml, and by a stress model of six",
@@ -161,10 +181,250 @@ def release2_text(results, command, commit, day, training, table=case_table.TABL
         missed = [f"{name} q{figures['order']}: " + "; ".join(figures["misses"])
                   for name, models in nets.items() for figures in models.values() if figures["misses"]]
         lines += ["", ("Missed, listed in signoff/pending: " + "; ".join(missed) + ".") if missed else "No model missed.", ""]
+    lines += playback_text(results, training, bound, slew_grid, thresholds, table)
     return "\n".join(lines)
 
 
-def write_release2(results, path, command, training, made_at=None):
+def write_release2(results, path, command, training, made_at=None, bound=(playback.BOUND_FRACTION, playback.BOUND_FLOOR),
+                   slew_grid=None, thresholds=None):
+    text = release2_text(results, command, made_at or commit(), datetime.date.today().isoformat(), training,
+                         bound=bound, slew_grid=slew_grid, thresholds=thresholds)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(release2_text(results, command, made_at or commit(), datetime.date.today().isoformat(), training))
+    path.write_text(text)
     return path
+
+
+# playback
+
+def histogram_bin(error, edges=HISTOGRAM_EDGES):
+    """Bin of an error in s: a bin runs from its lower edge up to, not including, its upper edge."""
+    if not (math.isfinite(error) and error >= 0):
+        raise ReportError(f"delay error {error!r} s cannot be binned")
+    return bisect.bisect_right(edges, error)
+
+
+def histogram(errors, edges=HISTOGRAM_EDGES):
+    counts = [0] * (len(edges) + 1)
+    for error in errors:
+        counts[histogram_bin(error, edges)] += 1
+    return counts
+
+
+def bin_labels(edges=HISTOGRAM_EDGES):
+    picoseconds = [f"{edge * 1e12:g}" for edge in edges]
+    return ([f"below {picoseconds[0]}"] + [f"{low} to {high}" for low, high in zip(picoseconds, picoseconds[1:])]
+            + [f"{picoseconds[-1]} and over"])
+
+
+def _bar(count, largest):
+    return f"{count} " + "#" * math.ceil(BAR_WIDTH * count / largest) if count else "0"
+
+
+def histogram_tables(groups, edges=HISTOGRAM_EDGES):
+    """Markdown tables with a column of counts and bars per group of errors, each bar scaled to its column."""
+    lines, labels, names = [], bin_labels(edges), list(groups)
+    for start in range(0, len(names), HISTOGRAM_COLUMNS):
+        chunk = names[start:start + HISTOGRAM_COLUMNS]
+        counts = {name: histogram(groups[name], edges) for name in chunk}
+        lines += ["| Delay error (ps) | " + " | ".join(f"{name}, {len(groups[name])} samples" for name in chunk) + " |",
+                  "|---|" + "---|" * len(chunk)]
+        for index, label in enumerate(labels):
+            lines.append(f"| {label} | " + " | ".join(_bar(counts[name][index], max(counts[name])) for name in chunk) + " |")
+        lines.append("")
+    return lines
+
+
+def _checked_rows(record, corner, model, points, sinks):
+    """The rows of one model, every figure finite and every point, sink and edge there once."""
+    rows = record["rows"]
+    for row in rows:
+        where = f"corner {corner}, model {model}, sink {row['sink']}, {row['edge']} edge, point {row['point']}"
+        for key in FIGURES:
+            value = row[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ReportError(f"{where}: {key} is {value!r}, not a finite number")
+        if not (isinstance(row["point"], int) and 1 <= row["point"] <= len(points)
+                and [row["slew"], row["load"]] == points[row["point"] - 1]):
+            raise ReportError(f"{where}: slew {row['slew']!r} s and load {row['load']!r} F are not a playback point")
+    found = sorted((row["point"], row["sink"], row["edge"]) for row in rows)
+    wanted = sorted((point, sink, edge) for point in range(1, len(points) + 1) for sink in sinks for edge in playback.EDGES)
+    if found != wanted:
+        raise ReportError(f"corner {corner}, model {model}: its {len(found)} rows are not the {len(wanted)} of "
+                          f"sinks {', '.join(sinks)}, both edges and points 1 to {len(points)}, each once")
+    return rows
+
+
+def _worst_row(rows, key, record, corner, model):
+    """Row of the largest error, which must be the one that the playback recorded."""
+    row = max(rows, key=lambda item: item[key])
+    stored = record[f"worst_{key}"]
+    if [stored[name] for name in ("value", "point", "sink", "edge")] != [row[key], row["point"], row["sink"], row["edge"]]:
+        raise ReportError(f"corner {corner}, model {model}: worst {key} recorded as {stored['value']!r} at "
+                          f"{stored['sink']} {stored['edge']}, point {stored['point']}, but its rows give {row[key]!r} "
+                          f"at {row['sink']} {row['edge']}, point {row['point']}")
+    return row
+
+
+def _state(delivered, listed):
+    if delivered:
+        return "delivered, yet listed in signoff/pending" if listed else "delivered"
+    return "missed, listed in signoff/pending" if listed else "missed, not listed in signoff/pending"
+
+
+def played_models(results):
+    """{corner: {model: net, order, roles, delivered, listed, record, rows}} of every reduced model, checked."""
+    played = results.get("playback")
+    if not played:
+        raise ReportError("the results carry no playback figures, so the release 2 playback section cannot be written")
+    if sorted(played) != sorted(results["reduction"]):
+        raise ReportError(f"playback corners {sorted(played)} are not the reduced corners {sorted(results['reduction'])}")
+    first = next(iter(played.values()))["points"]
+    found = {}
+    for corner, nets in results["reduction"].items():
+        entry, models = played[corner], found.setdefault(corner, {})
+        if [load for _, load in entry["points"]] != [load for _, load in first]:
+            raise ReportError(f"corner {corner} played points {entry['points']}, whose loads are not those of "
+                              f"corner {next(iter(played))} {first}")
+        for name, roles in nets.items():
+            sinks = list(results["corners"][corner][name]["sinks"])
+            for role, figures in roles.items():
+                model = f"{name}_q{figures['order']}"
+                if "delivered" not in figures:
+                    raise ReportError(f"corner {corner}, net {name}, {role} q{figures['order']}: not marked delivered "
+                                      f"or not, so the models were never delivered")
+                record = entry["models"].get(model)
+                if record is None or record["net"] != name:
+                    raise ReportError(f"corner {corner}, net {name}: model {model} was not played back")
+                if model not in models:
+                    models[model] = {"net": name, "order": figures["order"], "roles": [], "delivered": True,
+                                     "listed": record["listed"], "record": record,
+                                     "rows": _checked_rows(record, corner, model, entry["points"], sinks)}
+                models[model]["roles"].append(role)
+                models[model]["delivered"] &= figures["delivered"]
+        if extra := sorted(set(entry["models"]) - set(models)):
+            raise ReportError(f"corner {corner}: played models {', '.join(extra)} were never reduced")
+    return found
+
+
+def _worst_cell(rows, key, record, corner, model, full, reduced):
+    row = _worst_row(rows, key, record, corner, model)
+    return (f"{row[key]:.3g} ({abs(row[reduced] - row[full]) * 1e12:.3g} ps, {row['sink']} {row['edge']}, "
+            f"point {row['point']})")
+
+
+def _paragraph(*sentences):
+    return [*textwrap.wrap(" ".join(sentences), 110), ""]
+
+
+def _ac_worst(results, corner, models):
+    checked = results["subckt"][corner]
+    if sorted(checked) != sorted(models):
+        raise ReportError(f"corner {corner}: the AC check covers {sorted(checked)}, the playback {sorted(models)}")
+    if bad := [model for model, record in checked.items() if not math.isfinite(record["worst_error"])]:
+        raise ReportError(f"corner {corner}: AC error of {', '.join(bad)} is not a finite number")
+    model, record = max(checked.items(), key=lambda item: item[1]["worst_error"])
+    return f"{record['worst_error']:.3g} ({model}, {record['output']}, {record['frequency']:.4g} Hz)"
+
+
+def playback_text(results, training, bound, slew_grid=None, thresholds=None, table=case_table.TABLE):
+    found = played_models(results)
+    played = results["playback"]
+    points = next(iter(played.values()))["points"]
+    fraction, floor = bound
+    corners = list(found)
+    nets = list(next(iter(results["reduction"].values())))
+    orders = {name: sorted({model["order"] for models in found.values() for model in models.values()
+                            if model["net"] == name}) for name in nets}
+    left = [case.name for case in case_table.nets(table) if case.name not in nets]
+    slews = ""
+    if thresholds:
+        slews = " (" + ", ".join(sorted({f"{thresholds[f'slew_lower_threshold_pct_{edge}']:g} to "
+                                         f"{thresholds[f'slew_upper_threshold_pct_{edge}']:g}%" for edge in playback.EDGES})) + ")"
+    lines = ["## Playback with the kit cells", "", *_paragraph(
+        "Each reduced subcircuit is simulated in ngspice beside the full extracted net that it stands for. The full net",
+        "and each of its subcircuits are placed in copies of the same circuit. In each copy the kit's driver cell takes",
+        "at its CLK pin a linear ramp, scaled from the point's slew by the Liberty slew thresholds and derate, and drives",
+        "the net, and every sink pin is loaded by the kit's sink cell, extracted with capacitance by signoff, and by the",
+        "point's extra capacitance. Every point is played with a rising and a falling clock edge. Delay is taken from CLK",
+        "to each sink pin at the Liberty input thresholds, and slew between the Liberty slew thresholds" + slews + ".",
+        "A model's delay and slew at every sink, edge and point are compared with the full net's, against a bound of the",
+        f"larger of {fraction * 100:g}% of the full net's value and {floor * 1e12:g} ps."), *_paragraph(
+        "Before the playback, each subcircuit's AC response was compared in ngspice with its model's own hybrid matrix.",
+        "The AC error is relative to the size of the terms of each entry."),
+        "| Corner | Transients | ngspice sessions | Worst AC error |",
+        "|---|---|---|---|",
+        *[f"| {corner} | {played[corner]['transients']} | {len(played[corner]['sessions'])} "
+          f"| {_ac_worst(results, corner, found[corner])} |" for corner in corners],
+        "",
+        *_paragraph(f"{sum(played[corner]['transients'] for corner in corners)} playback transients in all, each one",
+                    "point of one ngspice session.")]
+
+    # points
+    validation = [results["validation"][corner][name]["rise_time"] for corner in corners for name in nets]
+    index = " (" + ", ".join(f"{slew * 1e12:g}" for slew in slew_grid) + " ps)" if slew_grid else ""
+    lines += ["### Points", "", *_paragraph(
+        "Training and part 1 validation, not played back: the orders were chosen on driver ramps (0 to 100%) of",
+        ", ".join(f"{ramp * 1e12:g} ps" for ramp in training["ramps"]), "with",
+        " or ".join(f"{load * 1e15:g} fF" for load in training["loads"]), "at every sink, and validated at a ramp of",
+        f"each net's largest first moment ({min(validation) * 1e12:.4g} to {max(validation) * 1e12:.4g} ps here)",
+        f"with {training['validation_load'] * 1e15:g} fF at every sink."), *_paragraph(
+        "Playback validation points, which neither the choice nor part 1 saw: a Liberty slew at the driver's CLK pin",
+        f"and an extra capacitance at every sink, kept off the drivers' Liberty slew index{index}, the training ramps",
+        "and loads and the validation load by the run."),
+        "| Point | Extra load at every sink (fF) | " + " | ".join(f"Slew at CLK, {corner} (ps)" for corner in corners) + " |",
+        "|---|---|" + "---|" * len(corners),
+        *[f"| {number} | {load * 1e15:g} | " + " | ".join(f"{played[corner]['points'][number - 1][0] * 1e12:g}"
+                                                       for corner in corners) + " |"
+          for number, (_, load) in enumerate(points, 1)],
+        "", *_paragraph(
+        f"Played back at {', '.join(corners)}, at every point:",
+        ", ".join(f"{name} ({', '.join(f'q{order}' for order in orders[name])})" for name in nets) + ".",
+        "Not played back: " + (", ".join(left) if left else "none of the case table") + ".")]
+    skipped = [f"{name} at {corner}: {reason}" for corner, nets_skipped in results.get("skipped", {}).items()
+               for name, reasons in nets_skipped.items() for reason in reasons]
+    if skipped:
+        lines += _paragraph("Models not built, because the chosen model of the corner has their order and a "
+                            "subcircuit is named by its order:", "; ".join(skipped) + ".")
+
+    # worst errors per corner
+    for corner, models in found.items():
+        lines += [f"### Playback at {corner}", "",
+                  "| Net | Model | Worst delay error of bound (error, where) | Worst slew error of bound (error, where) "
+                  "| Worst delay error (%) | State |",
+                  "|---|---|---|---|---|---|"]
+        misses = []
+        for model, entry in models.items():
+            record, rows = entry["record"], entry["rows"]
+            percent = _worst_row(rows, "delay_error_pct", record, corner, model)
+            lines.append(f"| {entry['net']} | q{entry['order']} {', '.join(entry['roles'])} "
+                         f"| {_worst_cell(rows, 'delay_error_of_bound', record, corner, model, 'full_delay', 'model_delay')} "
+                         f"| {_worst_cell(rows, 'slew_error_of_bound', record, corner, model, 'full_slew', 'model_slew')} "
+                         f"| {percent['delay_error_pct']:.3g} ({percent['sink']} {percent['edge']}, point {percent['point']}) "
+                         f"| {_state(entry['delivered'], entry['listed'])} |")
+            misses += [f"{model}: {miss}" for miss in record["misses"]]
+        lines += ["", ("Playback misses: " + "; ".join(misses) + ".") if misses else "No model missed its playback bound.", ""]
+
+    # histograms
+    by_order, by_net = {}, {}
+    for corner, models in found.items():
+        for entry in models.values():
+            errors = [abs(row["model_delay"] - row["full_delay"]) for row in entry["rows"]]
+            by_order.setdefault(entry["order"], []).extend(errors)
+            by_net.setdefault(corner, {}).setdefault(entry["net"], []).extend(errors)
+    labels = bin_labels()
+    lines += [
+        "### Delay error histograms",
+        "", *_paragraph(
+        "Each sample is one sink's absolute delay error against the full net at one edge and point. A bin holds the",
+        "errors from its lower edge up to, not including, its upper edge, and each bar is scaled to the largest",
+        f"count of its column, {BAR_WIDTH} # at most. The bound's {floor * 1e12:g} ps floor falls in the",
+        f"{labels[histogram_bin(floor)]} ps bin."),
+        f"By order, every net and corner with that order together, {sum(map(len, by_order.values()))} samples in all:",
+        "",
+        *histogram_tables({f"q{order}": by_order[order] for order in sorted(by_order)}),
+        "By net and corner, every model of the net at that corner together:",
+        "",
+    ]
+    for corner, groups in by_net.items():
+        lines += [f"{corner}:", "", *histogram_tables(groups)]
+    return lines

@@ -46,7 +46,7 @@ KITS = {
 
 def redirected_run(monkeypatch, build):
     run = flow.run
-    monkeypatch.setattr(flow, "run", lambda chosen, jobs: run(chosen, jobs, build))
+    monkeypatch.setattr(flow, "run", lambda chosen, jobs, points: run(chosen, jobs, build, points))
 
 
 def one_line(stderr):
@@ -80,7 +80,7 @@ def test_the_command_line_process_reports_a_missing_kit_liberty_in_one_line(tmp_
     root, path = missing_kit(tmp_path)
     build = tmp_path / "build"
     code = ("import sys\nfrom pathlib import Path\nfrom nodred import cli, flow\nrun = flow.run\n"
-            "flow.run = lambda chosen, jobs: run(chosen, jobs, Path(sys.argv[1]))\nsys.exit(cli.main(sys.argv[2:]))\n")
+            "flow.run = lambda chosen, jobs, points: run(chosen, jobs, Path(sys.argv[1]), points)\nsys.exit(cli.main(sys.argv[2:]))\n")
     environment = {"PATH": "/usr/bin:/bin", "PDK_ROOT": str(root), "PYTHONPATH": str(ROOT)}
     done = subprocess.run([sys.executable, "-c", code, str(build), "run", CASE], cwd=tmp_path, env=environment,
                           capture_output=True, text=True)
@@ -120,7 +120,7 @@ def test_every_error_class_of_the_package_reaches_the_user_in_one_line(tmp_path,
     for error_class in sorted(classes, key=lambda error: error.__name__):
         error = instance(error_class, path, "the cause")
 
-        def fail(chosen, jobs):
+        def fail(chosen, jobs, points):
             raise error
 
         monkeypatch.setattr(flow, "run", fail)

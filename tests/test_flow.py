@@ -207,10 +207,11 @@ def test_the_signoff_cells_are_the_ci_sample_less_its_listed_misses():
     # a reduced model's row, NET/CORNER/qN, leaves its net in: the net's own figures still pass
     listed = set(re.findall(r"(?m)^nodred:model:([^/\s]+)/[^/\s]+\s", (ROOT / "signoff" / "pending").read_text()))
     sample = [case.name for case in cases.sample()]
-    assert [cell["name"] for cell in config["cell"]] == [name for name in sample if name not in listed]
+    nets = [cell["name"] for cell in config["cell"] if cell["netlist"].startswith("build/nets/")]
+    assert nets == [name for name in sample if name not in listed]
     for bench in config["bench"]:
         if "cell" in bench:
-            assert bench["cell"] == [cell["name"] for cell in config["cell"]]
+            assert bench["cell"] == nets
 
 
 # signoff command benches

@@ -1,0 +1,553 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import choose, liberty, ngspice
+from .cases import ROOT
+
+TEMPLATE = ngspice.DECKS / "playback.sp"
+CONFIG = ROOT / "signoff" / "clock_nets.toml"
+DECK_NAME = "playback.sp"
+LOG_NAME = "ngspice.log"
+EDGES = ("rise", "fall")
+FULL = "full"
+
+# the bound of the specification, the larger of 5% of the full net's value and 2 ps
+BOUND_FRACTION = 0.05
+BOUND_FLOOR = 2e-12
+
+# validation points, each a Liberty slew at the driver's clock pin and an extra capacitance at every sink; the
+# slew axis is each driver's Liberty index at the corner, and LAST stands for the geometric middle of its last
+# interval, while the load axis spans the training and validation loads
+LAST = "last"
+LOAD_AXIS = (0.0, 10e-15, 20e-15, 40e-15)
+CI_POINTS = ((35e-12, 4e-15), (180e-12, 14e-15), (LAST, 30e-15))
+FULL_POINTS = tuple((slew, load) for slew in (35e-12, 180e-12, LAST) for load in (4e-15, 14e-15, 30e-15))
+NEAR_RTOL = choose.UNSEEN_RTOL
+# a load within this of a training load is that load, which a relative test cannot see at zero
+NEAR_LOAD = 1e-15
+
+# the clock starts after the operating point, and each edge is given a settling time from the slowest net, with
+# a driver resistance at or above the gating cell's own at tt (about 5 kOhm for dlclkp_2, 2 to 3 kOhm for
+# sdlclkp_4 from the kit's delay slope); the levels checked at each edge confirm the settling at every corner
+START = 50e-12
+STEP_LIMIT = 10e-12
+DRIVER_RESISTANCE = {"sky130_fd_sc_hd__dlclkp_2": 6e3, "sky130_fd_sc_hd__sdlclkp_4": 3e3}
+SETTLE_MULTIPLE = 5
+SETTLED_FRACTION = 0.01
+SHARD_NETS = 4
+# the deck knows a corner by its supply to within 1 uV, and the writer keeps the corners' supplies this far apart
+SUPPLY_RTOL = 1e-3
+
+TIES = {"GATE": "supply", "SCE": "0", "SCD": "0", "D": "0", "RESET_B": "supply",
+        "VGND": "0", "VNB": "0", "VPB": "supply", "VPWR": "supply"}
+OUTPUTS = ("Q", "Q_N")
+QUANTITIES = ("delay_rise", "slew_rise", "state", "level_high", "delay_fall", "slew_fall", "level_low")
+JUDGED = ("delay_error_of_bound", "slew_error_of_bound", "delay_error_pct")
+
+# ngspice prints a measure with seven digits, so an error rebuilt from two of them may differ from the deck's
+# own by two units of 5e-7 of the delay, which is 2e-5 of a bound of 5% and 1e-4 of a percent
+AGREEMENT = {"delay_error_of_bound": 2.1e-5, "slew_error_of_bound": 2.1e-5, "delay_error_pct": 1.1e-4}
+
+_MEASURE = re.compile(r"^([A-Za-z_][\w.]*)\s*=\s*(\S+)(?:\s+targ=\s*\S+\s+trig=\s*\S+)?\s*$")
+_NUMBER = re.compile(r"[-+]?\d+(\.\d+)?([eE][-+]?\d+)?\Z")
+
+
+class PlaybackError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Sink:
+    port: str
+    cell: str
+    pin: str
+
+
+@dataclass
+class Net:
+    name: str
+    driver_cell: str
+    driver_port: str
+    driver_pin: str
+    sinks: list[Sink]
+    models: list[str] = field(default_factory=list)
+
+    @property
+    def copies(self):
+        return [FULL] + [model.rpartition("_")[2] for model in self.models]
+
+
+def net_plan(case, models):
+    return Net(case.name, case.driver, case.driver_port, case.driver_pin,
+               [Sink(port, sink.cell, sink.pin) for port, sink in zip(case.sink_ports, case.sinks)], list(models))
+
+
+# points
+
+def ramp(slew, values, edge):
+    """0 to 100% time of a linear clock edge whose Liberty slew is the given one."""
+    span = values[f"slew_upper_threshold_pct_{edge}"] - values[f"slew_lower_threshold_pct_{edge}"]
+    return slew * values["slew_derate_from_library"] / (span / 100)
+
+
+def _near(value, grid, floor=0.0):
+    return next((point for point in grid if abs(value - point) <= max(NEAR_RTOL * abs(point), floor)), None)
+
+
+def corner_points(spec, grids):
+    """The points of one corner, LAST becoming the geometric middle of the last interval of every driver's grid."""
+    _check_grids(grids)
+    low, high = max(grid[-2] for grid in grids.values()), min(grid[-1] for grid in grids.values())
+    if not low < high:
+        raise PlaybackError(f"the drivers' slew grids {sorted(grids)} share no last interval")
+    last = float(f"{math.sqrt(low * high):.3g}")
+    return [(last if slew == LAST else slew, load) for slew, load in spec]
+
+
+def _check_grids(grids):
+    if not grids:
+        raise PlaybackError("no driver slew grid is given")
+    for cell, grid in grids.items():
+        if len(grid) < 2 or not all(math.isfinite(value) and value > 0 for value in grid) or list(grid) != sorted(set(grid)):
+            raise PlaybackError(f"the slew grid of {cell}, {list(grid)}, is not two or more rising positive values")
+
+
+def check_points(points, grids, values, training_ramps, training_loads, load_axis=LOAD_AXIS):
+    """Refuse points of one corner that repeat, touch a grid or training value, or leave out a last interval."""
+    if not points or len(set(points)) != len(points):
+        raise PlaybackError(f"points {list(points)} are empty or repeat")
+    _check_grids(grids)
+    union = sorted({value for grid in grids.values() for value in grid})
+    for slew, load in points:
+        if not (isinstance(slew, float) and math.isfinite(slew) and slew > 0
+                and isinstance(load, float) and math.isfinite(load) and load >= 0):
+            raise PlaybackError(f"point ({slew!r} s, {load!r} F) needs a positive slew and a load that is not negative")
+        if not (union[0] <= slew <= union[-1] and load_axis[0] <= load <= load_axis[-1]):
+            raise PlaybackError(f"point ({slew:.4g} s, {load:.4g} F) lies outside the axes")
+        ramps = [ramp(slew, values, edge) for edge in EDGES]
+        for value, grid, what, floor in [(slew, union, "the Liberty slew index", 0.0),
+                                         *((edge_ramp, training_ramps, "a training or validation ramp (0 to 100%)", 0.0)
+                                           for edge_ramp in ramps),
+                                         (load, training_loads, "a training or validation load", NEAR_LOAD),
+                                         (load, load_axis, "the load axis", NEAR_LOAD)]:
+            touched = _near(value, grid, floor)
+            if touched is not None:
+                raise PlaybackError(f"point ({slew:.4g} s, {load:.4g} F) lies within {NEAR_RTOL:.0%} of "
+                                    f"{touched:.4g} of {what}")
+    for cell, grid in grids.items():
+        if not any(grid[-2] < slew < grid[-1] for slew, _ in points):
+            raise PlaybackError(f"no point has a slew in the last interval of the Liberty index of {cell}, "
+                                f"{grid[-2]:.4g} to {grid[-1]:.4g} s")
+    if not any(load_axis[-2] < load < load_axis[-1] for _, load in points):
+        raise PlaybackError(f"no point has a load in the last interval of the load axis, "
+                            f"{load_axis[-2]:.4g} to {load_axis[-1]:.4g} F")
+
+
+def slew_grids(cells, corner):
+    """Input transitions of each driver's clock arcs in the corner's kit Liberty, sorted."""
+    return {cell: liberty.transition_index(liberty.kit_library(corner), cell, "CLK") for cell in cells}
+
+
+# the transistor view
+
+def cell_view(config=CONFIG):
+    """The kit cells and their view as the signoff configuration gives them to its decks."""
+    try:
+        library = tomllib.loads(Path(config).read_text()).get("library", {})
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PlaybackError(f"{config}: {error}") from None
+    cells = library.get("cells")
+    if not (isinstance(cells, list) and cells and all(isinstance(cell, str) for cell in cells)):
+        raise PlaybackError(f"{config}: [library] lists no cells")
+    if library.get("parasitics") != "c" or "netlist" in library:
+        raise PlaybackError(f"{config}: [library] must set parasitics = \"c\" and no netlist, the one view that "
+                            f"nodred reproduces with signoff extract")
+    return cells
+
+
+def config_cells(config=CONFIG):
+    """Names of the [[cell]] entries of the signoff configuration."""
+    try:
+        entries = tomllib.loads(Path(config).read_text()).get("cell", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PlaybackError(f"{config}: {error}") from None
+    return {entry.get("name") for entry in entries}
+
+
+def extract_cells(cells, folder, config=CONFIG):
+    """The cells' kit layouts extracted with capacitance by signoff, one file each."""
+    folder = Path(folder)
+    if shutil.which("signoff") is None:
+        raise PlaybackError("signoff is not on PATH, so the cells cannot be extracted")
+    command = ["signoff", "extract", str(config), *cells, "--to", str(folder), "--out", str(folder.parent / "extract_log")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    paths = {cell: folder / f"{cell}.spice" for cell in cells}
+    missing = [str(path) for path in paths.values() if not path.is_file()]
+    if done.returncode != 0 or missing:
+        tail = " ".join((done.stdout + done.stderr).strip().splitlines()[-3:])
+        raise PlaybackError(f"{' '.join(command)} exited {done.returncode}, missing {missing or 'nothing'}: {tail}")
+    return paths
+
+
+def pins(path, cell):
+    """Pins of the cell's .subckt line, in file order."""
+    lines = Path(path).read_text(errors="replace").splitlines()
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != cell.lower():
+            continue
+        found = words[2:]
+        for more in lines[number:]:
+            if not more.startswith("+"):
+                break
+            found += more[1:].split()
+        if "params:" in [word.lower() for word in found]:
+            found = found[:[word.lower() for word in found].index("params:")]
+        return [pin for pin in found if "=" not in pin]
+    raise PlaybackError(f"{path}: no .subckt {cell}")
+
+
+def connect(cell, cell_pins, assigned, where):
+    """Node of each pin: the signal pins as assigned, outputs to their own nodes, every other pin tied."""
+    nodes = []
+    for pin in cell_pins:
+        upper = pin.upper()
+        if upper in assigned:
+            nodes.append(assigned[upper])
+        elif upper in OUTPUTS:
+            nodes.append(f"{where}__{pin.lower()}")
+        elif upper in TIES:
+            nodes.append(TIES[upper])
+        else:
+            raise PlaybackError(f"{cell}: pin {pin} is neither a signal of the deck nor one it can tie")
+    if missing := [pin for pin in assigned if pin not in [name.upper() for name in cell_pins]]:
+        raise PlaybackError(f"{cell}: no pin {', '.join(missing)}")
+    return " ".join(nodes)
+
+
+# deck
+
+def common_thresholds(corners):
+    """Liberty thresholds as fractions, which must be one set for every corner the deck serves."""
+    found = {corner: liberty.thresholds(liberty.kit_library(corner)) for corner in corners}
+    first = next(iter(found.values()))
+    if differ := [corner for corner, values in found.items() if values != first]:
+        raise PlaybackError(f"the Liberty thresholds of {', '.join(differ)} differ from those of {next(iter(found))}, "
+                            f"and one playback deck serves every corner")
+    return first
+
+
+def settle_time(figures, load, driver):
+    """Settling time of one net from its driver, total capacitance and largest first moment, rounded up."""
+    if driver not in DRIVER_RESISTANCE:
+        raise PlaybackError(f"no driver resistance for {driver}, so its nets' settling time is not known")
+    values = [figures["total_capacitance"], load, *figures["elmore"].values()]
+    if not (figures["elmore"] and all(isinstance(value, float) and math.isfinite(value) and value >= 0 for value in values)
+            and figures["total_capacitance"] > 0):
+        raise PlaybackError(f"settling time from a total capacitance of {figures['total_capacitance']!r} F, a load of "
+                            f"{load!r} F and first moments {figures['elmore']}, which are not all finite and positive")
+    sinks = len(figures["elmore"])
+    tau = DRIVER_RESISTANCE[driver] * (figures["total_capacitance"] + sinks * load) + max(figures["elmore"].values())
+    value = SETTLE_MULTIPLE * tau
+    scale = 10 ** math.floor(math.log10(value))
+    return math.ceil(value / scale * 100 - 1e-9) / 100 * scale
+
+
+def flag(model):
+    return f"listed__{model}".lower()
+
+
+def prefix(point, net, copy, sink):
+    return f"p{point}__{net}__{copy}__{sink}__".lower()
+
+
+def _tag(net, copy):
+    return f"{net}__{copy}".lower()
+
+
+def state_node(net, copy, sink):
+    """The sink cell's Q output, by which the copies' states before the first edge are compared."""
+    return f"{_tag(net, copy)}__{sink}__q".lower()
+
+
+def deck_text(nets, corners, listed, cell_pins, header=""):
+    """The playback deck of some nets at the given corners, each corner as (name, vdd, settle, points).
+
+    Every corner has as many points with the same loads, and its own slews.
+    """
+    if not nets or not corners or not all(points for *_, points in corners):
+        raise PlaybackError("a playback deck needs nets, corners and points")
+    for index, (name, vdd, _, points) in enumerate(corners):
+        for other, other_vdd, _, other_points in corners[index + 1:]:
+            if abs(vdd - other_vdd) <= SUPPLY_RTOL * max(vdd, other_vdd):
+                raise PlaybackError(f"corners {name} and {other} have supplies {vdd:g} V and {other_vdd:g} V, too close "
+                                    f"for the deck to tell them apart")
+            if [load for _, load in points] != [load for _, load in other_points]:
+                raise PlaybackError(f"corners {name} and {other} have different point loads, which the deck shares")
+    values = common_thresholds([name for name, *_ in corners])
+    number = ngspice._number
+
+    circuit = []
+    for net in nets:
+        copies = []
+        for copy, subckt in zip(net.copies, [net.name] + net.models):
+            tag = _tag(net.name, copy)
+            driver_node = f"{tag}__{net.driver_port}".lower()
+            sinks = []
+            for sink in net.sinks:
+                node = f"{tag}__{sink.port}".lower()
+                sinks.append({"sink": sink.port.lower(), "sink_node": node, "sink_cell": sink.cell,
+                              "state_node": state_node(net.name, copy, sink.port),
+                              "sink_pins": connect(sink.cell, cell_pins[sink.cell], {sink.pin.upper(): node},
+                                                   f"{tag}__{sink.port}".lower())})
+            copies.append({"copy_tag": tag, "subckt": subckt,
+                           "copy_nodes": " ".join([driver_node] + [item["sink_node"] for item in sinks]),
+                           "driver_cell": net.driver_cell,
+                           "driver_pins": connect(net.driver_cell, cell_pins[net.driver_cell],
+                                                  {"CLK": "clk", net.driver_pin.upper(): driver_node}, f"{tag}__driver"),
+                           "sinks": sinks})
+        circuit.append({"copies": copies})
+
+    models = [model for net in nets for model in net.models]
+    corner_scopes = [{"corner_index": index, "vdd": number(vdd), "settle": number(settle),
+                      "listings": [{"flag": flag(model), "listed": int((model, name) in listed)} for model in models]}
+                     for index, (name, vdd, settle, _) in enumerate(corners, 1)]
+
+    point_scopes = []
+    for index, (_, load) in enumerate(corners[0][3], 1):
+        measured = []
+        for net in nets:
+            measured.append({
+                "copies": [{"sinks": [{"sink_node": f"{_tag(net.name, copy)}__{sink.port}".lower(),
+                                       "state_node": state_node(net.name, copy, sink.port),
+                                       "figure_prefix": prefix(index, net.name, copy, sink.port)}
+                                      for sink in net.sinks]} for copy in net.copies],
+                "models": [{"flag": flag(model), "sinks": [
+                    {"edges": [{"edge": edge, "model_prefix": prefix(index, net.name, copy, sink.port),
+                                "full_prefix": prefix(index, net.name, FULL, sink.port)} for edge in EDGES]}
+                    for sink in net.sinks]} for model, copy in zip(net.models, net.copies[1:])],
+            })
+        slews = [{"corner_index": position, "slew_ps": f"{points[index - 1][0] * 1e12:g}",
+                  "ramp_rise": number(ramp(points[index - 1][0], values, "rise")),
+                  "ramp_fall": number(ramp(points[index - 1][0], values, "fall"))}
+                 for position, (_, _, _, points) in enumerate(corners, 1)]
+        point_scopes.append({"point": index, "load_ff": f"{load * 1e15:g}", "slews": slews,
+                             "extra_load": number(load), "nets": measured})
+
+    return ngspice.fill(TEMPLATE, {
+        "header": header, "start": number(START), "step": number(STEP_LIMIT),
+        "nets": circuit, "corners": corner_scopes, "points": point_scopes,
+        "clock_rise": number(values["input_threshold_pct_rise"] / 100),
+        "clock_fall": number(values["input_threshold_pct_fall"] / 100),
+        "sink_rise": number(values["input_threshold_pct_rise"] / 100),
+        "sink_fall": number(values["input_threshold_pct_fall"] / 100),
+        "lower_rise": number(values["slew_lower_threshold_pct_rise"] / 100),
+        "upper_rise": number(values["slew_upper_threshold_pct_rise"] / 100),
+        "lower_fall": number(values["slew_lower_threshold_pct_fall"] / 100),
+        "upper_fall": number(values["slew_upper_threshold_pct_fall"] / 100),
+    })
+
+
+def write_bench(path, nets, corners, listed, cell_pins, config=CONFIG):
+    """The deck that signoff simulates, naming only cells that the configuration gives it."""
+    known = config_cells(config)
+    wanted = [name for net in nets for name in [net.name, *net.models]]
+    if missing := [name for name in wanted if name not in known]:
+        raise PlaybackError(f"{config}: no [[cell]] for {', '.join(missing)}, which the playback deck names")
+    kit = set(cell_view(config))
+    if missing := sorted({cell for net in nets for cell in [net.driver_cell, *(sink.cell for sink in net.sinks)]} - kit):
+        raise PlaybackError(f"{config}: [library] cells lacks {', '.join(missing)}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(deck_text(nets, corners, listed, cell_pins))
+    return path
+
+
+def header(corner, cells, files):
+    """Models, cells, nets and supply of a run outside signoff, as signoff would give them."""
+    if not os.environ.get("PDK_ROOT"):
+        raise PlaybackError(f"corner {corner.name}: PDK_ROOT is not set, so the device models cannot be found")
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not models.is_file():
+        raise PlaybackError(f"corner {corner.name}: no device models {models}")
+    lines = [f'.lib "{models}" {corner.process}', f".temp {ngspice._number(corner.temp)}",
+             f".param vdd = {ngspice._number(corner.vdd)}"]
+    for path in [*cells, *files]:
+        if not Path(path).is_file():
+            raise PlaybackError(f"corner {corner.name}: no file {path}")
+        lines.append(f'.include "{Path(path).resolve()}"')
+    return "\n".join(lines)
+
+
+# figures
+
+def read_log(log):
+    """Every 'name = value' line of a log, measures included, as {name: [raw values]}."""
+    found = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = _MEASURE.match(line.strip())
+        if match:
+            found.setdefault(match.group(1).lower(), []).append(match.group(2))
+    return found
+
+
+def _value(raw, what, log):
+    value = float(raw) if _NUMBER.match(raw) else math.nan
+    if not math.isfinite(value):
+        raise PlaybackError(f"{what}: '{raw}' is not a finite number (log {log})")
+    return value
+
+
+def measures(found, nets, points, corner, log):
+    """{(point, net, copy, sink, quantity): value}, each printed once."""
+    values = {}
+    for index in range(1, len(points) + 1):
+        for net in nets:
+            for copy in net.copies:
+                for sink in net.sinks:
+                    for quantity in QUANTITIES:
+                        name = prefix(index, net.name, copy, sink.port) + quantity
+                        where = f"corner {corner}, net {net.name}, {copy}, sink {sink.port}, point {index}, {quantity}"
+                        lines = found.get(name, [])
+                        if len(lines) != 1:
+                            raise PlaybackError(f"{where}: printed {len(lines)} times, not once (log {log})")
+                        values[index, net.name, copy, sink.port, quantity] = _value(lines[0], where, log)
+    return values
+
+
+def check_levels(values, vdd, corner, log):
+    """Every sink settled at the rail where the next edge starts and at the end, every copy's sink cell in the
+    full copy's state before the first edge."""
+    for (point, net, copy, sink, quantity), value in values.items():
+        if quantity == "state" and copy != FULL:
+            full = values[point, net, FULL, sink, quantity]
+            if not abs(value - full) <= SETTLED_FRACTION * vdd:
+                raise PlaybackError(f"corner {corner}, net {net}, {copy}, sink {sink}, point {point}: the sink cell's Q "
+                                    f"is {value:.6g} V before the first edge, and {full:.6g} V in the full copy (log {log})")
+        target = {"level_high": vdd, "level_low": 0.0}.get(quantity)
+        if target is not None and not abs(value - target) <= SETTLED_FRACTION * vdd:
+            raise PlaybackError(f"corner {corner}, net {net}, {copy}, sink {sink}, point {point}: {quantity} is "
+                                f"{value:.6g} V, not within {SETTLED_FRACTION:.0%} of {target:g} V (log {log})")
+        if quantity.startswith(("delay", "slew")) and not (math.isfinite(value) and value > 0):
+            raise PlaybackError(f"corner {corner}, net {net}, {copy}, sink {sink}, point {point}: {quantity} "
+                                f"{value!r} s is not positive (log {log})")
+
+
+def errors(full, model):
+    """Error of a model's figure against the full net's, as a fraction of the bound and in percent."""
+    error = abs(model - full)
+    return error / max(BOUND_FRACTION * full, BOUND_FLOOR), error / full * 100
+
+
+def compare(values, nets, points, corner, listed):
+    """Per model, every (point, sink, edge) row of full and model figures with their errors."""
+    found = {}
+    for net in nets:
+        for model, copy in zip(net.models, net.copies[1:]):
+            rows = []
+            for index, point in enumerate(points, 1):
+                for sink in net.sinks:
+                    for edge in EDGES:
+                        full_delay = values[index, net.name, FULL, sink.port, f"delay_{edge}"]
+                        model_delay = values[index, net.name, copy, sink.port, f"delay_{edge}"]
+                        full_slew = values[index, net.name, FULL, sink.port, f"slew_{edge}"]
+                        model_slew = values[index, net.name, copy, sink.port, f"slew_{edge}"]
+                        delay_of_bound, delay_pct = errors(full_delay, model_delay)
+                        slew_of_bound, _ = errors(full_slew, model_slew)
+                        rows.append({"point": index, "slew": point[0], "load": point[1], "sink": sink.port,
+                                     "edge": edge, "full_delay": full_delay, "model_delay": model_delay,
+                                     "full_slew": full_slew, "model_slew": model_slew,
+                                     "delay_error_of_bound": delay_of_bound, "slew_error_of_bound": slew_of_bound,
+                                     "delay_error_pct": delay_pct})
+            found[model] = {"net": net.name, "listed": (model, corner) in listed, "rows": rows} | worst(rows)
+    return found
+
+
+def worst(rows):
+    """The largest of each error with the row that has it, and the misses of the bound."""
+    found = {}
+    if bad := [row for row in rows if not all(math.isfinite(row[key]) for key in JUDGED)]:
+        raise PlaybackError(f"errors of {bad[0]['sink']} {bad[0]['edge']} at point {bad[0]['point']} are not finite")
+    for key in JUDGED:
+        row = max(rows, key=lambda item: item[key])
+        found[f"worst_{key}"] = {"value": row[key], "point": row["point"], "sink": row["sink"], "edge": row["edge"]}
+    found["misses"] = [f"{key} {found[f'worst_{key}']['value']:.4g} at {found[f'worst_{key}']['sink']} "
+                       f"{found[f'worst_{key}']['edge']}, point {found[f'worst_{key}']['point']} (bound 1)"
+                       for key in ("delay_error_of_bound", "slew_error_of_bound")
+                       if not found[f"worst_{key}"]["value"] <= 1.0]
+    return found
+
+
+def check_printed(found, compared, nets, points, corner, log):
+    """The deck's own errors, in the order printed, must be those rebuilt from its measures."""
+    expected = {name: [] for key in JUDGED for name in (key, f"listed_{key}")}
+    for index in range(1, len(points) + 1):
+        for net in nets:
+            for model in net.models:
+                record = compared[model]
+                rows = {(row["point"], row["sink"], row["edge"]): row for row in record["rows"]}
+                for sink in net.sinks:
+                    for edge in EDGES:
+                        for key in JUDGED:
+                            name = f"listed_{key}" if record["listed"] else key
+                            expected[name].append((rows[index, sink.port, edge][key], key))
+    for name, wanted in expected.items():
+        printed = [_value(raw, f"corner {corner}, {name}", log) for raw in found.get(name, [])]
+        if len(printed) != len(wanted):
+            raise PlaybackError(f"corner {corner}: {name} printed {len(printed)} times, {len(wanted)} expected (log {log})")
+        for count, (value, (rebuilt, key)) in enumerate(zip(printed, wanted), 1):
+            if not abs(value - rebuilt) <= AGREEMENT[key]:
+                raise PlaybackError(f"corner {corner}: {name} number {count} is {value:.9g} in the deck and "
+                                    f"{rebuilt:.9g} from its measures (log {log})")
+
+
+# runs
+
+def simulate(corner, nets, points, listed, cells, files, settle, folder):
+    """One ngspice session of some nets at one corner, every point in turn, checked and compared."""
+    cell_pins = {cell: pins(path, cell) for cell, path in cells.items()}
+    text = deck_text(nets, [(corner.name, corner.vdd, settle, points)], listed, cell_pins,
+                     header(corner, list(cells.values()), files))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, log = folder / DECK_NAME, folder / LOG_NAME
+    deck.write_text(text)
+    log.unlink(missing_ok=True)
+    binary, buffering = shutil.which("ngspice"), shutil.which("stdbuf")
+    if binary is None or buffering is None:
+        raise PlaybackError(f"corner {corner.name}: ngspice or stdbuf is not on PATH")
+
+    # a .spiceinit in the run folder keeps any user's own from being read; the compatibility mode and the model
+    # check are set as signoff sets them for its decks, which takes the kit's models in seconds, not minutes
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    with log.open("w") as out:
+        # ngspice's notes go to stderr between the printed lines, so stdout is flushed a line at a time
+        status = subprocess.run([buffering, "-oL", binary, "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+    output = log.read_text(errors="replace")
+    problems = ngspice._problems(output)
+    if status != 0 or problems:
+        raise PlaybackError(f"corner {corner.name}: ngspice exited {status}: {'; '.join(problems[:4]) or 'no message'} "
+                            f"(log {log})")
+    versions = set(ngspice._VERSION.findall(output))
+    if versions != {ngspice.NGSPICE_VERSION}:
+        raise PlaybackError(f"corner {corner.name}: ngspice version {sorted(versions)}, wanted "
+                            f"{ngspice.NGSPICE_VERSION} (log {log})")
+
+    found = read_log(log)
+    values = measures(found, nets, points, corner.name, log)
+    check_levels(values, corner.vdd, corner.name, log)
+    compared = compare(values, nets, points, corner.name, listed)
+    check_printed(found, compared, nets, points, corner.name, log)
+    full = {}
+    for (point, net, copy, sink, quantity), value in values.items():
+        if copy == FULL:
+            full.setdefault(f"{net}/{sink}/p{point}", {})[quantity] = value
+    return {"corner": corner.name, "settle": settle, "points": [list(point) for point in points],
+            "transients": len(points), "deck": str(deck), "log": str(log), "models": compared, "full": full}

@@ -10,6 +10,8 @@ A net is stamped in one descriptor form: the driver pin is a voltage input, the 
 
 Each net is reduced by PRIMA: block Arnoldi with full orthogonalisation and deflation at one or more real expansion points, then a congruence projection, which keeps the reduced G and E symmetric positive definite. The reduced model is a descriptor of the same class, so the moments, poles and pi model run on it unchanged. The order and expansion points of each net and corner are chosen on a fixed training set of driver ramps and sink loads and recorded in `orders.toml` by `nodred choose`, and the sink delays are then compared with ngspice at a ramp that the choice never saw. The passivity check tests the reduced G and E and the Hermitian part of the hybrid matrix on a frequency sweep. `doc/reduction.rst` gives the method, its tolerances and the two planted faults, and `reports/faults.md` what each fault does to the sample nets.
 
+Every reduced model is written as a SPICE subcircuit in modal form, checked against its own matrices in an ngspice AC run, and played back in ngspice beside the full net, both driven by the kit's gating cell and loaded by the kit's sink cells as extracted with capacitance, at input slews and sink loads that neither the choice of orders nor the linear validation saw. A model within the bound (the larger of 5% of the full net's delay or slew and 2 ps, at every sink, edge and point) is delivered to `build/models/`. `doc/playback.rst` gives the subcircuit, the deck, its points and its run counts.
+
 | Stage | Command | Output |
 |---|---|---|
 | extract | `nodred extract` | `tests/cases/NET.spice`, committed |
@@ -18,7 +20,10 @@ Each net is reduced by PRIMA: block Arnoldi with full orthogonalisation and defl
 | models | `nodred run` | `build/models/CORNER/NET.json` for every net whose figures meet the limits |
 | choose orders | `nodred choose` | `orders.toml`, committed: each net's PRIMA order and expansion points per corner, chosen on the training set |
 | validate | `nodred run` | `build/validation/CORNER/`, one ngspice session per corner with every net at its validation point, a ramp and sink load that the choice of orders never saw |
-| reduce | `nodred run` | `build/reduced/CORNER/NET_qN.json`, the chosen and the stress PRIMA model of each net, with their passivity and their sink delays against the validation run |
+| reduce | `nodred run` | `build/reduced/CORNER/NET_qN.json`, the chosen model of every corner and the stress PRIMA model of each net, with their passivity and their sink delays against the validation run |
+| subcircuits | `nodred run` | `build/reduced/CORNER/NET_qN.sp`, each checked against its model in one ngspice AC run per corner (`build/subckt/CORNER/`) |
+| playback | `nodred run` | `build/playback/CORNER/shardN/`, one ngspice session per corner and shard of nets with the kit cells from `signoff extract` (`build/extracted/`), and `build/benches/playback.sp`, the deck that signoff simulates |
+| delivered models | `nodred run` | `build/models/CORNER/NET_qN.sp` and `.json` for every reduced model without a miss |
 | report | `nodred run` | `reports/release1.md` and `reports/release2.md` from `nodred run --all` (`make full`), the same names under `build/reports/` from any other run |
 | passivity | `nodred passivity FILE...` | the passivity check of reduced model files |
 | load | `nodred load FILE` | checks one net file and writes its Elmore delays to `build/loaded/FILE.json`; a refused file leaves no output |
@@ -31,14 +36,14 @@ Each net is reduced by PRIMA: block Arnoldi with full orthogonalisation and defl
 
 The EDA tools and the kit come with the machine: ngspice 45, Magic 8.3.629, OpenSTA 3.1.0, Yosys 0.69 and sky130A in `$PDK_ROOT`. These two commands do the rest of the set-up, each installing what it needs into `.venv` first:
 
-    make        # the main job on the CI sample: nets, analysis, ngspice proofs, models, report
+    make        # the main job on the CI sample: nets, analysis, ngspice proofs, reduced models, playback, report
     make test   # the tests
 
 `make full` runs all sixteen nets and rewrites `reports/release1.md` and `reports/release2.md`, and `make fixtures` draws and extracts every case and segment again in Magic. `.venv/bin/python bench/scaling.py` times the linear analysis against one ngspice transient on synthetic trees and ladders of 10^2 to 10^5 nodes and writes `reports/scaling.md`. It is a benchmark, not a test.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool on this machine, which the project does not own. `signoff run signoff/clock_nets.toml` simulates the Elmore bench itself and runs the project's moment, pole and passivity benches at every corner, and plants the one-sided projection and the Arnoldi step without orthogonalisation (`tests/faults/`) in copies of the project to see the passivity bench fail. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists every part of the specification that is not built or not met yet, and `.ci/run` prints it.
+The project needs `signoff`, the sign-off tool on this machine, which the project does not own. `signoff run signoff/clock_nets.toml` simulates the Elmore and playback benches itself and runs the project's moment, pole and passivity benches at every corner, and plants the one-sided projection and the Arnoldi step without orthogonalisation (`tests/faults/`) in copies of the project to see the passivity bench fail. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists every part of the specification that is not built or not met yet, and `.ci/run` prints it.
 
 ## Layout
 
@@ -51,5 +56,5 @@ The project needs `signoff`, the sign-off tool on this machine, which the projec
 | `signoff/` | sign-off configuration, the locked limits files of the specification and the pending list |
 | `bench/` | the scaling benchmark and the measurement of the planted faults |
 | `reports/` | committed reports, each naming the run that made it |
-| `doc/` | the reduction method and the design review table |
+| `doc/` | the reduction method, the subcircuit and its playback, and the design review table |
 | `tests/faults/` | the planted faults that signoff applies to copies of the project |
