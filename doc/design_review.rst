@@ -210,3 +210,59 @@ that covers it. A case whose part is not built yet names that part and stands in
      - The reduction design states each point as built. A validation ramp near a training ramp is
        moved off it, and ``nodred choose`` stops on a net that has no candidate within target.
      - ``tests/test_validation.py``.
+
+The subcircuit and its playback were reviewed after the first build, by a reviewer with no part in
+them, from the code, the decks and logs of a ``nodred run`` of the CI sample and signoff's runs of
+its deck, and with probes of planted wrong models, failed measures and step limits. The findings
+below were mended before the part was signed off, except where the fix column says otherwise.
+
+.. list-table:: Review of the subcircuit and playback
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The bound is a share of the whole delay from CLK, most of which is the gating cell's. On the
+       four short nets of the sample the wire delay is 0.1 to 4.4 ps of 181 to 880 ps, and planted
+       models with every wire resistance doubled, with the wire resistance removed, or with the sinks
+       reversed passed there (at most 0.94 of the bound). On dlclkp2_fan2_1500um and
+       sdlclkp4_fan2_2800um they missed by 2.1 to 8.3 times the bound.
+     - serious
+     - The bound is the specification's and stays. The long nets are the ones that test a model, as
+       the case table intends, and the playback design says so with the planted figures. The deck now
+       also measures the driver pin, and the report gives each model's worst driver and wire parts of
+       the delay error, which gate nothing. A test plays the doubled resistance on
+       dlclkp2_fan2_1500um with the kit cells and requires the miss.
+     - ``tests/test_playback_cells.py``, and the playback tables of the release 2 report.
+   * - 2
+     - When a measure failed in a model copy, ngspice reported the error but the deck went on and
+       printed the previous sink's error under the judged name, with exit status 0, so the count of
+       judged figures did not change.
+     - serious
+     - Every measure is preset before it is taken, to -1 in the full copy and 1 in a model's, so a
+       failed measure leaves a value that fails its error and nodred's level and delay checks.
+     - The failed-measure cases of ``tests/test_playback.py``.
+   * - 3
+     - At tt the operating point leaves dlxtp_1 balanced with Q at 1.436 V, which flips during the
+       slow clock edge just before the sink crosses. The check that compared each copy's state with
+       the full copy's could not see it, since every copy holds the same balanced value.
+     - minor
+     - A first rising edge sets every sink cell's state, the fall and the second rise are measured,
+       and every sink cell's Q must lie within 1% of the supply from ground before the measured fall.
+     - The state and level cases of ``tests/test_playback.py``.
+   * - 4
+     - The design said slews are divided by the derate, which the deck never did. A run that failed
+       before delivery left the previous run's models in ``build/models/``. Every sink takes the same
+       extra load, and the load axis is the project's own, tied to no Liberty index. A new corner with
+       the supply of another would take that corner's settling time and listing. A net whose orders
+       differ between corners stops the run.
+     - minor
+     - The writer refuses a derate other than 1 and the design says so, and a run clears the delivered
+       reduced models first. The equal sink loads, the load axis, the corner by supply (the writer
+       refuses supplies within 0.1% of each other) and the one set of orders per net stay, and the
+       playback design states them.
+     - ``tests/test_playback.py``.

@@ -42,11 +42,13 @@ absolute tolerances (vntol 1 uV, abstol 1 pA) are set for circuit values and a m
 capacitance would sit near 1e-8 V. The largest model of the case table, q = 53 with eight sinks, has
 1070 elements.
 
-One playback deck serves every corner and names the same subcircuits at each, so a net's models
-are the chosen model of every corner and the stress model of six blocks at s0 = 0, all built at
-every corner. A model whose order an earlier one already has at that corner is not written, and the
-run says so. The chosen model is first, so it keeps the name. On sdlclkp4_fan2_1200um the chosen
-models of tt and ss are both of order 5 at different points, so each corner plays back its own.
+One playback deck serves every corner and names the same subcircuits at each, so a net's models are
+the chosen model of every corner and the stress model of six blocks at s0 = 0, all built at every
+corner. A model whose order an earlier one already has at that corner is not written, and the run
+says so. A net whose set of orders differs between corners stops the run, since the deck could not
+name its subcircuits at every corner. The chosen model is first, so it keeps the name. On
+sdlclkp4_fan2_1200um the chosen models of tt and ss are both of order 5 at different points, so each
+corner plays back its own.
 
 AC check
 --------
@@ -96,16 +98,19 @@ makes signoff give its decks that view, and nodred's own runs take the very same
 models are those of ``libs.tech/combined``, and nodred's own sessions set ngspice's compatibility
 mode and model check as signoff sets them for its decks, which loads the kit's models in seconds.
 
-The clock rises 50 ps after the operating point and falls one settling time after its ramp ends,
-and the run stops one settling time after the fall. The settling time of a session is five times
-the slowest net's time constant, taken as a driver resistance (6 kOhm for dlclkp_2, 3 kOhm for
-sdlclkp_4, above the cells' own at tt) times the net's total capacitance with the point's largest
-extra load, plus its largest first moment. At each point the deck measures every sink's level where
-the fall starts and at the stop time, and nodred's run fails if one lies more than 1% of the supply
-from its rail. The rising edge is the first after the operating point, where a sink flip-flop's
-slave latch holds whatever state the operating point found. Each copy's sink cells must hold the
-full copy's state, which the deck measures on every Q before the edge and the run checks to 1% of
-the supply.
+The clock rises 50 ps after the operating point, falls one settling time after its ramp ends, rises
+again one settling time after the fall, and the run stops one settling time after that. The first
+rising edge only sets the sink cells' state, because at the operating point a flip-flop's slave latch
+or the latch of dlxtp_1 may hold any state, and at tt the operating point leaves dlxtp_1 balanced
+with Q at 1.44 V. The falling edge and the second rising edge are measured. Before the measured fall
+every sink cell's Q must lie within 1% of the supply from ground, where its data input, tied low,
+puts it.
+
+The settling time of a session is five times the slowest net's time constant, taken as a driver
+resistance (6 kOhm for dlclkp_2, 3 kOhm for sdlclkp_4, at or above the cells' own at tt) times the
+net's total capacitance with the point's largest extra load, plus its largest first moment. At each
+point the deck measures every sink's level where each measured edge starts and at the stop time,
+and nodred's run fails if one lies more than 1% of the supply from its rail.
 
 The step limit is 10 ps. On the CI sample at tt, one point played back with limits of 5, 10 and
 20 ps moved the full net's delays and slews by up to 0.24 ps (10 against 5 ps) and 1.05 ps (20
@@ -116,10 +121,12 @@ Figures
 -------
 
 Delay is taken from the gating cell's CLK crossing to each sink pin's crossing at the Liberty input
-thresholds, and slew between the slew thresholds divided by the derate, both edges. The thresholds
-are read from each corner's kit Liberty header, and the deck writer refuses corners whose thresholds
-differ, because one deck serves them all. The corner is known inside the deck by its supply, which
-sets its settling time, its slews and its listed models.
+thresholds, and slew between the slew thresholds, both edges. The thresholds are read from each
+corner's kit Liberty header, and the deck writer refuses corners whose thresholds differ, because
+one deck serves them all, and a slew derate other than 1, which the deck does not apply. The corner
+is known inside the deck by its supply, which sets its settling time, its slews and its listed
+models, so the writer refuses corners whose supplies lie within 0.1% of each other. Every sink of a
+point takes the same extra load.
 
 For every reduced model, sink, edge and point the deck prints ``delay_error_of_bound`` and
 ``slew_error_of_bound``, the model's error against the full net over the larger of 5% of the full
@@ -128,7 +135,24 @@ net's value and 2 ps, and ``delay_error_pct``. A model that stands in ``signoff/
 ``listed_delay_error_of_bound``, ``listed_slew_error_of_bound`` and ``listed_delay_error_pct``, which
 no limit row judges, so its miss is still measured and the gate judges every other model. The deck
 also prints every measure under a name of its own, and nodred rebuilds each error from them and
-checks that the deck's printed errors agree to within the rounding of the printed measures.
+checks that the deck's printed errors agree to within the rounding of the printed measures. Each
+measure is preset before it is taken, to -1 in the full net's copy and to 1 in a model's, so a
+measure that fails keeps a value that fails its error and its level check.
+
+The deck also measures the driver pin's crossing at the gating cell's output thresholds in every
+copy. Nodred splits each sink's delay error into the driver's part (CLK to the driver pin, which the
+model changes through the load it presents) and the wire's part (the driver pin to the sink), and
+the report gives the worst of each. They are reported and gate nothing.
+
+The bound is a share of the whole delay from CLK, most of which is the gating cell's. On the short
+nets of the sample the wire delay is 0.1 to 4.4 ps of 181 to 880 ps, so no wire model error can
+reach the bound there, and the long nets are the ones that test a model, as the case table
+intends. The review of this part planted wrong models at tt at the CI points. Every wire resistance
+doubled, the wire resistance removed with all capacitance at the driver pin, and every capacitance
+raised by 10% each missed the bound on dlclkp2_fan2_1500um and sdlclkp4_fan2_2800um (1.5 to 8.3
+times the bound), and passed it on the four short nets, except the raised capacitance on
+dlclkp2_loop_fan4_300um (1.06). A test plays dlclkp2_fan2_1500um with every wire resistance doubled
+against the full net with the kit cells at tt and requires the miss.
 
 Points
 ------

@@ -306,6 +306,10 @@ def run(chosen, jobs, out=BUILD, points=playback.CI_POINTS):
         corner_table.check_pairing(corners, locked)
     bars = limits()
     drivers = sorted({case.driver for case in chosen})
+
+    # a run that fails must not leave an earlier run's delivered models behind
+    for stale in (out / "models").glob("*/*_q*.*"):
+        stale.unlink()
     points = playback_points(points, drivers, corners, list(choose.TRAINING_RAMPS))
     paths = write_nets(chosen, corners, out / "nets")
     by_corner = {corner.name: {case.name: paths[corner.name, case.name] for case in chosen} for corner in corners}

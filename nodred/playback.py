@@ -47,7 +47,11 @@ SUPPLY_RTOL = 1e-3
 TIES = {"GATE": "supply", "SCE": "0", "SCD": "0", "D": "0", "RESET_B": "supply",
         "VGND": "0", "VNB": "0", "VPB": "supply", "VPWR": "supply"}
 OUTPUTS = ("Q", "Q_N")
-QUANTITIES = ("delay_rise", "slew_rise", "state", "level_high", "delay_fall", "slew_fall", "level_low")
+QUANTITIES = ("state", "level_high", "delay_fall", "slew_fall", "level_low", "delay_rise", "slew_rise", "level_end")
+DRIVER_QUANTITIES = ("driver_rise", "driver_fall")
+# a measure that fails keeps its preset, which differs between the full net and a model, so the errors printed
+# for it pass no bound and nodred's level and delay checks fail
+PRESETS = {True: -1.0, False: 1.0}
 JUDGED = ("delay_error_of_bound", "slew_error_of_bound", "delay_error_pct")
 
 # ngspice prints a measure with seven digits, so an error rebuilt from two of them may differ from the deck's
@@ -263,8 +267,8 @@ def flag(model):
     return f"listed__{model}".lower()
 
 
-def prefix(point, net, copy, sink):
-    return f"p{point}__{net}__{copy}__{sink}__".lower()
+def prefix(point, net, copy, sink=None):
+    return (f"p{point}__{net}__{copy}__" + (f"{sink}__" if sink else "")).lower()
 
 
 def _tag(net, copy):
@@ -291,6 +295,12 @@ def deck_text(nets, corners, listed, cell_pins, header=""):
             if [load for _, load in points] != [load for _, load in other_points]:
                 raise PlaybackError(f"corners {name} and {other} have different point loads, which the deck shares")
     values = common_thresholds([name for name, *_ in corners])
+    if values["slew_derate_from_library"] != 1.0:
+        raise PlaybackError(f"slew_derate_from_library is {values['slew_derate_from_library']:g} in the kit Liberty of "
+                            f"{', '.join(name for name, *_ in corners)}, and the deck measures slews between the "
+                            f"thresholds with no derate")
+    if empty := [net.name for net in nets if not net.sinks]:
+        raise PlaybackError(f"nets {', '.join(empty)} have no sinks to play back")
     number = ngspice._number
 
     circuit = []
@@ -306,7 +316,7 @@ def deck_text(nets, corners, listed, cell_pins, header=""):
                               "state_node": state_node(net.name, copy, sink.port),
                               "sink_pins": connect(sink.cell, cell_pins[sink.cell], {sink.pin.upper(): node},
                                                    f"{tag}__{sink.port}".lower())})
-            copies.append({"copy_tag": tag, "subckt": subckt,
+            copies.append({"copy_tag": tag, "subckt": subckt, "driver_node": driver_node,
                            "copy_nodes": " ".join([driver_node] + [item["sink_node"] for item in sinks]),
                            "driver_cell": net.driver_cell,
                            "driver_pins": connect(net.driver_cell, cell_pins[net.driver_cell],
@@ -324,7 +334,10 @@ def deck_text(nets, corners, listed, cell_pins, header=""):
         measured = []
         for net in nets:
             measured.append({
-                "copies": [{"sinks": [{"sink_node": f"{_tag(net.name, copy)}__{sink.port}".lower(),
+                "copies": [{"copy_prefix": prefix(index, net.name, copy),
+                            "driver_node": f"{_tag(net.name, copy)}__{net.driver_port}".lower(),
+                            "preset": number(PRESETS[copy == FULL]),
+                            "sinks": [{"sink_node": f"{_tag(net.name, copy)}__{sink.port}".lower(),
                                        "state_node": state_node(net.name, copy, sink.port),
                                        "figure_prefix": prefix(index, net.name, copy, sink.port)}
                                       for sink in net.sinks]} for copy in net.copies],
@@ -351,6 +364,8 @@ def deck_text(nets, corners, listed, cell_pins, header=""):
         "upper_rise": number(values["slew_upper_threshold_pct_rise"] / 100),
         "lower_fall": number(values["slew_lower_threshold_pct_fall"] / 100),
         "upper_fall": number(values["slew_upper_threshold_pct_fall"] / 100),
+        "driver_rise": number(values["output_threshold_pct_rise"] / 100),
+        "driver_fall": number(values["output_threshold_pct_fall"] / 100),
     })
 
 
@@ -405,38 +420,36 @@ def _value(raw, what, log):
 
 
 def measures(found, nets, points, corner, log):
-    """{(point, net, copy, sink, quantity): value}, each printed once."""
+    """{(point, net, copy, sink, quantity): value}, each printed once; the driver pin's have sink None."""
     values = {}
     for index in range(1, len(points) + 1):
         for net in nets:
             for copy in net.copies:
-                for sink in net.sinks:
-                    for quantity in QUANTITIES:
-                        name = prefix(index, net.name, copy, sink.port) + quantity
-                        where = f"corner {corner}, net {net.name}, {copy}, sink {sink.port}, point {index}, {quantity}"
-                        lines = found.get(name, [])
-                        if len(lines) != 1:
-                            raise PlaybackError(f"{where}: printed {len(lines)} times, not once (log {log})")
-                        values[index, net.name, copy, sink.port, quantity] = _value(lines[0], where, log)
+                wanted = [(None, quantity) for quantity in DRIVER_QUANTITIES]
+                wanted += [(sink.port, quantity) for sink in net.sinks for quantity in QUANTITIES]
+                for sink, quantity in wanted:
+                    name = prefix(index, net.name, copy, sink) + quantity
+                    where = (f"corner {corner}, net {net.name}, {copy}, " + (f"sink {sink}" if sink else "driver pin")
+                             + f", point {index}, {quantity}")
+                    lines = found.get(name, [])
+                    if len(lines) != 1:
+                        raise PlaybackError(f"{where}: printed {len(lines)} times, not once (log {log})")
+                    values[index, net.name, copy, sink, quantity] = _value(lines[0], where, log)
     return values
 
 
 def check_levels(values, vdd, corner, log):
-    """Every sink settled at the rail where the next edge starts and at the end, every copy's sink cell in the
-    full copy's state before the first edge."""
+    """Every sink settled at the rail where each edge starts and at the end, every sink cell's Q low after the
+    first edge (its data input is tied low), and every delay and slew positive."""
+    targets = {"level_high": vdd, "level_low": 0.0, "level_end": vdd, "state": 0.0}
     for (point, net, copy, sink, quantity), value in values.items():
-        if quantity == "state" and copy != FULL:
-            full = values[point, net, FULL, sink, quantity]
-            if not abs(value - full) <= SETTLED_FRACTION * vdd:
-                raise PlaybackError(f"corner {corner}, net {net}, {copy}, sink {sink}, point {point}: the sink cell's Q "
-                                    f"is {value:.6g} V before the first edge, and {full:.6g} V in the full copy (log {log})")
-        target = {"level_high": vdd, "level_low": 0.0}.get(quantity)
+        where = f"corner {corner}, net {net}, {copy}, " + (f"sink {sink}" if sink else "driver pin") + f", point {point}"
+        target = targets.get(quantity)
         if target is not None and not abs(value - target) <= SETTLED_FRACTION * vdd:
-            raise PlaybackError(f"corner {corner}, net {net}, {copy}, sink {sink}, point {point}: {quantity} is "
-                                f"{value:.6g} V, not within {SETTLED_FRACTION:.0%} of {target:g} V (log {log})")
-        if quantity.startswith(("delay", "slew")) and not (math.isfinite(value) and value > 0):
-            raise PlaybackError(f"corner {corner}, net {net}, {copy}, sink {sink}, point {point}: {quantity} "
-                                f"{value!r} s is not positive (log {log})")
+            raise PlaybackError(f"{where}: {quantity} is {value:.6g} V, not within {SETTLED_FRACTION:.0%} of "
+                                f"{target:g} V (log {log})")
+        if target is None and not (math.isfinite(value) and value > 0):
+            raise PlaybackError(f"{where}: {quantity} {value!r} s is not positive (log {log})")
 
 
 def errors(full, model):
@@ -460,21 +473,34 @@ def compare(values, nets, points, corner, listed):
                         model_slew = values[index, net.name, copy, sink.port, f"slew_{edge}"]
                         delay_of_bound, delay_pct = errors(full_delay, model_delay)
                         slew_of_bound, _ = errors(full_slew, model_slew)
+                        full_driver = values[index, net.name, FULL, None, f"driver_{edge}"]
+                        model_driver = values[index, net.name, copy, None, f"driver_{edge}"]
                         rows.append({"point": index, "slew": point[0], "load": point[1], "sink": sink.port,
                                      "edge": edge, "full_delay": full_delay, "model_delay": model_delay,
                                      "full_slew": full_slew, "model_slew": model_slew,
+                                     "full_driver": full_driver, "model_driver": model_driver,
+                                     "driver_error": abs(model_driver - full_driver),
+                                     "wire_error": abs((model_delay - model_driver) - (full_delay - full_driver)),
                                      "delay_error_of_bound": delay_of_bound, "slew_error_of_bound": slew_of_bound,
                                      "delay_error_pct": delay_pct})
-            found[model] = {"net": net.name, "listed": (model, corner) in listed, "rows": rows} | worst(rows)
+            try:
+                found[model] = {"net": net.name, "listed": (model, corner) in listed, "rows": rows} | worst(rows)
+            except PlaybackError as error:
+                raise PlaybackError(f"corner {corner}, net {net.name}, model {model}: {error}") from None
     return found
 
 
 def worst(rows):
     """The largest of each error with the row that has it, and the misses of the bound."""
     found = {}
-    if bad := [row for row in rows if not all(math.isfinite(row[key]) for key in JUDGED)]:
-        raise PlaybackError(f"errors of {bad[0]['sink']} {bad[0]['edge']} at point {bad[0]['point']} are not finite")
-    for key in JUDGED:
+    if not rows:
+        raise PlaybackError("no rows to take the worst of")
+    keys = (*JUDGED, "driver_error", "wire_error")
+    for row in rows:
+        if bad := [key for key in keys if not math.isfinite(row[key])]:
+            raise PlaybackError(f"{', '.join(bad)} of {row['sink']} {row['edge']} at point {row['point']} "
+                                f"is not finite")
+    for key in (*JUDGED, "driver_error", "wire_error"):
         row = max(rows, key=lambda item: item[key])
         found[f"worst_{key}"] = {"value": row[key], "point": row["point"], "sink": row["sink"], "edge": row["edge"]}
     found["misses"] = [f"{key} {found[f'worst_{key}']['value']:.4g} at {found[f'worst_{key}']['sink']} "
@@ -548,6 +574,6 @@ def simulate(corner, nets, points, listed, cells, files, settle, folder):
     full = {}
     for (point, net, copy, sink, quantity), value in values.items():
         if copy == FULL:
-            full.setdefault(f"{net}/{sink}/p{point}", {})[quantity] = value
+            full.setdefault(f"{net}/{sink or 'driver'}/p{point}", {})[quantity] = value
     return {"corner": corner.name, "settle": settle, "points": [list(point) for point in points],
             "transients": len(points), "deck": str(deck), "log": str(log), "models": compared, "full": full}

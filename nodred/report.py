@@ -312,6 +312,16 @@ def _worst_cell(rows, key, record, corner, model, full, reduced):
             f"point {row['point']})")
 
 
+def _parts(rows, key):
+    """Worst of an unjudged part of the delay error, in ps."""
+    if not all(key in row for row in rows):
+        raise ReportError(f"a playback row carries no {key}")
+    if not all(math.isfinite(row[key]) for row in rows):
+        raise ReportError(f"a {key} of the playback is not a finite number")
+    row = max(rows, key=lambda item: item[key])
+    return f"{row[key] * 1e12:.3g} ({row['sink']} {row['edge']}, point {row['point']})"
+
+
 def _paragraph(*sentences):
     return [*textwrap.wrap(" ".join(sentences), 110), ""]
 
@@ -348,7 +358,9 @@ def playback_text(results, training, bound, slew_grid=None, thresholds=None, tab
         "point's extra capacitance. Every point is played with a rising and a falling clock edge. Delay is taken from CLK",
         "to each sink pin at the Liberty input thresholds, and slew between the Liberty slew thresholds" + slews + ".",
         "A model's delay and slew at every sink, edge and point are compared with the full net's, against a bound of the",
-        f"larger of {fraction * 100:g}% of the full net's value and {floor * 1e12:g} ps."), *_paragraph(
+        f"larger of {fraction * 100:g}% of the full net's value and {floor * 1e12:g} ps. The delay error is also split at",
+        "the driver pin into the driver's part (CLK to the driver pin) and the wire's part (driver pin to sink), which",
+        "are reported and gate nothing."), *_paragraph(
         "Before the playback, each subcircuit's AC response was compared in ngspice with its model's own hybrid matrix.",
         "The AC error is relative to the size of the terms of each entry."),
         "| Corner | Transients | ngspice sessions | Worst AC error |",
@@ -390,8 +402,8 @@ def playback_text(results, training, bound, slew_grid=None, thresholds=None, tab
     for corner, models in found.items():
         lines += [f"### Playback at {corner}", "",
                   "| Net | Model | Worst delay error of bound (error, where) | Worst slew error of bound (error, where) "
-                  "| Worst delay error (%) | State |",
-                  "|---|---|---|---|---|---|"]
+                  "| Worst delay error (%) | Worst driver part (ps) | Worst wire part (ps) | State |",
+                  "|---|---|---|---|---|---|---|---|"]
         misses = []
         for model, entry in models.items():
             record, rows = entry["record"], entry["rows"]
@@ -400,6 +412,7 @@ def playback_text(results, training, bound, slew_grid=None, thresholds=None, tab
                          f"| {_worst_cell(rows, 'delay_error_of_bound', record, corner, model, 'full_delay', 'model_delay')} "
                          f"| {_worst_cell(rows, 'slew_error_of_bound', record, corner, model, 'full_slew', 'model_slew')} "
                          f"| {percent['delay_error_pct']:.3g} ({percent['sink']} {percent['edge']}, point {percent['point']}) "
+                         f"| {_parts(rows, 'driver_error')} | {_parts(rows, 'wire_error')} "
                          f"| {_state(entry['delivered'], entry['listed'])} |")
             misses += [f"{model}: {miss}" for miss in record["misses"]]
         lines += ["", ("Playback misses: " + "; ".join(misses) + ".") if misses else "No model missed its playback bound.", ""]

@@ -357,9 +357,14 @@ def test_every_pin_of_each_kit_cell_is_connected(cell):
             assert node == TIED[pin]
 
 
-def test_every_sink_cell_of_the_kit_has_the_q_output_whose_state_the_deck_compares():
+def test_every_sink_cell_of_the_kit_has_a_q_output_and_a_data_input_tied_low():
     sinks = [cell for cell, (pins, _) in KIT_PINS.items() if "GCLK" not in pins]
-    assert sinks and all("Q" in playback.pins(KIT_SPICE, cell) for cell in sinks)
+    assert len(sinks) == 4
+    for cell in sinks:
+        found = playback.pins(KIT_SPICE, cell)
+        nodes = dict(zip(found, playback.connect(cell, found, {KIT_PINS[cell][1]: "clock_node"}, "here").split()))
+        assert nodes["Q"] == "here__q" and nodes["D"] == "0"
+        assert nodes.get("SCE", "0") == "0" and nodes.get("RESET_B", "supply") == "supply"
 
 
 def test_a_cell_with_a_pin_the_deck_cannot_tie_fails():
@@ -384,7 +389,7 @@ NET_B = Net("netb", "drvcell", "drv_GCLK", "GCLK", [Sink("s1_CLK", "ffcell", "CL
 TT_POINTS = [(35e-12, 4e-15), (1000e-12, 30e-15)]
 SS_POINTS = [(50e-12, 4e-15), (2980e-12, 30e-15)]
 SMALL_CORNERS = [(TT, 1.8, 2e-9, TT_POINTS), (SS, 1.6, 3.5e-9, SS_POINTS)]
-UNEVEN = thresholds(rise=(20.0, 80.0), fall=(10.0, 90.0), derate=0.5, inputs=(45.0, 55.0))
+UNEVEN = thresholds(rise=(20.0, 80.0), fall=(10.0, 90.0), inputs=(45.0, 55.0))
 
 
 @pytest.fixture
@@ -419,11 +424,13 @@ def test_every_copy_has_its_driver_net_sinks_and_extra_loads(uneven):
     assert set(instances) == wanted
 
 
-def test_every_sink_and_the_q_of_its_cell_are_saved(uneven):
+def test_every_sink_the_q_of_its_cell_and_every_driver_pin_are_saved(uneven):
     lines = small_deck()
     saved = [line for line in lines if line.startswith(".save ")]
     assert saved[0] == ".save v(clk)"
-    assert ".save v(neta__q9__s2_gate) v(neta__q9__s2_gate__q)" in saved and len(saved) == 1 + 8
+    assert ".save v(neta__q9__s2_gate) v(neta__q9__s2_gate__q)" in saved
+    assert ".save v(neta__q9__drv_gclk)" in saved and ".save v(netb__full__drv_gclk)" in saved
+    assert len(saved) == 1 + 8 + 5
 
 
 def corner_block(lines, vdd):
@@ -443,8 +450,28 @@ def test_each_corner_block_sets_its_index_settling_time_and_only_its_own_listed_
 def test_the_deck_takes_each_threshold_from_the_liberty_header(uneven):
     lines = small_deck()
     for name, fraction in (("clock_rise", 0.45), ("clock_fall", 0.55), ("sink_rise", 0.45), ("sink_fall", 0.55),
-                           ("lower_rise", 0.2), ("upper_rise", 0.8), ("lower_fall", 0.1), ("upper_fall", 0.9)):
+                           ("lower_rise", 0.2), ("upper_rise", 0.8), ("lower_fall", 0.1), ("upper_fall", 0.9),
+                           ("driver_rise", 0.5), ("driver_fall", 0.5)):
         assert f"let {name} = {fraction!r}*supply_voltage" in lines
+
+
+@pytest.mark.parametrize("derate", [0.5, 2.0])
+def test_a_slew_derate_other_than_one_is_refused(uneven, tmp_path, derate):
+    for corner in (TT, SS):
+        uneven[corner] = UNEVEN | {"slew_derate_from_library": derate}
+    with pytest.raises(PlaybackError, match=f"slew_derate_from_library is {derate:g}"):
+        small_deck()
+    with pytest.raises(PlaybackError, match="slew_derate_from_library"):
+        playback.write_bench(tmp_path / "playback.sp", [NET_A, NET_B], SMALL_CORNERS, set(), SMALL_PINS,
+                             configuration(tmp_path, ALL_NAMES))
+    assert not (tmp_path / "playback.sp").exists()
+
+
+def test_a_slew_derate_refusal_names_the_corners(uneven):
+    for corner in (TT, SS):
+        uneven[corner] = UNEVEN | {"slew_derate_from_library": 0.5}
+    with pytest.raises(PlaybackError, match=TT):
+        small_deck()
 
 
 def slew_blocks(lines):
@@ -468,7 +495,7 @@ def test_each_corner_sets_its_own_ramps_at_each_point(uneven):
             ramps = [float(line.rpartition("= ")[2]) for line in block[1:]]
             assert [line.rpartition(" = ")[0] for line in block[1:]] == [
                 "let ramp_rise", "let ramp_fall", "alterparam ramp_rise", "alterparam ramp_fall"]
-            assert ramps == pytest.approx([slew * 0.5 / 0.6, slew * 0.5 / 0.8] * 2, rel=1e-15)
+            assert ramps == pytest.approx([slew / 0.6, slew / 0.8] * 2, rel=1e-15)
 
 
 def alterations(lines, name):
@@ -481,24 +508,65 @@ def test_each_point_sets_the_extra_load_that_every_corner_shares(uneven):
     assert "* point 2: 30 fF extra at every sink, and the slew of each corner" in lines
 
 
-def test_each_transient_runs_two_steps_past_the_stop_time(uneven):
+def test_each_point_has_three_clock_edges_and_runs_two_steps_past_the_stop_time(uneven):
     lines = small_deck()
-    assert lines.count("let stop_time = fall_start + ramp_fall + settle") == 2
-    assert lines.count(f"let run_time = stop_time + 2*{playback.STEP_LIMIT!r}") == 2
-    assert lines.count(f"tran {playback.STEP_LIMIT!r} $&run_time 0 {playback.STEP_LIMIT!r}") == 2
-    assert "meas tran p2__netb__q3__s1_clk__level_low find v(netb__q3__s1_clk) at=$&stop_time" in lines
+    start = playback.START
+    for line in ("let fall_start = {start!r} + ramp_rise + settle", "let rise_start = fall_start + ramp_fall + settle",
+                 "let stop_time = rise_start + ramp_rise + settle", "let width = settle",
+                 "let period = rise_start - {start!r}", f"let run_time = stop_time + 2*{playback.STEP_LIMIT!r}",
+                 f"tran {playback.STEP_LIMIT!r} $&run_time 0 {playback.STEP_LIMIT!r}"):
+        assert lines.count(line.format(start=start)) == 2
+    assert f"Vclk clk 0 pulse(0 {{vdd}} {start!r} {{ramp_rise}} {{ramp_fall}} {{width}} {{period}})" in lines
+    assert lines.index("let period = rise_start - 5e-11") < lines.index("alterparam period = $&period")
 
 
-def test_every_copy_sink_and_point_has_its_measures(uneven):
+def test_every_copy_sink_and_point_has_its_measures_in_order(uneven):
     lines = small_deck()
     names = [line.split()[2] for line in lines if line.startswith("meas tran ")]
     copies = [("neta", "full"), ("neta", "q4"), ("neta", "q9"), ("netb", "full"), ("netb", "q3")]
-    wanted = [f"p{point}__{net}__{copy}__{sink}__{quantity}" for point in (1, 2) for net, copy in copies
-              for sink in (("s1_clk", "s2_gate") if net == "neta" else ("s1_clk",)) for quantity in playback.QUANTITIES]
+    wanted = []
+    for point in (1, 2):
+        for net, copy in copies:
+            wanted += [f"p{point}__{net}__{copy}__{quantity}" for quantity in playback.DRIVER_QUANTITIES]
+            wanted += [f"p{point}__{net}__{copy}__{sink}__{quantity}"
+                       for sink in (("s1_clk", "s2_gate") if net == "neta" else ("s1_clk",))
+                       for quantity in playback.QUANTITIES]
     assert names == wanted
-    assert ("meas tran p2__neta__q9__s2_gate__slew_fall trig v(neta__q9__s2_gate) val=$&upper_fall fall=1 "
-            "targ v(neta__q9__s2_gate) val=$&lower_fall fall=1") in lines
-    assert f"meas tran p1__neta__q4__s1_clk__state find v(neta__q4__s1_clk__q) at={playback.START!r}" in lines
+    assert len(names) == 2 * (5 * 2 + 8 * 8)
+
+
+@pytest.mark.parametrize("line", [
+    "meas tran p1__neta__q4__s1_clk__state find v(neta__q4__s1_clk__q) at=$&fall_start",
+    "meas tran p1__neta__q4__s1_clk__level_high find v(neta__q4__s1_clk) at=$&fall_start",
+    "meas tran p1__neta__q4__s1_clk__level_low find v(neta__q4__s1_clk) at=$&rise_start",
+    "meas tran p2__netb__q3__s1_clk__level_end find v(netb__q3__s1_clk) at=$&stop_time",
+    "meas tran p2__neta__q9__s2_gate__delay_fall trig v(clk) val=$&clock_fall fall=1 "
+    "targ v(neta__q9__s2_gate) val=$&sink_fall fall=1",
+    "meas tran p2__neta__q9__s2_gate__slew_fall trig v(neta__q9__s2_gate) val=$&upper_fall fall=1 "
+    "targ v(neta__q9__s2_gate) val=$&lower_fall fall=1",
+    "meas tran p2__neta__q9__s2_gate__delay_rise trig v(clk) val=$&clock_rise rise=2 "
+    "targ v(neta__q9__s2_gate) val=$&sink_rise rise=2",
+    "meas tran p2__neta__q9__s2_gate__slew_rise trig v(neta__q9__s2_gate) val=$&lower_rise rise=2 "
+    "targ v(neta__q9__s2_gate) val=$&upper_rise rise=2",
+    "meas tran p1__netb__full__driver_rise trig v(clk) val=$&clock_rise rise=2 "
+    "targ v(netb__full__drv_gclk) val=$&driver_rise rise=2",
+    "meas tran p1__netb__full__driver_fall trig v(clk) val=$&clock_fall fall=1 "
+    "targ v(netb__full__drv_gclk) val=$&driver_fall fall=1",
+], ids=["state", "level_high", "level_low", "level_end", "delay_fall", "slew_fall", "delay_rise", "slew_rise",
+        "driver_rise", "driver_fall"])
+def test_each_measure_takes_its_own_edge_or_time(uneven, line):
+    assert line in small_deck()
+
+
+def test_every_measure_is_preset_just_before_it_is_taken(uneven):
+    lines = small_deck()
+    taken = [number for number, line in enumerate(lines) if line.startswith("meas tran ")]
+    assert len(taken) == 148
+    for number in taken:
+        name = lines[number].split()[2]
+        preset = playback.PRESETS[name.split("__")[2] == "full"]
+        assert lines[number - 1] == f"let {name} = {preset!r}"
+    assert playback.PRESETS == {True: -1.0, False: 1.0}
 
 
 def test_each_model_is_compared_with_its_own_full_net_under_its_own_flag(uneven):
@@ -556,6 +624,11 @@ def test_corners_with_unequal_liberty_thresholds_fail(uneven):
 def test_a_deck_without_nets_corners_or_points_fails(uneven, changes):
     with pytest.raises(PlaybackError, match="needs nets, corners and points"):
         small_deck(**changes)
+
+
+def test_a_net_without_sinks_fails(uneven):
+    with pytest.raises(PlaybackError):
+        small_deck(nets=[NET_A, Net("netc", "drvcell", "drv_GCLK", "GCLK", [], ["netc_q3"])])
 
 
 # settling time
@@ -694,11 +767,14 @@ def log_values(folder, text=None):
 
 def test_a_log_in_both_formats_gives_every_measure_once(tmp_path):
     values = log_values(tmp_path)
-    assert len(values) == 2 * len(playback.QUANTITIES) == 2 * 7
+    assert len(values) == 2 * (len(playback.DRIVER_QUANTITIES) + len(playback.QUANTITIES)) == 2 * (2 + 8)
     assert values[1, "neta", "full", "s1_CLK", "delay_rise"] == 3.0e-11
     assert values[1, "neta", "q4", "s1_CLK", "level_high"] == 1.799999
     assert values[1, "neta", "full", "s1_CLK", "level_low"] == 2.584686e-18
+    assert values[1, "neta", "q4", "s1_CLK", "level_end"] == 1.799998
     assert values[1, "neta", "q4", "s1_CLK", "state"] == 2.31e-6
+    assert values[1, "neta", "full", None, "driver_rise"] == 2.0e-11
+    assert values[1, "neta", "q4", None, "driver_fall"] == 3.35e-11
     found = playback.read_log(log_file(tmp_path))
     assert found["delay_error_pct"] == ["3.333333333333e+00", "4.000000000000e+00"]
     assert "temp" not in found and "doing analysis at temp" not in found
@@ -706,26 +782,27 @@ def test_a_log_in_both_formats_gives_every_measure_once(tmp_path):
 
 WHERE = f"corner {TT}, net neta, q4, sink s1_CLK, point 1, slew_fall"
 SLEW_FALL = "p1__neta__q4__s1_clk__slew_fall=  8.300000e-11 targ=  2.219612e-09 trig=  2.136312e-09\n"
+DRIVER_FALL = "p1__neta__q4__driver_fall=  3.350000e-11 targ=  2.171000e-09 trig=  2.137500e-09\n"
 
 
-def test_a_missing_measure_fails_naming_where(tmp_path):
+@pytest.mark.parametrize("line, where", [
+    (SLEW_FALL, WHERE),
+    ("p1__neta__full__s1_clk__state=  2.300000e-06\n", f"corner {TT}, net neta, full, sink s1_CLK, point 1, state"),
+    ("p1__neta__q4__s1_clk__level_end=  1.799998e+00\n", f"corner {TT}, net neta, q4, sink s1_CLK, point 1, level_end"),
+    (DRIVER_FALL, f"corner {TT}, net neta, q4, driver pin, point 1, driver_fall"),
+], ids=["slew", "state", "level_end", "driver"])
+def test_a_missing_measure_fails_naming_where(tmp_path, line, where):
     text = LOG.read_text()
-    assert SLEW_FALL in text
-    with pytest.raises(PlaybackError, match=f"{WHERE}: printed 0 times"):
-        log_values(tmp_path, text.replace(SLEW_FALL, ""))
-
-
-def test_a_missing_state_fails_naming_where(tmp_path):
-    text = LOG.read_text()
-    line = "p1__neta__full__s1_clk__state=  2.300000e-06\n"
     assert line in text
-    with pytest.raises(PlaybackError, match=f"corner {TT}, net neta, full, sink s1_CLK, point 1, state: printed 0 times"):
+    with pytest.raises(PlaybackError, match=f"{where}: printed 0 times"):
         log_values(tmp_path, text.replace(line, ""))
 
 
 def test_a_measure_printed_twice_fails_naming_where(tmp_path):
     with pytest.raises(PlaybackError, match=f"{WHERE}: printed 2 times"):
         log_values(tmp_path, LOG.read_text().replace(SLEW_FALL, SLEW_FALL * 2))
+    with pytest.raises(PlaybackError, match=f"corner {TT}, net neta, q4, driver pin, point 1, driver_fall: printed 2"):
+        log_values(tmp_path, LOG.read_text().replace(DRIVER_FALL, DRIVER_FALL * 2))
 
 
 @pytest.mark.parametrize("raw", ["nan", "NaN", "inf", "fast", "8.3e-11x"])
@@ -735,7 +812,8 @@ def test_a_garbled_measure_fails_naming_where(tmp_path, raw):
 
 
 def level(quantity, value, sink_quantity="delay_rise", sink_value=1e-11):
-    return {(1, "neta", "q4", "s1_CLK", quantity): value, (1, "neta", "q4", "s1_CLK", sink_quantity): sink_value}
+    sink = None if quantity.startswith("driver") else "s1_CLK"
+    return {(1, "neta", "q4", sink, quantity): value, (1, "neta", "q4", "s1_CLK", sink_quantity): sink_value}
 
 
 @pytest.mark.parametrize("quantity, inside, past", [
@@ -743,44 +821,72 @@ def level(quantity, value, sink_quantity="delay_rise", sink_value=1e-11):
     ("level_high", 1.8 * (1 + 0.0099), 1.8 * (1 + 0.0101)),
     ("level_low", 1.8 * 0.0099, 1.8 * 0.0101),
     ("level_low", -1.8 * 0.0099, -1.8 * 0.0101),
+    ("level_end", 1.8 * (1 - 0.0099), 1.8 * (1 - 0.0101)),
+    ("level_end", 1.8 * (1 + 0.0099), 1.8 * (1 + 0.0101)),
+    ("state", 1.8 * 0.0099, 1.8 * 0.0101),
+    ("state", -1.8 * 0.0099, -1.8 * 0.0101),
 ])
-def test_a_level_just_past_the_settled_fraction_fails_and_one_inside_passes(quantity, inside, past):
+def test_a_level_or_state_just_past_the_settled_fraction_fails_and_one_inside_passes(quantity, inside, past):
     playback.check_levels(level(quantity, inside), 1.8, TT, "ngspice.log")
-    with pytest.raises(PlaybackError, match=f"corner {TT}, net neta, q4, sink s1_CLK, point 1: {quantity} is"):
+    target = 1.8 if quantity in ("level_high", "level_end") else 0.0
+    with pytest.raises(PlaybackError, match=f"corner {TT}, net neta, q4, sink s1_CLK, point 1: {quantity} is "
+                                            f".* V, not within 1% of {target:g} V"):
         playback.check_levels(level(quantity, past), 1.8, TT, "ngspice.log")
+
+
+@pytest.mark.parametrize("vdd", [corner.vdd for corner in CORNERS.values()])
+def test_the_state_is_taken_against_ground_at_every_supply(vdd):
+    playback.check_levels(level("state", 0.0099 * vdd), vdd, TT, "ngspice.log")
+    with pytest.raises(PlaybackError, match="state is"):
+        playback.check_levels(level("state", 0.0101 * vdd), vdd, TT, "ngspice.log")
+    with pytest.raises(PlaybackError, match="state is"):
+        playback.check_levels(level("state", vdd), vdd, TT, "ngspice.log")
+
+
+def test_a_high_state_fails_although_every_copy_has_it():
+    values = {(1, "neta", copy, "s1_CLK", "state"): 1.8 for copy in ("full", "q4")}
+    with pytest.raises(PlaybackError, match=f"corner {TT}, net neta, full, sink s1_CLK, point 1: state is 1.8 V, not "
+                                            f"within 1% of 0 V"):
+        playback.check_levels(values, 1.8, TT, "ngspice.log")
 
 
 @pytest.mark.parametrize("quantity", ["delay_rise", "slew_rise", "delay_fall", "slew_fall"])
 @pytest.mark.parametrize("value", [0.0, -1e-12])
 def test_a_delay_or_slew_that_is_not_positive_fails(quantity, value):
     playback.check_levels(level("level_high", 1.8, quantity, 1e-15), 1.8, TT, "ngspice.log")
-    with pytest.raises(PlaybackError, match=f"point 1: {quantity} .* is not positive"):
+    with pytest.raises(PlaybackError, match=f"sink s1_CLK, point 1: {quantity} .* is not positive"):
         playback.check_levels(level("level_high", 1.8, quantity, value), 1.8, TT, "ngspice.log")
 
 
-@pytest.mark.parametrize("quantity", ["level_high", "level_low"])
+@pytest.mark.parametrize("quantity", playback.DRIVER_QUANTITIES)
+@pytest.mark.parametrize("value", [0.0, -1e-12, math.nan])
+def test_a_driver_delay_that_is_not_positive_fails_naming_the_driver_pin(quantity, value):
+    playback.check_levels(level(quantity, 1e-15), 1.8, TT, "ngspice.log")
+    with pytest.raises(PlaybackError, match=f"corner {TT}, net neta, q4, driver pin, point 1: {quantity} .* is not "
+                                            f"positive"):
+        playback.check_levels(level(quantity, value), 1.8, TT, "ngspice.log")
+
+
+@pytest.mark.parametrize("quantity", ["level_high", "level_low", "level_end", "state"])
 @pytest.mark.parametrize("value", [math.nan, math.inf])
 def test_a_level_that_is_not_a_finite_number_fails(quantity, value):
     with pytest.raises(PlaybackError, match=f"point 1: {quantity} is {value}"):
         playback.check_levels(level(quantity, value), 1.8, TT, "ngspice.log")
 
 
-def states(full, model):
-    return {(1, "neta", "full", "s1_CLK", "state"): full, (1, "neta", "q4", "s1_CLK", "state"): model}
+@pytest.mark.parametrize("vdd", [corner.vdd for corner in CORNERS.values()])
+@pytest.mark.parametrize("copy", ["full", "q4"])
+@pytest.mark.parametrize("quantity", ["level_high", "level_low", "level_end", "state"])
+def test_a_preset_fails_every_level_check_at_every_corner(vdd, copy, quantity):
+    preset = playback.PRESETS[copy == "full"]
+    with pytest.raises(PlaybackError, match=f"{copy}, sink s1_CLK, point 1: {quantity} is"):
+        playback.check_levels({(1, "neta", copy, "s1_CLK", quantity): preset}, vdd, TT, "ngspice.log")
 
 
-@pytest.mark.parametrize("full", [0.0, 1.8])
-@pytest.mark.parametrize("side", [1, -1])
-def test_a_model_copy_whose_sink_cell_starts_in_another_state_fails(full, side):
-    playback.check_levels(states(full, full + side * 0.0099 * 1.8), 1.8, TT, "ngspice.log")
-    with pytest.raises(PlaybackError, match=f"corner {TT}, net neta, q4, sink s1_CLK, point 1: the sink cell's Q"):
-        playback.check_levels(states(full, full + side * 0.0101 * 1.8), 1.8, TT, "ngspice.log")
-
-
-@pytest.mark.parametrize("full, model", [(math.nan, 0.0), (0.0, math.nan)])
-def test_a_state_that_is_not_a_number_fails(full, model):
-    with pytest.raises(PlaybackError, match="the sink cell's Q"):
-        playback.check_levels(states(full, model), 1.8, TT, "ngspice.log")
+@pytest.mark.parametrize("full, model", [(-1.0, 30e-12), (30e-12, 1.0), (-1.0, 1.0)],
+                         ids=["full", "model", "both"])
+def test_a_preset_delay_or_slew_fails_the_bound(full, model):
+    assert playback.errors(full, model)[0] > 1e10
 
 
 # errors and the worst row
@@ -793,18 +899,21 @@ def test_errors_take_the_larger_of_five_percent_and_two_picoseconds(full, model,
     assert playback.errors(full, model) == pytest.approx((of_bound, pct), rel=1e-9)
 
 
-def row(point, sink, edge, delay, slew, pct):
+def row(point, sink, edge, delay, slew, pct, driver=0.1e-12, wire=0.2e-12):
     return {"point": point, "sink": sink, "edge": edge, "delay_error_of_bound": delay,
-            "slew_error_of_bound": slew, "delay_error_pct": pct}
+            "slew_error_of_bound": slew, "delay_error_pct": pct, "driver_error": driver, "wire_error": wire}
 
 
 def test_the_worst_row_of_each_error_is_named_in_either_order():
-    rows = [row(1, "s1_CLK", "rise", 0.3, 0.9, 2.0), row(2, "s2_CLK", "fall", 0.7, 0.1, 1.0)]
+    rows = [row(1, "s1_CLK", "rise", 0.3, 0.9, 2.0, 1.5e-12, 0.2e-12),
+            row(2, "s2_CLK", "fall", 0.7, 0.1, 1.0, 0.4e-12, 0.6e-12)]
     for ordered in (rows, rows[::-1]):
         found = playback.worst(ordered)
         assert found["worst_delay_error_of_bound"] == {"value": 0.7, "point": 2, "sink": "s2_CLK", "edge": "fall"}
         assert found["worst_slew_error_of_bound"] == {"value": 0.9, "point": 1, "sink": "s1_CLK", "edge": "rise"}
         assert found["worst_delay_error_pct"] == {"value": 2.0, "point": 1, "sink": "s1_CLK", "edge": "rise"}
+        assert found["worst_driver_error"] == {"value": 1.5e-12, "point": 1, "sink": "s1_CLK", "edge": "rise"}
+        assert found["worst_wire_error"] == {"value": 0.6e-12, "point": 2, "sink": "s2_CLK", "edge": "fall"}
         assert found["misses"] == []
 
 
@@ -818,15 +927,27 @@ def test_a_model_just_past_the_bound_misses_and_one_at_it_does_not(key):
         assert len(misses) == 1 and misses[0].startswith(f"{key} 1 at s2_CLK fall, point 2")
 
 
-@pytest.mark.parametrize("index", [0, 1, 2])
+def test_driver_and_wire_errors_gate_nothing():
+    rows = [row(1, "s1_CLK", "rise", 0.5, 0.5, 20.0, driver=1.0, wire=1.0)]
+    assert playback.worst(rows)["misses"] == []
+
+
+@pytest.mark.parametrize("index", [0, 1, 2, 3, 4])
 @pytest.mark.parametrize("value", [math.nan, math.inf])
 def test_an_error_that_is_not_a_finite_number_fails_in_either_order(index, value):
-    numbers = [0.5, 0.5, 1.0]
+    numbers = [0.5, 0.5, 1.0, 0.1e-12, 0.2e-12]
     numbers[index] = value
     rows = [row(1, "s1_CLK", "rise", 0.5, 0.5, 1.0), row(2, "s2_CLK", "fall", *numbers)]
     for ordered in (rows, rows[::-1]):
-        with pytest.raises(PlaybackError, match="errors of s2_CLK fall at point 2 are not finite"):
+        key = (*playback.JUDGED, "driver_error", "wire_error")[index]
+        with pytest.raises(PlaybackError, match=f"{key} of s2_CLK fall at point 2 is not finite"):
             playback.worst(ordered)
+
+
+def test_an_error_that_is_not_a_finite_number_is_named():
+    rows = [row(1, "s1_CLK", "rise", 0.5, 0.5, 1.0), row(2, "s2_CLK", "fall", 0.5, 0.5, 1.0, wire=math.nan)]
+    with pytest.raises(PlaybackError, match="wire_error"):
+        playback.worst(rows)
 
 
 def test_the_log_s_figures_give_the_hand_calculated_errors(tmp_path):
@@ -843,6 +964,28 @@ def test_the_log_s_figures_give_the_hand_calculated_errors(tmp_path):
     playback.check_printed(found, compared, [LOG_NET], [(35e-12, 4e-15)], TT, log)
 
 
+def test_the_log_s_figures_give_the_hand_calculated_driver_and_wire_errors(tmp_path):
+    log = log_file(tmp_path)
+    values = playback.measures(playback.read_log(log), [LOG_NET], [(35e-12, 4e-15)], TT, log)
+    compared = playback.compare(values, [LOG_NET], [(35e-12, 4e-15)], TT, set())["neta_q4"]
+    rise, fall = compared["rows"]
+
+    # at the rise the driver pin takes 20 and 20.4 ps and the sink 30 and 31 ps, so the wire takes 10 and 10.6 ps
+    assert (rise["full_driver"], rise["model_driver"]) == (20e-12, 20.4e-12)
+    assert rise["driver_error"] == pytest.approx(0.4e-12, rel=1e-9)
+    assert rise["wire_error"] == pytest.approx(0.6e-12, rel=1e-9)
+
+    # at the fall the driver pin takes 35 and 33.5 ps and the sink 50 and 48 ps, so the wire takes 15 and 14.5 ps
+    assert (fall["full_driver"], fall["model_driver"]) == (35e-12, 33.5e-12)
+    assert fall["driver_error"] == pytest.approx(1.5e-12, rel=1e-9)
+    assert fall["wire_error"] == pytest.approx(0.5e-12, rel=1e-9)
+
+    assert compared["worst_driver_error"] == {"value": pytest.approx(1.5e-12, rel=1e-9), "point": 1, "sink": "s1_CLK",
+                                              "edge": "fall"}
+    assert compared["worst_wire_error"] == {"value": pytest.approx(0.6e-12, rel=1e-9), "point": 1, "sink": "s1_CLK",
+                                            "edge": "rise"}
+
+
 # the deck's printed errors
 
 TWO_SINKS = Net("neta", "drvcell", "drv_GCLK", "GCLK", [Sink("s1_CLK", "ffcell", "CLK"), Sink("s2_CLK", "ffcell", "CLK")],
@@ -851,7 +994,8 @@ TWO_POINTS = [(35e-12, 4e-15), (1000e-12, 30e-15)]
 
 
 def measured():
-    """Delays and slews with a model error of its own in every row, so that any shuffle of the rows shows."""
+    """Delays and slews with a model error of its own in every row, so that any shuffle of the rows shows, and
+    driver delays of their own at every point, copy and edge."""
     values = {}
     rows = [(point, copy, sink, edge) for point in (1, 2) for copy in ("q4", "q9") for sink in ("s1_CLK", "s2_CLK")
             for edge in ("rise", "fall")]
@@ -862,7 +1006,26 @@ def measured():
                    (point, "neta", "full", sink, f"slew_{edge}"): 2 * full,
                    (point, "neta", copy, sink, f"delay_{edge}"): full * (1 + sign * 0.003 * count),
                    (point, "neta", copy, sink, f"slew_{edge}"): 2 * full * (1 - sign * 0.002 * count)}
+    for point in (1, 2):
+        for offset, copy in enumerate(("full", "q4", "q9")):
+            for edge in playback.EDGES:
+                values[point, "neta", copy, None, f"driver_{edge}"] = (
+                    (20 + 2 * point + 0.3 * offset) * 1e-12 * (1.2 if edge == "fall" else 1.0))
     return values
+
+
+def test_each_row_takes_the_driver_of_its_own_point_copy_and_edge():
+    values = measured()
+    compared = playback.compare(values, [TWO_SINKS], TWO_POINTS, TT, set())
+    for model, copy in (("neta_q4", "q4"), ("neta_q9", "q9")):
+        for item in compared[model]["rows"]:
+            full = values[item["point"], "neta", "full", None, f"driver_{item['edge']}"]
+            own = values[item["point"], "neta", copy, None, f"driver_{item['edge']}"]
+            assert (item["full_driver"], item["model_driver"]) == (full, own)
+            assert item["driver_error"] == abs(own - full)
+            sink_full = values[item["point"], "neta", "full", item["sink"], f"delay_{item['edge']}"]
+            sink_own = values[item["point"], "neta", copy, item["sink"], f"delay_{item['edge']}"]
+            assert item["wire_error"] == pytest.approx(abs((sink_own - own) - (sink_full - full)), rel=1e-12, abs=1e-27)
 
 
 def printed(compared, listed_name=True):
@@ -965,16 +1128,23 @@ def test_the_deck_runs_and_its_prints_agree_with_its_measures(stubbed, tmp_path)
     record = found["models"]["stubnet_q4"]
     assert record["listed"] and record["misses"] == [] and len(record["rows"]) == 4
     assert 0.1 < record["worst_delay_error_of_bound"]["value"] < 1
-    assert sorted(found["full"]) == ["stubnet/s1_CLK/p1", "stubnet/s2_CLK/p1"]
+    assert sorted(found["full"]) == ["stubnet/driver/p1", "stubnet/s1_CLK/p1", "stubnet/s2_CLK/p1"]
+    assert sorted(found["full"]["stubnet/driver/p1"]) == sorted(playback.DRIVER_QUANTITIES)
+    assert sorted(found["full"]["stubnet/s1_CLK/p1"]) == sorted(playback.QUANTITIES)
     assert found["full"]["stubnet/s1_CLK/p1"]["state"] == pytest.approx(0.0, abs=1e-9)
+
+    # the RC net puts every sink behind the driver pin
+    for row in record["rows"]:
+        assert 0 < row["full_driver"] < row["full_delay"] and 0 < row["model_driver"] < row["model_delay"]
+        assert row["driver_error"] > 0 and row["wire_error"] > 0
     assert (tmp_path / ".spiceinit").read_text() == SPICEINIT
     names = playback.read_log(tmp_path / playback.LOG_NAME)
     assert len(names["listed_delay_error_of_bound"]) == 4 and "delay_error_of_bound" not in names
 
 
-# ngspice 45 failed a find at the transient's last time point on some stop times, here 7.38333 ns and 6.16667 ns,
-# before the transient ran past the stop time
-@pytest.mark.parametrize("points, settle", [([(35e-12, 4e-15), (1000e-12, 30e-15)], 2e-9), ([(35e-12, 4e-15)], 3e-9)],
+# ngspice 45 fails a find at the transient's last time point on some stop times, here 6.225 ns and 8.05 ns, unless
+# the transient runs past the stop time
+@pytest.mark.parametrize("points, settle", [([(35e-12, 4e-15), (1000e-12, 30e-15)], 2e-9), ([(100e-12, 4e-15)], 2.5e-9)],
                          ids=["slow point", "longer settling"])
 def test_the_deck_runs_at_any_stop_time(stubbed, tmp_path, points, settle):
     found = playback.simulate(stubbed[TT], [STUB_NET], points, set(), STUB_CELLS, [CASES / "stub_nets.spice"], settle,
@@ -1024,7 +1194,7 @@ def test_a_deck_of_two_corners_takes_the_slews_and_settling_of_its_supply(two_co
     assert status == 0 and not ngspice._problems(text)
     _, vdd, settle, points = next(item for item in STUB_CORNERS if item[0] == corner)
     for index, (slew, _) in enumerate(points, 1):
-        assert f"nodred point {index} stop {playback.START + 2 * slew / 0.6 + 2 * settle:.6G}" in text
+        assert f"nodred point {index} stop {playback.START + 3 * slew / 0.6 + 3 * settle:.6G}" in text
     found = playback.read_log(log)
     values = playback.measures(found, [STUB_NET], points, corner, log)
     playback.check_levels(values, vdd, corner, log)
@@ -1032,6 +1202,29 @@ def test_a_deck_of_two_corners_takes_the_slews_and_settling_of_its_supply(two_co
     playback.check_printed(found, compared, [STUB_NET], points, corner, log)
     listed = "listed_slew_error_of_bound" if corner == SS else "slew_error_of_bound"
     assert len(found[listed]) == 2 * 2 * 2 and not {"listed_slew_error_of_bound", "slew_error_of_bound"} <= set(found)
+
+
+def crossings(log):
+    """{measure: (trig, targ)} of every delay and slew printed in a log."""
+    found = re.findall(r"(?m)^(\w+)=\s*\S+\s+targ=\s*(\S+)\s+trig=\s*(\S+)\s*$", log.read_text())
+    return {name: (float(trig), float(targ)) for name, targ, trig in found}
+
+
+@pytest.mark.parametrize("corner", [TT, SS])
+def test_the_fall_and_the_second_rise_are_measured(two_corner_runs, corner):
+    log, _ = two_corner_runs[corner]
+    found = crossings(log)
+    _, _, settle, points = next(item for item in STUB_CORNERS if item[0] == corner)
+    for index, (slew, _) in enumerate(points, 1):
+        ramp = slew / 0.6
+        fall_start = playback.START + ramp + settle
+        rise_start = fall_start + ramp + settle
+        for copy in ("full", "q4"):
+            for name, start in ((f"{copy}__driver_fall", fall_start), (f"{copy}__s2_clk__delay_fall", fall_start),
+                                (f"{copy}__driver_rise", rise_start), (f"{copy}__s2_clk__delay_rise", rise_start)):
+                trig, targ = found[f"p{index}__stubnet__{name}"]
+                assert trig == pytest.approx(start + ramp / 2, abs=0.1e-12)
+                assert trig < targ < trig + settle / 4
 
 
 def test_the_slower_slews_of_a_corner_reach_its_sinks(two_corner_runs):
@@ -1054,6 +1247,74 @@ def test_a_supply_of_no_corner_of_the_deck_simulates_nothing_and_fails(tmp_path)
     assert status != 0 and ngspice._problems(text)
     with pytest.raises(PlaybackError, match="printed 0 times"):
         playback.measures(playback.read_log(log), [STUB_NET], STUB_TT, "nokit", log)
+
+
+# a measure that fails
+
+CUT_MODEL = Net("stubnet", "stub_gate", "drv_GCLK", "GCLK",
+                [Sink("s1_CLK", "stub_sink", "CLK"), Sink("s2_CLK", "stub_sink", "CLK")], ["stubnet_q2"])
+CUT_FULL = Net("stubcut", "stub_gate", "drv_GCLK", "GCLK",
+               [Sink("s1_CLK", "stub_sink", "CLK"), Sink("s2_CLK", "stub_sink", "CLK")], ["stubcut_q4"])
+
+
+@pytest.fixture(scope="module")
+def cut_runs(tmp_path_factory):
+    """The failure and the log of a run of a model, and of a full net, whose s2_CLK is cut from the trunk."""
+    folder = tmp_path_factory.mktemp("cut")
+    runs = {}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(playback, "header", stub_header)
+        for net in (CUT_MODEL, CUT_FULL):
+            with pytest.raises(PlaybackError) as failure:
+                playback.simulate(CORNERS[TT], [net], [(35e-12, 4e-15)], set(), STUB_CELLS, [CASES / "stub_nets.spice"],
+                                  2e-9, folder / net.name)
+            runs[net.name] = SimpleNamespace(error=str(failure.value), log=folder / net.name / playback.LOG_NAME)
+    return runs
+
+
+def test_a_model_that_never_reaches_a_threshold_fails_nodred_s_run(cut_runs):
+    run = cut_runs["stubnet"]
+    assert run.error.startswith(f"corner {TT}: ngspice exited 0: ")
+    assert "p1__stubnet__q2__s2_clk__delay_fall" in run.error and "failed" in run.error
+    with pytest.raises(PlaybackError, match=f"corner {TT}, net stubnet, q2, sink s2_CLK, point 1, delay_fall: printed 0 "
+                                            f"times"):
+        playback.measures(playback.read_log(run.log), [CUT_MODEL], [(35e-12, 4e-15)], TT, run.log)
+
+
+def test_a_failed_measure_of_a_model_shows_its_preset_in_the_printed_errors(cut_runs):
+    found = playback.read_log(cut_runs["stubnet"].log)
+    for quantity in ("delay_fall", "slew_fall", "delay_rise", "slew_rise"):
+        assert f"p1__stubnet__q2__s2_clk__{quantity}" not in found
+    assert float(found["p1__stubnet__q2__s2_clk__level_high"][0]) == pytest.approx(0.0, abs=1e-6)
+
+    # the rows are s1_CLK rise and fall, then s2_CLK rise and fall, and each error of s2_CLK is the preset of 1 s
+    # against the full net's figure over the larger of 5% of that figure and 2 ps
+    for position, edge in ((2, "rise"), (3, "fall")):
+        full_delay = float(found[f"p1__stubnet__full__s2_clk__delay_{edge}"][0])
+        full_slew = float(found[f"p1__stubnet__full__s2_clk__slew_{edge}"][0])
+        preset = playback.PRESETS[False]
+        assert float(found["delay_error_of_bound"][position]) == pytest.approx(
+            (preset - full_delay) / max(0.05 * full_delay, 2e-12), rel=1e-6)
+        assert float(found["slew_error_of_bound"][position]) == pytest.approx(
+            (preset - full_slew) / max(0.05 * full_slew, 2e-12), rel=1e-6)
+        assert float(found["delay_error_pct"][position]) == pytest.approx(100 * (preset - full_delay) / full_delay,
+                                                                          rel=1e-6)
+        assert float(found["delay_error_of_bound"][position]) > 1e10
+
+
+def test_a_failed_measure_of_the_full_net_fails_the_bound(cut_runs):
+    run = cut_runs["stubcut"]
+    assert "p1__stubcut__full__s2_clk__delay_fall" in run.error and "failed" in run.error
+    found = playback.read_log(run.log)
+    assert "p1__stubcut__full__s2_clk__delay_rise" not in found
+    for position in (2, 3):
+        assert float(found["delay_error_of_bound"][position]) > 1e10
+        assert float(found["slew_error_of_bound"][position]) > 1e10
+
+
+def test_a_failed_measure_of_the_full_net_fails_the_percent_error(cut_runs):
+    found = playback.read_log(cut_runs["stubcut"].log)
+    assert all(float(found["delay_error_pct"][position]) > 1.0 for position in (2, 3))
 
 
 # flow: listed models, names, skips, shards, delivery

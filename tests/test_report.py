@@ -38,7 +38,8 @@ def played_rows(sinks, error):
                 model_delay, model_slew = full_delay + error(number, sink, edge), full_slew + error(number, sink, edge) / 2
                 rows.append({"point": number, "slew": slew, "load": load, "sink": sink, "edge": edge,
                              "full_delay": full_delay, "model_delay": model_delay,
-                             "full_slew": full_slew, "model_slew": model_slew})
+                             "full_slew": full_slew, "model_slew": model_slew,
+                             "full_driver": 25e-12, "model_driver": 25e-12 + error(number, sink, edge) / 4})
     return refresh(rows)
 
 
@@ -46,6 +47,8 @@ def refresh(rows):
     for row in rows:
         row["delay_error_of_bound"], row["delay_error_pct"] = playback.errors(row["full_delay"], row["model_delay"])
         row["slew_error_of_bound"], _ = playback.errors(row["full_slew"], row["model_slew"])
+        row["driver_error"] = abs(row["model_driver"] - row["full_driver"])
+        row["wire_error"] = abs((row["model_delay"] - row["model_driver"]) - (row["full_delay"] - row["full_driver"]))
     return rows
 
 
@@ -337,8 +340,10 @@ def test_a_listed_model_and_a_missed_model_read_as_such():
     assert table_row(text, "ss_100C_1v60", "net_b_q5").endswith("| missed, listed in signoff/pending |")
     assert table_row(text, "ss_100C_1v60", "net_a_q13").endswith("| delivered, yet listed in signoff/pending |")
     assert table_row(text, "tt_025C_1v80", "net_b_q5").endswith("| delivered |")
+    # the synthetic driver part is a quarter of the error, so 0.75 ps of the 3 ps and the wire 2.25 ps
     assert ("| 1.5 (3 ps, s2_GATE fall, point 1) | 0.75 (1.5 ps, s2_GATE fall, point 1) | 7.5 (s2_GATE fall, point 1) "
-            "| missed, not listed") in table_row(text, "tt_025C_1v80", "net_a_q5")
+            "| 0.75 (s2_GATE fall, point 1) | 2.25 (s2_GATE fall, point 1) | missed, not listed") in table_row(
+        text, "tt_025C_1v80", "net_a_q5")
     assert "Playback misses: net_a_q5: delay_error_of_bound 1.5 at s2_GATE fall, point 1 (bound 1)." in text
     assert "Playback misses: net_b_q5: delay_error_of_bound 1.5 at s3_GATE fall, point 1 (bound 1)." in text
 

@@ -22,6 +22,7 @@ Cextra__<<copy_tag>>__<<sink>> <<sink_node>> 0 {extra_load}
 *@each sink
 .save v(<<sink_node>>) v(<<state_node>>)
 *@end
+.save v(<<driver_node>>)
 *@end
 *@end
 
@@ -53,6 +54,8 @@ let lower_rise = <<lower_rise>>*supply_voltage
 let upper_rise = <<upper_rise>>*supply_voltage
 let lower_fall = <<lower_fall>>*supply_voltage
 let upper_fall = <<upper_fall>>*supply_voltage
+let driver_rise = <<driver_rise>>*supply_voltage
+let driver_fall = <<driver_fall>>*supply_voltage
 
 *@each point
 if corner_index gt 0
@@ -66,11 +69,13 @@ alterparam ramp_rise = <<ramp_rise>>
 alterparam ramp_fall = <<ramp_fall>>
 end
 *@end
+* a first rising edge sets every sink cell's state, then the measured fall and rise follow
 let fall_start = <<start>> + ramp_rise + settle
-let stop_time = fall_start + ramp_fall + settle
+let rise_start = fall_start + ramp_fall + settle
+let stop_time = rise_start + ramp_rise + settle
 let run_time = stop_time + 2*<<step>>
 let width = settle
-let period = 2*run_time
+let period = rise_start - <<start>>
 alterparam width = $&width
 alterparam period = $&period
 alterparam extra_load = <<extra_load>>
@@ -78,16 +83,31 @@ reset
 tran <<step>> $&run_time 0 <<step>>
 set tranplot = $curplot
 echo nodred point <<point>> stop $&stop_time
+
+* a measure that fails keeps its preset, which no error passes
 *@each net
 *@each copy
+let <<copy_prefix>>driver_rise = <<preset>>
+meas tran <<copy_prefix>>driver_rise trig v(clk) val=$&clock_rise rise=2 targ v(<<driver_node>>) val=$&driver_rise rise=2
+let <<copy_prefix>>driver_fall = <<preset>>
+meas tran <<copy_prefix>>driver_fall trig v(clk) val=$&clock_fall fall=1 targ v(<<driver_node>>) val=$&driver_fall fall=1
 *@each sink
-meas tran <<figure_prefix>>delay_rise trig v(clk) val=$&clock_rise rise=1 targ v(<<sink_node>>) val=$&sink_rise rise=1
-meas tran <<figure_prefix>>slew_rise trig v(<<sink_node>>) val=$&lower_rise rise=1 targ v(<<sink_node>>) val=$&upper_rise rise=1
-meas tran <<figure_prefix>>state find v(<<state_node>>) at=<<start>>
+let <<figure_prefix>>state = <<preset>>
+meas tran <<figure_prefix>>state find v(<<state_node>>) at=$&fall_start
+let <<figure_prefix>>level_high = <<preset>>
 meas tran <<figure_prefix>>level_high find v(<<sink_node>>) at=$&fall_start
+let <<figure_prefix>>delay_fall = <<preset>>
 meas tran <<figure_prefix>>delay_fall trig v(clk) val=$&clock_fall fall=1 targ v(<<sink_node>>) val=$&sink_fall fall=1
+let <<figure_prefix>>slew_fall = <<preset>>
 meas tran <<figure_prefix>>slew_fall trig v(<<sink_node>>) val=$&upper_fall fall=1 targ v(<<sink_node>>) val=$&lower_fall fall=1
-meas tran <<figure_prefix>>level_low find v(<<sink_node>>) at=$&stop_time
+let <<figure_prefix>>level_low = <<preset>>
+meas tran <<figure_prefix>>level_low find v(<<sink_node>>) at=$&rise_start
+let <<figure_prefix>>delay_rise = <<preset>>
+meas tran <<figure_prefix>>delay_rise trig v(clk) val=$&clock_rise rise=2 targ v(<<sink_node>>) val=$&sink_rise rise=2
+let <<figure_prefix>>slew_rise = <<preset>>
+meas tran <<figure_prefix>>slew_rise trig v(<<sink_node>>) val=$&lower_rise rise=2 targ v(<<sink_node>>) val=$&upper_rise rise=2
+let <<figure_prefix>>level_end = <<preset>>
+meas tran <<figure_prefix>>level_end find v(<<sink_node>>) at=$&stop_time
 *@end
 *@end
 *@end
@@ -112,14 +132,14 @@ let listed_delay_error_of_bound = error/bound
 print listed_delay_error_of_bound
 let listed_slew_error_of_bound = slew_error/slew_bound
 print listed_slew_error_of_bound
-let listed_delay_error_pct = 100*error/<<full_prefix>>delay_<<edge>>
+let listed_delay_error_pct = 100*error/abs(<<full_prefix>>delay_<<edge>>)
 print listed_delay_error_pct
 else
 let delay_error_of_bound = error/bound
 print delay_error_of_bound
 let slew_error_of_bound = slew_error/slew_bound
 print slew_error_of_bound
-let delay_error_pct = 100*error/<<full_prefix>>delay_<<edge>>
+let delay_error_pct = 100*error/abs(<<full_prefix>>delay_<<edge>>)
 print delay_error_pct
 end
 *@end
