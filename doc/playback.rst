@@ -39,8 +39,9 @@ ngspice reads the file with no warning. Conductances are self-controlled G eleme
 is read back as the conductance written. Each mode is scaled so that the larger of its DC responses,
 to 1 V at the driver or to G_dd times 1 V into its most coupled sink, is 1 V, because ngspice's
 absolute tolerances (vntol 1 uV, abstol 1 pA) are set for circuit values and a mode of unit
-capacitance would sit near 1e-8 V. The largest model of the case table, q = 53 with eight sinks, has
-1070 elements.
+capacitance would sit near 1e-8 V. The largest model of the case table, q = 54 on
+sdlclkp4_fan8_800um with eight sinks, has 1090 elements in the ``make full`` run of the release 2
+report.
 
 One playback deck serves every corner and names the same subcircuits at each, so a net's models are
 the chosen model of every corner and the stress model of six blocks at s0 = 0, all built at every
