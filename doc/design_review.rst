@@ -214,7 +214,9 @@ that covers it. A case whose part is not built yet names that part and stands in
 The subcircuit and its playback were reviewed after the first build, by a reviewer with no part in
 them, from the code, the decks and logs of a ``nodred run`` of the CI sample and signoff's runs of
 its deck, and with probes of planted wrong models, failed measures and step limits. The findings
-below were mended before the part was signed off, except where the fix column says otherwise.
+below were mended before the part was signed off, except where the fix column says otherwise. The
+mends themselves (the first clock edge, the presets, the state check, the driver and wire parts)
+were not reviewed again; their tests are named in the last column.
 
 .. list-table:: Review of the subcircuit and playback
    :header-rows: 1

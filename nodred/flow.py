@@ -366,7 +366,8 @@ def run(chosen, jobs, out=BUILD, points=playback.CI_POINTS):
     results["subckt"] = write_subckts(results["reduction"], out)
     listed = listed_models(ROOT / "signoff" / "pending")
     plans = [playback.net_plan(case, names[case.name]) for case in chosen]
-    results["playback"] = play(plans, corners, results, paths, listed, points, jobs, out)
+    cells = playback.extract_cells(playback.cell_view(), out / "extracted")
+    results["playback"] = play(plans, corners, results, paths, listed, points, cells, jobs, out)
     deliver(results, out)
     (out / "results.json").write_text(json.dumps(results, indent=1) + "\n")
 
@@ -374,7 +375,6 @@ def run(chosen, jobs, out=BUILD, points=playback.CI_POINTS):
     first = results["corners"][corners[0].name]
     ngspice.write_elmore_bench(out / "benches" / "elmore.sp",
                                [(case.name, case.ports, first[case.name]["loop"]) for case in chosen])
-    cells = playback.extract_cells(playback.cell_view(), out / "extracted")
     # signoff plays back the CI sample at the CI points, whatever this run covered
     sample = [plan for plan in plans if plan.name in {case.name for case in case_table.sample()}]
     if sample:
@@ -468,9 +468,8 @@ def _playback_job(job):
     return playback.simulate(corner, plans, points, listed, cells, files, settle, folder)
 
 
-def play(plans, corners, results, paths, listed, points, jobs, out):
+def play(plans, corners, results, paths, listed, points, cells, jobs, out):
     """Own playback runs, one ngspice session per corner and shard of nets, merged per corner."""
-    cells = playback.extract_cells(playback.cell_view(), out / "extracted")
     work = []
     for corner in corners:
         # nets of like settling time share a session, which is as long as its slowest net needs

@@ -1,16 +1,14 @@
 import json
 import math
 import os
-import subprocess
 from pathlib import Path
 
 from . import corners as corner_table
-from . import flow, liberty, netlist, ngspice, report
+from . import flow, liberty, netlist, ngspice, playback, report
 from .cases import ROOT
 from .ngspice import Figure, NgspiceError
 
 TEMPLATE = ngspice.DECKS / "shift.sp"
-CONFIG = ROOT / "signoff" / "clock_nets.toml"
 SLEWS = (40, 150, 400)
 EDGES = ("rise", "fall")
 COPIES = ("correct", "swapped")
@@ -71,37 +69,25 @@ def pi_model(case, corner):
 
 def extract_driver(cell, folder):
     """The cell's kit layout extracted with capacitance by signoff, into the run folder."""
-    folder = Path(folder)
-    command = ["signoff", "extract", str(CONFIG), cell, "--to", str(folder / "driver"), "--out", str(folder / "extract")]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    path = folder / "driver" / f"{cell}.spice"
-    if done.returncode != 0 or not path.is_file():
-        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
-        raise ShiftError(f"{cell}: {' '.join(command)} exited {done.returncode} without {path}: {' '.join(tail)}")
-    return path
+    try:
+        return playback.extract_cells([cell], Path(folder) / "driver")[cell]
+    except playback.PlaybackError as error:
+        raise ShiftError(f"{cell}: {error}") from None
 
 
 def driver_pins(path, cell):
     """Pins of the cell's .subckt line in file order, checked against the ties the deck makes."""
-    lines = Path(path).read_text(errors="replace").splitlines()
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if len(words) < 2 or words[0].lower() != ".subckt" or words[1].lower() != cell.lower():
-            continue
-        pins = words[2:]
-        for more in lines[number:]:
-            if not more.startswith("+"):
-                break
-            pins += more[1:].split()
-        pins = [pin for pin in pins if "=" not in pin]
-        upper = [pin.upper() for pin in pins]
-        wanted = ["CLK", "GCLK", *(pin for pin in TIES if pin not in OPTIONAL_PINS)]
-        if missing := [pin for pin in wanted if pin not in upper]:
-            raise ShiftError(f"{path}:{number}: driver cell {cell} has no pin {', '.join(missing)}")
-        if unknown := [pin for pin in pins if pin.upper() not in ("CLK", "GCLK", *TIES)]:
-            raise ShiftError(f"{path}:{number}: driver cell {cell} has pin {', '.join(unknown)}, which the deck cannot tie")
-        return pins
-    raise ShiftError(f"{path}: no .subckt {cell}")
+    try:
+        pins = playback.pins(path, cell)
+    except playback.PlaybackError as error:
+        raise ShiftError(str(error)) from None
+    upper = [pin.upper() for pin in pins]
+    wanted = ["CLK", "GCLK", *(pin for pin in TIES if pin not in OPTIONAL_PINS)]
+    if missing := [pin for pin in wanted if pin not in upper]:
+        raise ShiftError(f"{path}: driver cell {cell} has no pin {', '.join(missing)}")
+    if unknown := [pin for pin in pins if pin.upper() not in ("CLK", "GCLK", *TIES)]:
+        raise ShiftError(f"{path}: driver cell {cell} has pin {', '.join(unknown)}, which the deck cannot tie")
+    return pins
 
 
 def ramp_times(slew, values):

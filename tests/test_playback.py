@@ -1531,7 +1531,8 @@ def shards(monkeypatch, tmp_path):
 @pytest.mark.parametrize("reverse", [False, True])
 def test_each_corner_s_nets_are_played_in_shards_by_settling_time(shards, reverse):
     plans = shards.plans[::-1] if reverse else shards.plans
-    merged = flow.play(plans, [CORNERS[TT]], shards.results, shards.paths, set(), shards.points, 2, shards.out)
+    merged = flow.play(plans, [CORNERS[TT]], shards.results, shards.paths, set(), shards.points,
+                       {"stub_gate": "stub_gate.spice"}, 2, shards.out)
     assert playback.SHARD_NETS == 4
     assert [run["nets"] for run in shards.runs] == [["n3", "n1", "n5", "n2"], ["n4"]]
     assert [run["folder"] for run in shards.runs] == [Path("playback", TT, "shard1"), Path("playback", TT, "shard2")]
