@@ -74,6 +74,8 @@ def sweep_span(model):
 # "Passivity preservation") on G and E, the driver pin against the reduced network at DC, then the
 # port power itself on a sweep
 def check(model, points=SWEEP_POINTS, reference=REFERENCE_RESISTANCE):
+    """The passivity record of a model. The sweep's worst point is the lowest frequency of those that share
+    the smallest eigenvalue ratio."""
     record = Passivity(name=model.name)
     try:
         with warnings.catch_warnings():

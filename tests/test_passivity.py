@@ -403,6 +403,15 @@ def test_worst_point_of_the_sweep_is_reported_first_or_last(monkeypatch, sign, p
         assert only(record, "sweep") and f"{seen[position]:.4g} rad/s" in record.failures[0], record.failures
 
 
+@pytest.mark.parametrize("value", [-2e-9, 0.5])
+def test_a_tie_over_the_sweep_is_reported_at_its_first_point(monkeypatch, value):
+    seen = fake_sweep(monkeypatch, np.full(SWEEP_POINTS, value))
+    record = passivity.check(star())
+    assert len(seen) == SWEEP_POINTS
+    assert record.hermitian_smallest == pytest.approx(value, rel=1e-12)
+    assert record.frequency == seen[0]
+
+
 # sweep span
 
 @pytest.mark.parametrize("rates", [(1e9, 4e10, 2.5e11), (2.5e11, 4e10, 1e9)])

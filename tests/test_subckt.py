@@ -196,6 +196,32 @@ def test_a_mode_neither_driven_nor_seen_is_refused():
         subckt.modal(hidden)
 
 
+def at_the_limit(matrix):
+    """A symmetry limit that the matrix's asymmetry meets exactly in floating point, and the limit just under it."""
+    asymmetry, size = np.linalg.norm(matrix - matrix.T), np.linalg.norm(matrix)
+    limit = asymmetry / size
+    for _ in range(8):
+        if limit * size == asymmetry:
+            return limit, np.nextafter(limit, 0.0)
+        limit = np.nextafter(limit, math.inf if limit * size < asymmetry else 0.0)
+    raise AssertionError("no limit meets the asymmetry exactly")
+
+
+@pytest.mark.parametrize("which", ["G", "E"])
+def test_a_pencil_exactly_at_the_symmetry_limit_is_taken_and_just_past_it_refused(monkeypatch, which):
+    found, _ = hand()
+    matrix = getattr(found, which).toarray()
+    matrix[0, 1] += 3e-11 * abs(matrix[0, 1])
+    skewed = model(*(matrix if label == which else getattr(found, label).toarray() for label in ("G", "E")),
+                   found.B.toarray(), found.G_dd, found.C_dd)
+    limit, tighter = at_the_limit(matrix)
+    monkeypatch.setattr(subckt, "SYMMETRY_RTOL", limit)
+    assert subckt.poles(skewed).size == 2
+    monkeypatch.setattr(subckt, "SYMMETRY_RTOL", tighter)
+    with pytest.raises(ValueError, match=f"{which} is not symmetric"):
+        subckt.poles(skewed)
+
+
 def test_frequencies_span_the_poles():
     model_, _ = hand()
     rates = np.sort(la.eigvals(model_.G.toarray(), model_.E.toarray()).real) / (2 * math.pi)
