@@ -4,8 +4,6 @@ import math
 import os
 import re
 import shlex
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -17,7 +15,7 @@ for _variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 
 import numpy as np  # noqa: E402
 
-from nodred import descriptor, moments, modes, netlist  # noqa: E402
+from nodred import descriptor, moments, modes, netlist, ngspice  # noqa: E402
 from nodred.ngspice import NGSPICE_VERSION  # noqa: E402
 from nodred.report import commit as report_commit  # noqa: E402
 
@@ -146,21 +144,12 @@ def write_deck(folder, name, ports, elmore):
 
 def transient(deck):
     """Run ngspice once on a deck in its own folder, returning the wall-clock time and the log."""
-    binary = shutil.which("ngspice")
-    if binary is None:
-        raise ScalingError(f"{deck}: ngspice is not on PATH")
-    folder = Path(deck).parent
-    log = folder / "ngspice.log"
-    log.unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    with log.open("w") as out:
-        start = time.perf_counter()
-        status = subprocess.run([binary, "-b", Path(deck).name], cwd=folder, stdin=subprocess.DEVNULL,
-                                stdout=out, stderr=subprocess.STDOUT).returncode
-        wall = time.perf_counter() - start
-    if status != 0:
-        raise ScalingError(f"{log}: ngspice exited {status}")
-    return wall, log
+    start = time.perf_counter()
+    try:
+        log = ngspice.run_ngspice(deck, "of no corner")
+    except ngspice.NgspiceError as error:
+        raise ScalingError(f"{deck}: {error}") from None
+    return time.perf_counter() - start, log
 
 
 def read_log(log, steps=TRANSIENT_STEPS):

@@ -19,6 +19,11 @@ NGSPICE_VERSION = "45"
 DECK_NAME = "proofs.sp"
 LOG_NAME = "ngspice.log"
 
+SETTINGS = ("set num_threads=1",)
+# the compatibility mode and the model check that signoff sets for its decks, under which the kit's models
+# load in seconds rather than minutes
+KIT_SETTINGS = (*SETTINGS, "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa")
+
 _NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
 _FIGURE_LINE = re.compile(r"(\S+) = (\S+)")
 _NUMBER = re.compile(r"[-+]?\d+(\.\d+)?([eE][-+]?\d+)?\Z")
@@ -41,8 +46,9 @@ class NgspiceError(RuntimeError):
         self.quantity = quantity
         self.reason = reason
         self.log = str(log)
-        where = f"net {net}, sink {sink}" if sink else f"net {net}"
-        super().__init__(f"corner {corner}, {where}, {quantity}: {reason} (log {self.log})")
+        where = [f"corner {corner}"] + [f"{label} {value}" for label, value in (("net", net), ("sink", sink)) if value]
+        where += [quantity] if quantity else []
+        super().__init__(f"{', '.join(where)}: {reason} (log {self.log})")
 
 
 @dataclass(frozen=True)
@@ -251,29 +257,41 @@ def write_elmore_bench(path, nets, rise_fraction=RISE_FRACTION, template=ELMORE_
 
 # ngspice runs
 
-def run_ngspice(deck, corner, figures) -> Path:
-    """Run one batch ngspice process on a deck in its own folder and return its log."""
+def run_ngspice(deck, corner, figures=(), settings=SETTINGS, line_buffered=False) -> Path:
+    """Run one batch ngspice process on a deck in its own folder and return its log.
+
+    A problem line, a non-zero exit or another ngspice version fails the run, blamed on the first figure that
+    the log names or leaves unprinted.
+    """
     deck = Path(deck)
     folder = deck.parent
     log = folder / LOG_NAME
     log.unlink(missing_ok=True)
-    first = figures[0]
-    binary = shutil.which("ngspice")
-    if binary is None:
+    first = figures[0] if figures else Figure(None, None, None)
+    command = [shutil.which("ngspice")]
+    if command[0] is None:
         raise NgspiceError(corner, first.net, first.sink, first.quantity, "ngspice is not on PATH", log)
+    if line_buffered:
+        # ngspice's notes go to stderr between the printed lines, so stdout is flushed a line at a time
+        command[:0] = [shutil.which("stdbuf"), "-oL"]
+        if command[0] is None:
+            raise NgspiceError(corner, first.net, first.sink, first.quantity, "stdbuf is not on PATH", log)
 
     # a .spiceinit in the run folder keeps any user's own from being read
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("".join(f"{line}\n" for line in settings))
     with log.open("w") as out:
-        status = subprocess.run(
-            [binary, "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT
-        ).returncode
+        status = subprocess.run([*command, "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
     problems = _problems(text)
     if status != 0 or problems:
-        figure = _blame(problems, figures, text)
+        figure = _blame(problems, figures, text) if figures else first
         detail = "; ".join(problems[:4]) or "no message"
         raise NgspiceError(corner, figure.net, figure.sink, figure.quantity, f"ngspice exited {status}: {detail}", log)
+    versions = set(_VERSION.findall(text))
+    if versions != {NGSPICE_VERSION}:
+        raise NgspiceError(corner, first.net, None, "version" if figures else None,
+                           f"ngspice version {sorted(versions)}, wanted {NGSPICE_VERSION}", log)
     return log
 
 
@@ -389,10 +407,6 @@ def collect(corner, vdd, nets, threshold, log) -> dict:
         if len(count) == 1 and _NUMBER.match(count[0]) and float(count[0]) > MAX_STEPS:
             raise NgspiceError(corner, name, None, "step_count", f"{count[0]} steps, over the limit of {MAX_STEPS}", log)
     values = read_figures(log, figures, corner)
-    versions = set(_VERSION.findall(text))
-    if versions != {NGSPICE_VERSION}:
-        first = figures[0]
-        raise NgspiceError(corner, first.net, None, "version", f"ngspice version {sorted(versions)}, wanted {NGSPICE_VERSION}", log)
 
     result = {"corner": corner, "vdd": vdd, "threshold": threshold, "log": str(log), "nets": {}}
     for name, ports in plain:

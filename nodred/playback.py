@@ -13,7 +13,7 @@ from .cases import ROOT
 TEMPLATE = ngspice.DECKS / "playback.sp"
 CONFIG = ROOT / "signoff" / "clock_nets.toml"
 DECK_NAME = "playback.sp"
-LOG_NAME = "ngspice.log"
+LOG_NAME = ngspice.LOG_NAME
 EDGES = ("rise", "fall")
 FULL = "full"
 
@@ -369,8 +369,8 @@ def deck_text(nets, corners, listed, cell_pins, header=""):
     })
 
 
-def write_bench(path, nets, corners, listed, cell_pins, config=CONFIG):
-    """The deck that signoff simulates, naming only cells that the configuration gives it."""
+def check_config(nets, config=CONFIG):
+    """Refuse nets whose copies or kit cells the signoff configuration does not give its decks."""
     known = config_cells(config)
     wanted = [name for net in nets for name in [net.name, *net.models]]
     if missing := [name for name in wanted if name not in known]:
@@ -378,6 +378,11 @@ def write_bench(path, nets, corners, listed, cell_pins, config=CONFIG):
     kit = set(cell_view(config))
     if missing := sorted({cell for net in nets for cell in [net.driver_cell, *(sink.cell for sink in net.sinks)]} - kit):
         raise PlaybackError(f"{config}: [library] cells lacks {', '.join(missing)}")
+
+
+def write_bench(path, nets, corners, listed, cell_pins, config=CONFIG):
+    """The deck that signoff simulates, naming only cells that the configuration gives it."""
+    check_config(nets, config)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(deck_text(nets, corners, listed, cell_pins))
@@ -542,29 +547,12 @@ def simulate(corner, nets, points, listed, cells, files, settle, folder):
                      header(corner, list(cells.values()), files))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck, log = folder / DECK_NAME, folder / LOG_NAME
+    deck = folder / DECK_NAME
     deck.write_text(text)
-    log.unlink(missing_ok=True)
-    binary, buffering = shutil.which("ngspice"), shutil.which("stdbuf")
-    if binary is None or buffering is None:
-        raise PlaybackError(f"corner {corner.name}: ngspice or stdbuf is not on PATH")
-
-    # a .spiceinit in the run folder keeps any user's own from being read; the compatibility mode and the model
-    # check are set as signoff sets them for its decks, which takes the kit's models in seconds, not minutes
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-    with log.open("w") as out:
-        # ngspice's notes go to stderr between the printed lines, so stdout is flushed a line at a time
-        status = subprocess.run([buffering, "-oL", binary, "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
-    output = log.read_text(errors="replace")
-    problems = ngspice._problems(output)
-    if status != 0 or problems:
-        raise PlaybackError(f"corner {corner.name}: ngspice exited {status}: {'; '.join(problems[:4]) or 'no message'} "
-                            f"(log {log})")
-    versions = set(ngspice._VERSION.findall(output))
-    if versions != {ngspice.NGSPICE_VERSION}:
-        raise PlaybackError(f"corner {corner.name}: ngspice version {sorted(versions)}, wanted "
-                            f"{ngspice.NGSPICE_VERSION} (log {log})")
+    try:
+        log = ngspice.run_ngspice(deck, corner.name, settings=ngspice.KIT_SETTINGS, line_buffered=True)
+    except ngspice.NgspiceError as error:
+        raise PlaybackError(str(error)) from None
 
     found = read_log(log)
     values = measures(found, nets, points, corner.name, log)

@@ -218,7 +218,7 @@ def ac_check(entries, folder, corner):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     plans, figures, where = [], [], {}
-    control = [".control", f"set numdgt={PRINT_DIGITS}"]
+    control = [".control", f"set numdgt={PRINT_DIGITS}", "version -s"]
     for index, (path, model) in enumerate(entries):
         path = Path(path).resolve()
         if not path.is_file():

@@ -94,11 +94,6 @@ def run(corner, vdd, nets, threshold, folder, header=None):
     deck = write_deck(folder, corner, vdd, nets, threshold, header)
     wanted = figures(nets)
     log = ngspice.run_ngspice(deck, corner, wanted)
-    text = log.read_text(errors="replace")
-    versions = set(ngspice._VERSION.findall(text))
-    if versions != {ngspice.NGSPICE_VERSION}:
-        raise ValidationError(f"corner {corner}: ngspice version {sorted(versions)} in {log}, "
-                              f"wanted {ngspice.NGSPICE_VERSION}")
     values = ngspice.read_figures(log, wanted, corner)
     found = {}
     for name, _, ports, settings in nets:

@@ -310,13 +310,6 @@ def test_collect_refuses_figure_that_is_not_positive(proofs, nets, tmp_path, nam
     assert (error.value.net, error.value.quantity) == ("single", quantity)
 
 
-def test_collect_refuses_other_ngspice_version(proofs, nets, tmp_path):
-    log = tmp_path / "ngspice.log"
-    log.write_text(open(proofs["log"]).read().replace("** ngspice-45\n", "** ngspice-44\n"))
-    with pytest.raises(NgspiceError, match="version"):
-        ngspice.collect(CORNER, VDD, nets, THRESHOLD, log)
-
-
 def test_net_needing_too_many_steps_is_not_run(tmp_path):
     nets = [("spread", write(tmp_path, "spread", SPREAD), ["drv_GCLK", "s1_CLK", "s2_CLK"])]
     with pytest.raises(NgspiceError, match="over the limit") as error:
@@ -437,8 +430,8 @@ def test_elmore_bench_prints_one_ratio_per_sink(tmp_path, proofs):
 
 # blame of a run that fails
 
-def fake_run(tmp_path, monkeypatch, figures, log_text, status):
-    """The error of run_ngspice against a stand-in binary that prints log_text and exits with status."""
+def stand_in(tmp_path, monkeypatch, log_text, status):
+    """A folder for a run, with a stand-in ngspice first on PATH that prints log_text and exits with status."""
     tools = tmp_path / "tools"
     tools.mkdir()
     (tmp_path / "log.txt").write_text(log_text)
@@ -448,9 +441,54 @@ def fake_run(tmp_path, monkeypatch, figures, log_text, status):
     monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
     folder = tmp_path / "run"
     folder.mkdir()
+    return folder
+
+
+def fake_run(tmp_path, monkeypatch, figures, log_text, status):
+    """The error of run_ngspice against a stand-in binary that prints log_text and exits with status."""
+    folder = stand_in(tmp_path, monkeypatch, log_text, status)
     with pytest.raises(NgspiceError) as error:
         ngspice.run_ngspice(folder / "proofs.sp", CORNER, figures)
     return error.value
+
+
+# the one runner of every ngspice session
+
+@pytest.mark.parametrize("line, found", [("** ngspice-44\n", "['44']"), ("", "[]"),
+                                         ("** ngspice-45\n** ngspice-44\n", "['44', '45']")])
+@pytest.mark.parametrize("figures", [[Figure("single", "s1_CLK", "t50")], []])
+def test_a_log_of_another_or_no_ngspice_version_fails(tmp_path, monkeypatch, line, found, figures):
+    folder = stand_in(tmp_path, monkeypatch, f"{line}t50__single__s1_clk = 1.0e-12\n", 0)
+    with pytest.raises(NgspiceError, match=re.escape(f"ngspice version {found}, wanted 45")) as error:
+        ngspice.run_ngspice(folder / "proofs.sp", CORNER, figures)
+    assert (error.value.net, error.value.quantity) == (("single", "version") if figures else (None, None))
+
+
+def test_a_clean_run_writes_its_settings_and_returns_its_log(tmp_path, monkeypatch):
+    folder = stand_in(tmp_path, monkeypatch, "** ngspice-45\nt50__single__s1_clk = 1.0e-12\n", 0)
+    (folder / ".spiceinit").write_text("set num_threads=8\n")
+    log = ngspice.run_ngspice(folder / "proofs.sp", CORNER, settings=ngspice.KIT_SETTINGS, line_buffered=True)
+    assert log == folder / ngspice.LOG_NAME and "t50__single__s1_clk = 1.0e-12" in log.read_text()
+    assert (folder / ".spiceinit").read_text().splitlines() == list(ngspice.KIT_SETTINGS)
+    assert ngspice.KIT_SETTINGS[0] == "set num_threads=1"
+
+
+def test_a_problem_line_fails_a_run_with_no_figures_in_one_line(tmp_path, monkeypatch):
+    folder = stand_in(tmp_path, monkeypatch, "** ngspice-45\nError: no such vector\n", 0)
+    with pytest.raises(NgspiceError) as error:
+        ngspice.run_ngspice(folder / "playback.sp", CORNER, settings=ngspice.KIT_SETTINGS, line_buffered=True)
+    assert str(error.value) == (f"corner {CORNER}: ngspice exited 0: Error: no such vector "
+                                f"(log {folder / ngspice.LOG_NAME})")
+
+
+@pytest.mark.parametrize("missing", ["ngspice", "stdbuf"])
+def test_a_missing_binary_fails_before_anything_runs(tmp_path, monkeypatch, missing):
+    folder = stand_in(tmp_path, monkeypatch, "** ngspice-45\n", 0)
+    which = ngspice.shutil.which
+    monkeypatch.setattr(ngspice.shutil, "which", lambda name: None if name == missing else which(name))
+    with pytest.raises(NgspiceError, match=f"corner {CORNER}: {missing} is not on PATH"):
+        ngspice.run_ngspice(folder / "playback.sp", CORNER, line_buffered=True)
+    assert not (folder / ngspice.LOG_NAME).exists() and not (folder / ".spiceinit").exists()
 
 
 @pytest.mark.parametrize("problem, status", [

@@ -113,7 +113,7 @@ def admittance_deck(folder, path, net, frequency):
         lines += [f"X{copy} {' '.join(f'{copy}_{port}' for port in net.ports)} {net.name}",
                   f"V{copy} {copy}_{driver} 0 dc 0 ac 1"]
     lines.append(f"Xload {' '.join(f'terminated_{sink}' for sink in sinks)} {net.name}__load")
-    lines += [f".ac lin 1 {frequency!r} {frequency!r}", ".control", "set num_threads=1", "set numdgt=12", "run"]
+    lines += [f".ac lin 1 {frequency!r} {frequency!r}", ".control", "set num_threads=1", "set numdgt=12", "version -s", "run"]
     figures = {}
     for copy in ("open", "terminated"):
         for part in ("real", "imag"):

@@ -1153,9 +1153,9 @@ def test_the_deck_runs_at_any_stop_time(stubbed, tmp_path, points, settle):
 
 
 def test_a_missing_stdbuf_fails_before_ngspice_runs(stubbed, tmp_path, monkeypatch):
-    which = playback.shutil.which
-    monkeypatch.setattr(playback.shutil, "which", lambda name: None if name == "stdbuf" else which(name))
-    with pytest.raises(PlaybackError, match=f"corner {TT}: ngspice or stdbuf is not on PATH"):
+    which = ngspice.shutil.which
+    monkeypatch.setattr(ngspice.shutil, "which", lambda name: None if name == "stdbuf" else which(name))
+    with pytest.raises(PlaybackError, match=f"corner {TT}: stdbuf is not on PATH"):
         playback.simulate(stubbed[TT], [STUB_NET], [(35e-12, 4e-15)], set(), STUB_CELLS, [CASES / "stub_nets.spice"],
                           2e-9, tmp_path)
     assert not (tmp_path / playback.LOG_NAME).exists()

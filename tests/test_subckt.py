@@ -249,7 +249,7 @@ def test_worst_takes_nan_as_greatest_and_refuses_none():
 def test_ngspice_signs_of_g_e_and_f(tmp_path):
     deck = tmp_path / "signs.sp"
     deck.write_text("* signs\nVb b 0 dc 1\nRb b 0 1k\nG1 0 a b 0 2m\nRa a 0 1k\nE1 c 0 b 0 3\nRc c 0 1k\n"
-                    "Vs b x dc 0\nRx x 0 1k\nF1 0 d Vs 2\nRd d 0 1k\n.control\nset numdgt=16\nop\n"
+                    "Vs b x dc 0\nRx x 0 1k\nF1 0 d Vs 2\nRd d 0 1k\n.control\nset numdgt=16\nversion -s\nop\n"
                     "let g__signs = v(a)\nlet e__signs = v(c)\nlet sense__signs = i(Vs)\nlet f__signs = v(d)\n"
                     "print g__signs e__signs sense__signs f__signs\n.endc\n.end\n")
     figures = [Figure("signs", None, quantity) for quantity in ("g", "e", "sense", "f")]
@@ -435,7 +435,7 @@ def test_transient_through_a_driver_resistance_matches_the_poles(tmp_path, tree)
     deck = [f"* {model_.name} transient", f'.include "{path}"', f"Vsource source 0 pulse(0 1 0 {RISE!r} {RISE!r} 1 2)",
             f"Rdrive source drv {DRIVE!r}", f"X1 drv n_sa n_sb {model_.name}"]
     deck += [f"Cload_{sink} n_{sink} 0 {value!r}" for sink, value in LOADS.items()]
-    deck += [".control", "set numdgt=16", f"tran {STEP!r} {10 * RISE!r} 0 {STEP!r}"]
+    deck += [".control", "set numdgt=16", "version -s", f"tran {STEP!r} {10 * RISE!r} 0 {STEP!r}"]
     figures = [Figure(model_.name, sink, "t50") for sink in LOADS]
     for figure in figures:
         deck += [f"meas tran {figure.name} trig v(source) val=0.5 rise=1 targ v(n_{figure.sink}) val=0.5 rise=1",

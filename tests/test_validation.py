@@ -248,12 +248,6 @@ def test_a_delay_that_is_not_positive_fails(monkeypatch, sample, tmp_path, value
         validation.run(TT, sample.vdd, sample.nets, sample.threshold, tmp_path)
 
 
-def test_a_log_of_another_ngspice_version_fails(monkeypatch, sample, tmp_path):
-    replay(monkeypatch, sample, lambda text: text.replace("** ngspice-45\n", "** ngspice-44\n"))
-    with pytest.raises(ValidationError, match=f"corner {TT}: ngspice version \\['44'\\]"):
-        validation.run(TT, sample.vdd, sample.nets, sample.threshold, tmp_path)
-
-
 def test_a_run_without_ngspice_fails(monkeypatch, sample, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(NgspiceError, match="ngspice is not on PATH"):
