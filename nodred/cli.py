@@ -65,6 +65,12 @@ def run(args):
                                     thresholds=playback.common_thresholds(list(results["corners"])))
     print(f"report: {written.relative_to(ROOT)}")
 
+    if results["benches"]:
+        print(f"signoff benches: build/benches/elmore.sp and playback.sp, with {', '.join(results['benches'])}")
+    else:
+        print("signoff benches: none written, since no net of this run is in the sample that "
+              "signoff/clock_nets.toml names")
+
     # a missed net stands in signoff/pending by name until it passes
     unlisted, stale = flow.unlisted(results, ROOT / "signoff" / "pending")
     for key in unlisted:

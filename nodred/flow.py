@@ -299,13 +299,49 @@ def _prove_job(job):
     return prove_corner(corner, paths, folder)
 
 
-def run(chosen, jobs, out=BUILD, points=playback.CI_POINTS):
-    """Nets, analysis, ngspice proofs and models of the chosen cases at every corner."""
+def signoff_nets(chosen, table=case_table.TABLE, config=playback.CONFIG):
+    """The chosen nets that signoff's benches hold: those of the case table's sample when the configuration
+    names that sample, and none when it names none of it, as for a user's own table."""
+    sample = [case.name for case in case_table.sample(table)]
+    try:
+        named = playback.config_cells(config)
+    except playback.PlaybackError as error:
+        raise FlowError(str(error)) from None
+    missing = [name for name in sample if name not in named]
+    if missing and len(missing) < len(sample):
+        raise FlowError(f"{config}: no [[cell]] for {', '.join(missing)}, which the case table's sample holds "
+                        f"beside nets that the configuration names")
+    return [] if missing else [case for case in chosen if case.name in sample]
+
+
+def check_inputs(chosen, corners, config=playback.CONFIG):
+    """Refuse, before anything is simulated, nets without recorded orders or with kit cells that the signoff
+    configuration's view lacks."""
+    recorded = choose.recorded(choose.ORDERS)
+    if missing := [f"{case.name} at {corner.name}" for case in chosen for corner in corners
+                   if (case.name, corner.name) not in recorded]:
+        raise FlowError(f"{choose.ORDERS}: no recorded order for {', '.join(missing)}; run nodred choose first")
+    try:
+        kit = set(playback.cell_view(config))
+    except playback.PlaybackError as error:
+        raise FlowError(str(error)) from None
+    if missing := sorted({cell for case in chosen for cell in [case.driver, *(sink.cell for sink in case.sinks)]} - kit):
+        raise FlowError(f"{config}: [library] cells lacks {', '.join(missing)}, which the chosen nets use")
+
+
+def run(chosen, jobs, out=BUILD, points=playback.CI_POINTS, table=case_table.TABLE, config=playback.CONFIG, cells=None):
+    """Nets, analysis, ngspice proofs and models of the chosen cases at every corner.
+
+    The playback takes the kit cells as signoff extracts them for the configuration, unless cells gives a file
+    for each cell.
+    """
     corners = corner_table.load()
     for locked in corner_table.locked_files():
         corner_table.check_pairing(corners, locked)
     bars = limits()
     drivers = sorted({case.driver for case in chosen})
+    check_inputs(chosen, corners, config)
+    benched = signoff_nets(chosen, table, config)
 
     # a run that fails must not leave an earlier run's delivered models behind
     for stale in (out / "models").glob("*/*_q*.*"):
@@ -366,21 +402,29 @@ def run(chosen, jobs, out=BUILD, points=playback.CI_POINTS):
     results["subckt"] = write_subckts(results["reduction"], out)
     listed = listed_models(ROOT / "signoff" / "pending")
     plans = [playback.net_plan(case, names[case.name]) for case in chosen]
-    cells = playback.extract_cells(playback.cell_view(), out / "extracted")
+    sample = [plan for plan in plans if plan.name in {case.name for case in benched}]
+    try:
+        playback.check_config(sample, config)
+    except playback.PlaybackError as error:
+        raise FlowError(f"before the playback: {error}") from None
+    if cells is None:
+        cells = playback.extract_cells(playback.cell_view(config), out / "extracted", config)
     results["playback"] = play(plans, corners, results, paths, listed, points, cells, jobs, out)
     deliver(results, out)
+    results["benches"] = [case.name for case in benched]
     (out / "results.json").write_text(json.dumps(results, indent=1) + "\n")
 
-    # the benches that signoff simulates with its own copy of each net and cell
-    first = results["corners"][corners[0].name]
-    ngspice.write_elmore_bench(out / "benches" / "elmore.sp",
-                               [(case.name, case.ports, first[case.name]["loop"]) for case in chosen])
-    # signoff plays back the CI sample at the CI points, whatever this run covered
-    sample = [plan for plan in plans if plan.name in {case.name for case in case_table.sample()}]
+    # the benches that signoff simulates with its own copy of each net and cell, at the CI points whatever this
+    # run covered; a run of nets that signoff does not name writes none
+    for stale in (out / "benches" / "elmore.sp", out / "benches" / "playback.sp"):
+        stale.unlink(missing_ok=True)
     if sample:
+        first = results["corners"][corners[0].name]
+        ngspice.write_elmore_bench(out / "benches" / "elmore.sp",
+                                   [(case.name, case.ports, first[case.name]["loop"]) for case in benched])
         bench_points = playback_points(playback.CI_POINTS, drivers, corners, list(choose.TRAINING_RAMPS))
         playback.write_bench(out / "benches" / "playback.sp", sample, bench_corners(sample, corners, results, bench_points),
-                             listed, {cell: playback.pins(path, cell) for cell, path in cells.items()})
+                             listed, {cell: playback.pins(path, cell) for cell, path in cells.items()}, config)
     return results
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from nodred import cases, choose, corners, flow, netlist
+from nodred import cases, choose, corners, flow, netlist, ngspice, playback
 from nodred.cases import ROOT
 
 BARS = flow.limits()
@@ -463,11 +463,97 @@ def test_nets_written_twice_into_one_folder_are_the_same(tmp_path):
     assert {key: path.read_text() for key, path in second.items()} == texts
 
 
-def test_a_second_run_into_an_existing_build_folder_succeeds(tmp_path):
+# linear stand-ins for the kit cells keep a whole run to seconds, while every stage writes its files
+STUB_KIT = ROOT / "tests" / "cases" / "playback" / "stub_kit_cells.spice"
+
+
+@pytest.fixture
+def stub_kit(monkeypatch):
+    def header(corner, cells, files):
+        included = dict.fromkeys([*cells, *files])
+        return "\n".join([f".param vdd = {corner.vdd!r}", *(f'.include "{Path(path).resolve()}"' for path in included)])
+
+    monkeypatch.setattr(playback, "header", header)
+    return {cell: STUB_KIT for cell in playback.cell_view()}
+
+
+def test_a_second_run_into_an_existing_build_folder_succeeds(tmp_path, stub_kit):
     chosen = [cases.load()["dlclkp2_fan4_60um"]]
-    first = flow.run(chosen, 1, tmp_path)
-    second = flow.run(chosen, 1, tmp_path)
+    first = flow.run(chosen, 1, tmp_path, cells=stub_kit)
+    second = flow.run(chosen, 1, tmp_path, cells=stub_kit)
     for corner, nets in first["corners"].items():
         assert second["corners"][corner]["dlclkp2_fan4_60um"]["elmore"] == nets["dlclkp2_fan4_60um"]["elmore"]
         assert (tmp_path / "models" / corner / "dlclkp2_fan4_60um.json").is_file() == (not nets["dlclkp2_fan4_60um"]["misses"])
+        assert second["playback"][corner]["transients"] == first["playback"][corner]["transients"] == 3
     assert (tmp_path / "nets" / "schematic" / "dlclkp2_fan4_60um.spice").is_file()
+    assert first["benches"] == second["benches"] == ["dlclkp2_fan4_60um"]
+    assert (tmp_path / "benches" / "playback.sp").is_file() and (tmp_path / "benches" / "elmore.sp").is_file()
+
+
+# inputs checked before anything is simulated
+
+def user_table(tmp_path, sample):
+    """The project's case table with its own ci_sample line, as a user's table would have."""
+    text = re.sub(r"(?m)^ci_sample = .*$", "ci_sample = " + repr(list(sample)).replace("'", '"'),
+                  cases.TABLE.read_text(), count=1)
+    path = tmp_path / "cases.toml"
+    path.write_text(text)
+    return path
+
+
+def nothing_simulated(monkeypatch):
+    def refuse(*args, **kwargs):
+        raise AssertionError("ngspice ran before the inputs were checked")
+
+    monkeypatch.setattr(ngspice, "run_ngspice", refuse)
+    monkeypatch.setattr(playback, "extract_cells", refuse)
+
+
+def test_signoff_s_benches_hold_the_sample_that_the_configuration_names(tmp_path):
+    table = cases.load()
+    chosen = [table[name] for name in ("sdlclkp4_fan2_30um", "dlclkp2_fan2_20um", "dlclkp2_fan4_60um")]
+    assert [case.name for case in flow.signoff_nets(chosen)] == ["dlclkp2_fan2_20um", "dlclkp2_fan4_60um"]
+    assert flow.signoff_nets(chosen[:1]) == []
+
+    # a user's sample that the configuration does not name has no bench, and one that it names in part fails
+    assert flow.signoff_nets(chosen, user_table(tmp_path, ["sdlclkp4_fan2_30um", "dlclkp2_fan6_150um"])) == []
+    with pytest.raises(flow.FlowError, match="no \\[\\[cell\\]\\] for sdlclkp4_fan2_30um, which the case table's sample"):
+        flow.signoff_nets(chosen, user_table(tmp_path, ["dlclkp2_fan2_20um", "sdlclkp4_fan2_30um"]))
+
+
+def test_a_configuration_without_the_sample_s_models_fails_before_the_playback(tmp_path, monkeypatch):
+    config = tmp_path / "clock_nets.toml"
+    config.write_text(re.sub(r'(?ms)^\[\[cell\]\]\nname = "dlclkp2_fan4_60um_q30"\n.*?\n\n', "",
+                             playback.CONFIG.read_text()))
+    assert "dlclkp2_fan4_60um_q30" not in config.read_text()
+    monkeypatch.setattr(playback, "extract_cells", lambda *args: (_ for _ in ()).throw(AssertionError("extracted")))
+    with pytest.raises(flow.FlowError, match="before the playback: .*no \\[\\[cell\\]\\] for dlclkp2_fan4_60um_q30"):
+        flow.run([cases.load()["dlclkp2_fan4_60um"]], 1, tmp_path / "build", config=config)
+
+
+def test_a_net_without_recorded_orders_fails_before_anything_runs(tmp_path, monkeypatch):
+    orders = tmp_path / "orders.toml"
+    orders.write_text(re.sub(r'(?ms)^\[\[model\]\]\nnet = "dlclkp2_fan4_60um"\ncorner = "ss_100C_1v60"\n.*?\n\n', "",
+                             choose.ORDERS.read_text()))
+    monkeypatch.setattr(choose, "ORDERS", orders)
+    nothing_simulated(monkeypatch)
+    with pytest.raises(flow.FlowError, match="no recorded order for dlclkp2_fan4_60um at ss_100C_1v60; run nodred choose"):
+        flow.run([cases.load()["dlclkp2_fan4_60um"]], 1, tmp_path / "build")
+
+
+def test_a_kit_cell_outside_the_configuration_s_view_fails_before_anything_runs(tmp_path, monkeypatch):
+    config = tmp_path / "clock_nets.toml"
+    config.write_text(playback.CONFIG.read_text().replace('"sky130_fd_sc_hd__dlxtp_1", ', ""))
+    nothing_simulated(monkeypatch)
+    with pytest.raises(flow.FlowError, match="\\[library\\] cells lacks sky130_fd_sc_hd__dlxtp_1, which the chosen nets use"):
+        flow.run([cases.load()["dlclkp2_fan4_60um"]], 1, tmp_path / "build", config=config)
+
+
+def test_a_user_s_own_sample_runs_through_without_signoff_s_configuration_rows(tmp_path, stub_kit):
+    table = user_table(tmp_path, ["sdlclkp4_fan2_30um"])
+    chosen = cases.sample(table)
+    results = flow.run(chosen, 2, tmp_path / "build", table=table, cells=stub_kit)
+    assert results["benches"] == []
+    assert not (tmp_path / "build" / "benches" / "playback.sp").exists()
+    assert not (tmp_path / "build" / "benches" / "elmore.sp").exists()
+    assert all(sorted(entry["full"]) for entry in results["playback"].values())
