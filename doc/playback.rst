@@ -129,21 +129,27 @@ is known inside the deck by its supply, which sets its settling time, its slews 
 models, so the writer refuses corners whose supplies lie within 0.1% of each other. Every sink of a
 point takes the same extra load.
 
-For every reduced model, sink, edge and point the deck prints ``delay_error_of_bound`` and
-``slew_error_of_bound``, the model's error against the full net over the larger of 5% of the full
-net's value and 2 ps, and ``delay_error_pct``. A model that stands in ``signoff/pending`` as
-``nodred:model:NET/CORNER/qN`` prints the same figures at that corner as
+For every reduced model, sink, edge and point the deck measures the shift of the model's crossing
+from the full net's, at the input threshold and at both slew thresholds, and the shift of the
+driver pin's crossing at the output threshold. ngspice keeps a measure to seven significant digits,
+and a shift measured between the two crossings keeps seven digits of itself, where the difference of
+two delays from CLK would lose every digit below a ten-millionth of the delay (0.0001 ps on 1 ns).
+The deck prints ``delay_error_of_bound`` and ``slew_error_of_bound``, the model's shift over the
+larger of 5% of the full net's value and 2 ps, and ``delay_error_pct``. A model that stands in
+``signoff/pending`` as ``nodred:model:NET/CORNER/qN`` prints the same figures at that corner as
 ``listed_delay_error_of_bound``, ``listed_slew_error_of_bound`` and ``listed_delay_error_pct``, which
 no limit row judges, so its miss is still measured and the gate judges every other model. The deck
 also prints every measure under a name of its own, and nodred rebuilds each error from them and
-checks that the deck's printed errors agree to within the rounding of the printed measures. Each
-measure is preset before it is taken, to -1 in the full net's copy and to 1 in a model's, so a
-measure that fails keeps a value that fails its error and its level check.
+checks that the deck's printed errors agree to 1e-11 of their value, the rounding of a print to
+thirteen digits. Each measure is preset before it is taken, a delay or slew to -1 in the full net's
+copy and to 1 in a model's, a shift to 1 s, and the lower and upper slew shifts to -1 s and 1 s, so
+a measure that fails keeps a value that fails its error and its level check. Two copies of one
+circuit cross within 1e-21 s of each other (the full net against itself with the kit cells at tt
+gave 1e-23 s), which is the floor of a shift.
 
-The deck also measures the driver pin's crossing at the gating cell's output thresholds in every
-copy. Nodred splits each sink's delay error into the driver's part (CLK to the driver pin, which the
-model changes through the load it presents) and the wire's part (the driver pin to the sink), and
-the report gives the worst of each. They are reported and gate nothing.
+The driver pin's shift is the driver's part of a sink's delay error, which the model changes through
+the load it presents, and the sink's shift less the driver pin's is the wire's part. The report
+gives the worst of each. They are reported and gate nothing.
 
 The bound is a share of the whole delay from CLK, most of which is the gating cell's. On the short
 nets of the sample the wire delay is 0.1 to 4.4 ps of 181 to 880 ps, so no wire model error can
@@ -183,7 +189,9 @@ Runs
 ----
 
 Nodred's own playback runs one ngspice session per corner and shard of four nets, the nets ranked
-by settling time so that the short nets do not run as long as the stress case. Every point of a
+by settling time so that the short nets do not run as long as the stress case. The deck sets KLU as
+ngspice's solver, which took 335 s against 435 s on one session of four nets at ss, with the same
+measures to seven digits. Every point of a
 session is one transient of every copy of its nets. Signoff simulates the deck that
 ``build/benches/playback.sp`` holds, the CI sample at the CI points, in one session per corner.
 

@@ -49,14 +49,20 @@ TIES = {"GATE": "supply", "SCE": "0", "SCD": "0", "D": "0", "RESET_B": "supply",
 OUTPUTS = ("Q", "Q_N")
 QUANTITIES = ("state", "level_high", "delay_fall", "slew_fall", "level_low", "delay_rise", "slew_rise", "level_end")
 DRIVER_QUANTITIES = ("driver_rise", "driver_fall")
+# a model copy's crossings less the full net's, at the sink threshold and the two slew thresholds of each edge
+SHIFTS = tuple(f"{kind}_{edge}" for edge in EDGES for kind in ("shift", "lower_shift", "upper_shift"))
+DRIVER_SHIFTS = tuple(f"driver_shift_{edge}" for edge in EDGES)
+CROSSINGS = {"rise": "rise=2", "fall": "fall=1"}
 # a measure that fails keeps its preset, which differs between the full net and a model, so the errors printed
-# for it pass no bound and nodred's level and delay checks fail
+# for it pass no bound and nodred's level and delay checks fail; a shift that fails is a second off, and the two
+# slew shifts fail a second apart in opposite senses
 PRESETS = {True: -1.0, False: 1.0}
+SHIFT_PRESETS = {"shift": 1.0, "lower_shift": -1.0, "upper_shift": 1.0, "driver_shift": 1.0}
 JUDGED = ("delay_error_of_bound", "slew_error_of_bound", "delay_error_pct")
 
-# ngspice prints a measure with seven digits, so an error rebuilt from two of them may differ from the deck's
-# own by two units of 5e-7 of the delay, which is 2e-5 of a bound of 5% and 1e-4 of a percent
-AGREEMENT = {"delay_error_of_bound": 2.1e-5, "slew_error_of_bound": 2.1e-5, "delay_error_pct": 1.1e-4}
+# ngspice keeps a measure to seven digits, and the deck prints each error to thirteen from the same measures that
+# nodred reads, so the two agree but for the rounding of that print
+AGREEMENT_RTOL = 1e-11
 
 _MEASURE = re.compile(r"^([A-Za-z_][\w.]*)\s*=\s*(\S+)(?:\s+targ=\s*\S+\s+trig=\s*\S+)?\s*$")
 _NUMBER = re.compile(r"[-+]?\d+(\.\d+)?([eE][-+]?\d+)?\Z")
@@ -341,10 +347,19 @@ def deck_text(nets, corners, listed, cell_pins, header=""):
                                        "state_node": state_node(net.name, copy, sink.port),
                                        "figure_prefix": prefix(index, net.name, copy, sink.port)}
                                       for sink in net.sinks]} for copy in net.copies],
-                "models": [{"flag": flag(model), "sinks": [
-                    {"edges": [{"edge": edge, "model_prefix": prefix(index, net.name, copy, sink.port),
-                                "full_prefix": prefix(index, net.name, FULL, sink.port)} for edge in EDGES]}
-                    for sink in net.sinks]} for model, copy in zip(net.models, net.copies[1:])],
+                "models": [{"flag": flag(model),
+                            "edges": [{"edge": edge, "crossing": CROSSINGS[edge],
+                                       "model_prefix": prefix(index, net.name, copy),
+                                       "full_driver_node": f"{_tag(net.name, FULL)}__{net.driver_port}".lower(),
+                                       "model_driver_node": f"{_tag(net.name, copy)}__{net.driver_port}".lower()}
+                                      for edge in EDGES],
+                            "sinks": [{"edges": [{"edge": edge, "crossing": CROSSINGS[edge],
+                                                  "model_prefix": prefix(index, net.name, copy, sink.port),
+                                                  "full_prefix": prefix(index, net.name, FULL, sink.port),
+                                                  "full_node": f"{_tag(net.name, FULL)}__{sink.port}".lower(),
+                                                  "model_node": f"{_tag(net.name, copy)}__{sink.port}".lower()}
+                                                 for edge in EDGES]} for sink in net.sinks]}
+                           for model, copy in zip(net.models, net.copies[1:])],
             })
         slews = [{"corner_index": position, "slew_ps": f"{points[index - 1][0] * 1e12:g}",
                   "ramp_rise": number(ramp(points[index - 1][0], values, "rise")),
@@ -354,7 +369,7 @@ def deck_text(nets, corners, listed, cell_pins, header=""):
                              "extra_load": number(load), "nets": measured})
 
     return ngspice.fill(TEMPLATE, {
-        "header": header, "start": number(START), "step": number(STEP_LIMIT),
+        "header": header, "start": number(START), "step": number(STEP_LIMIT), **{f"{kind}_preset": number(value) for kind, value in SHIFT_PRESETS.items()},
         "nets": circuit, "corners": corner_scopes, "points": point_scopes,
         "clock_rise": number(values["input_threshold_pct_rise"] / 100),
         "clock_fall": number(values["input_threshold_pct_fall"] / 100),
@@ -432,6 +447,9 @@ def measures(found, nets, points, corner, log):
             for copy in net.copies:
                 wanted = [(None, quantity) for quantity in DRIVER_QUANTITIES]
                 wanted += [(sink.port, quantity) for sink in net.sinks for quantity in QUANTITIES]
+                if copy != FULL:
+                    wanted += [(None, quantity) for quantity in DRIVER_SHIFTS]
+                    wanted += [(sink.port, quantity) for sink in net.sinks for quantity in SHIFTS]
                 for sink, quantity in wanted:
                     name = prefix(index, net.name, copy, sink) + quantity
                     where = (f"corner {corner}, net {net.name}, {copy}, " + (f"sink {sink}" if sink else "driver pin")
@@ -449,6 +467,8 @@ def check_levels(values, vdd, corner, log):
     targets = {"level_high": vdd, "level_low": 0.0, "level_end": vdd, "state": 0.0}
     for (point, net, copy, sink, quantity), value in values.items():
         where = f"corner {corner}, net {net}, {copy}, " + (f"sink {sink}" if sink else "driver pin") + f", point {point}"
+        if quantity in SHIFTS or quantity in DRIVER_SHIFTS:
+            continue
         target = targets.get(quantity)
         if target is not None and not abs(value - target) <= SETTLED_FRACTION * vdd:
             raise PlaybackError(f"{where}: {quantity} is {value:.6g} V, not within {SETTLED_FRACTION:.0%} of "
@@ -457,9 +477,9 @@ def check_levels(values, vdd, corner, log):
             raise PlaybackError(f"{where}: {quantity} {value!r} s is not positive (log {log})")
 
 
-def errors(full, model):
-    """Error of a model's figure against the full net's, as a fraction of the bound and in percent."""
-    error = abs(model - full)
+def errors(full, shift):
+    """Error of a model's figure that lies shift from the full net's, as a fraction of the bound and in percent."""
+    error = abs(shift)
     return error / max(BOUND_FRACTION * full, BOUND_FLOOR), error / full * 100
 
 
@@ -472,20 +492,21 @@ def compare(values, nets, points, corner, listed):
             for index, point in enumerate(points, 1):
                 for sink in net.sinks:
                     for edge in EDGES:
-                        full_delay = values[index, net.name, FULL, sink.port, f"delay_{edge}"]
-                        model_delay = values[index, net.name, copy, sink.port, f"delay_{edge}"]
-                        full_slew = values[index, net.name, FULL, sink.port, f"slew_{edge}"]
-                        model_slew = values[index, net.name, copy, sink.port, f"slew_{edge}"]
-                        delay_of_bound, delay_pct = errors(full_delay, model_delay)
-                        slew_of_bound, _ = errors(full_slew, model_slew)
-                        full_driver = values[index, net.name, FULL, None, f"driver_{edge}"]
-                        model_driver = values[index, net.name, copy, None, f"driver_{edge}"]
+                        def value(quantity, which=copy, pin=sink.port):
+                            return values[index, net.name, which, pin, quantity]
+
+                        shift, driver_shift = value(f"shift_{edge}"), value(f"driver_shift_{edge}", pin=None)
+                        slew_shift = value(f"upper_shift_{edge}") - value(f"lower_shift_{edge}")
+                        full_delay, full_slew = value(f"delay_{edge}", FULL), value(f"slew_{edge}", FULL)
+                        delay_of_bound, delay_pct = errors(full_delay, shift)
+                        slew_of_bound, _ = errors(full_slew, slew_shift)
                         rows.append({"point": index, "slew": point[0], "load": point[1], "sink": sink.port,
-                                     "edge": edge, "full_delay": full_delay, "model_delay": model_delay,
-                                     "full_slew": full_slew, "model_slew": model_slew,
-                                     "full_driver": full_driver, "model_driver": model_driver,
-                                     "driver_error": abs(model_driver - full_driver),
-                                     "wire_error": abs((model_delay - model_driver) - (full_delay - full_driver)),
+                                     "edge": edge, "full_delay": full_delay, "model_delay": value(f"delay_{edge}"),
+                                     "full_slew": full_slew, "model_slew": value(f"slew_{edge}"),
+                                     "full_driver": value(f"driver_{edge}", FULL, None),
+                                     "model_driver": value(f"driver_{edge}", pin=None),
+                                     "delay_error": abs(shift), "slew_error": abs(slew_shift),
+                                     "driver_error": abs(driver_shift), "wire_error": abs(shift - driver_shift),
                                      "delay_error_of_bound": delay_of_bound, "slew_error_of_bound": slew_of_bound,
                                      "delay_error_pct": delay_pct})
             try:
@@ -533,7 +554,7 @@ def check_printed(found, compared, nets, points, corner, log):
         if len(printed) != len(wanted):
             raise PlaybackError(f"corner {corner}: {name} printed {len(printed)} times, {len(wanted)} expected (log {log})")
         for count, (value, (rebuilt, key)) in enumerate(zip(printed, wanted), 1):
-            if not abs(value - rebuilt) <= AGREEMENT[key]:
+            if not abs(value - rebuilt) <= AGREEMENT_RTOL * abs(rebuilt):
                 raise PlaybackError(f"corner {corner}: {name} number {count} is {value:.9g} in the deck and "
                                     f"{rebuilt:.9g} from its measures (log {log})")
 

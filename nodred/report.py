@@ -13,11 +13,16 @@ from .cases import ROOT
 REPORT = ROOT / "reports" / "release1.md"
 REPORT2 = ROOT / "reports" / "release2.md"
 
-# delay error bins in seconds, 1-2-5 steps from 1 fs to 10 ps, so that the bound's 2 ps floor is an edge
-HISTOGRAM_EDGES = (1e-15, 2e-15, 5e-15, 1e-14, 2e-14, 5e-14, 1e-13, 2e-13, 5e-13, 1e-12, 2e-12, 5e-12, 1e-11)
+# delay error bins in seconds, decades up to 1 fs and 1-2-5 steps from there to 10 ps, so that the bound's 2 ps
+# floor is an edge and the lowest edge is the floor of two copies of one circuit
+HISTOGRAM_EDGES = (1e-21, 1e-20, 1e-19, 1e-18, 1e-17, 1e-16, 1e-15, 2e-15, 5e-15, 1e-14, 2e-14, 5e-14, 1e-13,
+                   2e-13, 5e-13, 1e-12, 2e-12, 5e-12, 1e-11)
+RESOLUTION = "seven significant digits of each error"
 BAR_WIDTH = 10
 HISTOGRAM_COLUMNS = 6
-FIGURES = (*playback.JUDGED, "full_delay", "model_delay", "full_slew", "model_slew")
+FIGURES = (*playback.JUDGED, "delay_error", "slew_error", "full_delay", "model_delay", "full_slew", "model_slew")
+# every figure of a playback table that is zero reads as such, since its worst row would name an arbitrary place
+EVERY_ZERO = "0 at every sink, edge and point"
 
 
 class ReportError(ValueError):
@@ -221,8 +226,9 @@ def _bar(count, largest):
     return f"{count} " + "#" * math.ceil(BAR_WIDTH * count / largest) if count else "0"
 
 
-def histogram_tables(groups, edges=HISTOGRAM_EDGES):
-    """Markdown tables with a column of counts and bars per group of errors, each bar scaled to its column."""
+def histogram_tables(groups, edges=HISTOGRAM_EDGES, resolution=RESOLUTION):
+    """Markdown tables with a column of counts and bars per group of errors, each bar scaled to its column, and
+    the print resolution of the errors under each."""
     lines, labels, names = [], bin_labels(edges), list(groups)
     for start in range(0, len(names), HISTOGRAM_COLUMNS):
         chunk = names[start:start + HISTOGRAM_COLUMNS]
@@ -231,7 +237,7 @@ def histogram_tables(groups, edges=HISTOGRAM_EDGES):
                   "|---|" + "---|" * len(chunk)]
         for index, label in enumerate(labels):
             lines.append(f"| {label} | " + " | ".join(_bar(counts[name][index], max(counts[name])) for name in chunk) + " |")
-        lines.append("")
+        lines += ["", f"Print resolution: {resolution}.", ""]
     return lines
 
 
@@ -307,9 +313,11 @@ def played_models(results):
     return found
 
 
-def _worst_cell(rows, key, record, corner, model, full, reduced):
+def _worst_cell(rows, key, record, corner, model, error):
     row = _worst_row(rows, key, record, corner, model)
-    return (f"{row[key]:.3g} ({abs(row[reduced] - row[full]) * 1e12:.3g} ps, {row['sink']} {row['edge']}, "
+    if row[key] == 0:
+        return EVERY_ZERO
+    return (f"{row[key]:.3g} ({row[error] * 1e12:.3g} ps, {row['sink']} {row['edge']}, "
             f"point {row['point']})")
 
 
@@ -320,6 +328,8 @@ def _parts(rows, key):
     if not all(math.isfinite(row[key]) for row in rows):
         raise ReportError(f"a {key} of the playback is not a finite number")
     row = max(rows, key=lambda item: item[key])
+    if row[key] == 0:
+        return EVERY_ZERO
     return f"{row[key] * 1e12:.3g} ({row['sink']} {row['edge']}, point {row['point']})"
 
 
@@ -410,10 +420,12 @@ def playback_text(results, training, bound, slew_grid=None, thresholds=None, tab
         for model, entry in models.items():
             record, rows = entry["record"], entry["rows"]
             percent = _worst_row(rows, "delay_error_pct", record, corner, model)
+            percent = (EVERY_ZERO if percent["delay_error_pct"] == 0 else
+                       f"{percent['delay_error_pct']:.3g} ({percent['sink']} {percent['edge']}, point {percent['point']})")
             lines.append(f"| {entry['net']} | q{entry['order']} {', '.join(entry['roles'])} "
-                         f"| {_worst_cell(rows, 'delay_error_of_bound', record, corner, model, 'full_delay', 'model_delay')} "
-                         f"| {_worst_cell(rows, 'slew_error_of_bound', record, corner, model, 'full_slew', 'model_slew')} "
-                         f"| {percent['delay_error_pct']:.3g} ({percent['sink']} {percent['edge']}, point {percent['point']}) "
+                         f"| {_worst_cell(rows, 'delay_error_of_bound', record, corner, model, 'delay_error')} "
+                         f"| {_worst_cell(rows, 'slew_error_of_bound', record, corner, model, 'slew_error')} "
+                         f"| {percent} "
                          f"| {_parts(rows, 'driver_error')} | {_parts(rows, 'wire_error')} "
                          f"| {_state(entry['delivered'], entry['listed'])} |")
             misses += [f"{model}: {miss}" for miss in record["misses"]]
@@ -423,7 +435,7 @@ def playback_text(results, training, bound, slew_grid=None, thresholds=None, tab
     by_order, by_net = {}, {}
     for corner, models in found.items():
         for entry in models.values():
-            errors = [abs(row["model_delay"] - row["full_delay"]) for row in entry["rows"]]
+            errors = [row["delay_error"] for row in entry["rows"]]
             by_order.setdefault(entry["order"], []).extend(errors)
             by_net.setdefault(corner, {}).setdefault(entry["net"], []).extend(errors)
     labels = bin_labels()
@@ -433,8 +445,10 @@ def playback_text(results, training, bound, slew_grid=None, thresholds=None, tab
         "Each sample is one sink's absolute delay error against the full net at one edge and point. A bin holds the",
         "errors from its lower edge up to, not including, its upper edge, and each bar is scaled to the largest",
         f"count of its column, {BAR_WIDTH} # at most. The bound's {floor * 1e12:g} ps floor falls in the",
-        f"{labels[histogram_bin(floor)]} ps bin. ngspice prints each measure to seven digits, so an error below",
-        "about 0.0001 ps on a delay near 1 ns reads as 0."),
+        f"{labels[histogram_bin(floor)]} ps bin. The deck measures each error as the shift between the model's",
+        "crossing and the full net's, which ngspice keeps to seven significant digits of the shift itself rather",
+        "than of the delay. Two copies of one circuit cross within 1e-21 s of each other (the full net played",
+        "against itself with the kit cells), which is the lowest edge."),
         f"By order, every net and corner with that order together, {sum(map(len, by_order.values()))} samples in all:",
         "",
         *histogram_tables({f"q{order}": by_order[order] for order in sorted(by_order)}),

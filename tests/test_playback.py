@@ -531,8 +531,14 @@ def test_every_copy_sink_and_point_has_its_measures_in_order(uneven):
             wanted += [f"p{point}__{net}__{copy}__{sink}__{quantity}"
                        for sink in (("s1_clk", "s2_gate") if net == "neta" else ("s1_clk",))
                        for quantity in playback.QUANTITIES]
+        for net, copy in copies:
+            if copy != "full":
+                wanted += [f"p{point}__{net}__{copy}__{quantity}" for quantity in playback.DRIVER_SHIFTS]
+                wanted += [f"p{point}__{net}__{copy}__{sink}__{quantity}"
+                           for sink in (("s1_clk", "s2_gate") if net == "neta" else ("s1_clk",))
+                           for quantity in playback.SHIFTS]
     assert names == wanted
-    assert len(names) == 2 * (5 * 2 + 8 * 8)
+    assert len(names) == 2 * (5 * 2 + 8 * 8 + 3 * 2 + 5 * 6)
 
 
 @pytest.mark.parametrize("line", [
@@ -552,8 +558,16 @@ def test_every_copy_sink_and_point_has_its_measures_in_order(uneven):
     "targ v(netb__full__drv_gclk) val=$&driver_rise rise=2",
     "meas tran p1__netb__full__driver_fall trig v(clk) val=$&clock_fall fall=1 "
     "targ v(netb__full__drv_gclk) val=$&driver_fall fall=1",
+    "meas tran p2__neta__q9__s2_gate__shift_rise trig v(neta__full__s2_gate) val=$&sink_rise rise=2 "
+    "targ v(neta__q9__s2_gate) val=$&sink_rise rise=2",
+    "meas tran p2__neta__q9__s2_gate__lower_shift_fall trig v(neta__full__s2_gate) val=$&lower_fall fall=1 "
+    "targ v(neta__q9__s2_gate) val=$&lower_fall fall=1",
+    "meas tran p1__neta__q4__s1_clk__upper_shift_rise trig v(neta__full__s1_clk) val=$&upper_rise rise=2 "
+    "targ v(neta__q4__s1_clk) val=$&upper_rise rise=2",
+    "meas tran p1__netb__q3__driver_shift_fall trig v(netb__full__drv_gclk) val=$&driver_fall fall=1 "
+    "targ v(netb__q3__drv_gclk) val=$&driver_fall fall=1",
 ], ids=["state", "level_high", "level_low", "level_end", "delay_fall", "slew_fall", "delay_rise", "slew_rise",
-        "driver_rise", "driver_fall"])
+        "driver_rise", "driver_fall", "shift_rise", "lower_shift_fall", "upper_shift_rise", "driver_shift_fall"])
 def test_each_measure_takes_its_own_edge_or_time(uneven, line):
     assert line in small_deck()
 
@@ -561,19 +575,24 @@ def test_each_measure_takes_its_own_edge_or_time(uneven, line):
 def test_every_measure_is_preset_just_before_it_is_taken(uneven):
     lines = small_deck()
     taken = [number for number, line in enumerate(lines) if line.startswith("meas tran ")]
-    assert len(taken) == 148
+    assert len(taken) == 220
     for number in taken:
         name = lines[number].split()[2]
-        preset = playback.PRESETS[name.split("__")[2] == "full"]
+        kind = name.split("__")[-1].rpartition("_")[0]
+        preset = playback.SHIFT_PRESETS[kind] if "shift" in kind else playback.PRESETS[name.split("__")[2] == "full"]
         assert lines[number - 1] == f"let {name} = {preset!r}"
     assert playback.PRESETS == {True: -1.0, False: 1.0}
+    assert playback.SHIFT_PRESETS == {"shift": 1.0, "lower_shift": -1.0, "upper_shift": 1.0, "driver_shift": 1.0}
 
 
 def test_each_model_is_compared_with_its_own_full_net_under_its_own_flag(uneven):
     lines = small_deck()
     errors = [line for line in lines if line.startswith("let error = ")]
     assert len(errors) == 2 * (2 * 2 + 1) * 2
-    at = lines.index("let error = abs(p2__neta__q9__s2_gate__delay_fall - p2__neta__full__s2_gate__delay_fall)")
+    at = lines.index("let error = abs(p2__neta__q9__s2_gate__shift_fall)")
+    assert lines[at + 1] == "let bound = 0.05*p2__neta__full__s2_gate__delay_fall"
+    assert lines[at + 5] == "let slew_error = abs(p2__neta__q9__s2_gate__upper_shift_fall - p2__neta__q9__s2_gate__lower_shift_fall)"
+    assert lines[at + 6] == "let slew_bound = 0.05*p2__neta__full__s2_gate__slew_fall"
     assert "if listed__neta_q9 eq 1" in lines[at:at + 12]
 
 
@@ -767,7 +786,10 @@ def log_values(folder, text=None):
 
 def test_a_log_in_both_formats_gives_every_measure_once(tmp_path):
     values = log_values(tmp_path)
-    assert len(values) == 2 * (len(playback.DRIVER_QUANTITIES) + len(playback.QUANTITIES)) == 2 * (2 + 8)
+    assert len(values) == (2 * (len(playback.DRIVER_QUANTITIES) + len(playback.QUANTITIES))
+                           + len(playback.DRIVER_SHIFTS) + len(playback.SHIFTS)) == 2 * (2 + 8) + 2 + 6
+    assert values[1, "neta", "q4", "s1_CLK", "shift_fall"] == -2.0e-12
+    assert values[1, "neta", "q4", None, "driver_shift_fall"] == -1.5e-12
     assert values[1, "neta", "full", "s1_CLK", "delay_rise"] == 3.0e-11
     assert values[1, "neta", "q4", "s1_CLK", "level_high"] == 1.799999
     assert values[1, "neta", "full", "s1_CLK", "level_low"] == 2.584686e-18
@@ -781,7 +803,7 @@ def test_a_log_in_both_formats_gives_every_measure_once(tmp_path):
 
 
 WHERE = f"corner {TT}, net neta, q4, sink s1_CLK, point 1, slew_fall"
-SLEW_FALL = "p1__neta__q4__s1_clk__slew_fall=  8.300000e-11 targ=  2.219612e-09 trig=  2.136312e-09\n"
+SLEW_FALL = "p1__neta__q4__s1_clk__slew_fall=  8.300000e-11 targ=  2.219312e-09 trig=  2.136312e-09\n"
 DRIVER_FALL = "p1__neta__q4__driver_fall=  3.350000e-11 targ=  2.171000e-09 trig=  2.137500e-09\n"
 
 
@@ -883,20 +905,20 @@ def test_a_preset_fails_every_level_check_at_every_corner(vdd, copy, quantity):
         playback.check_levels({(1, "neta", copy, "s1_CLK", quantity): preset}, vdd, TT, "ngspice.log")
 
 
-@pytest.mark.parametrize("full, model", [(-1.0, 30e-12), (30e-12, 1.0), (-1.0, 1.0)],
-                         ids=["full", "model", "both"])
-def test_a_preset_delay_or_slew_fails_the_bound(full, model):
-    assert playback.errors(full, model)[0] > 1e10
+# a full net that never crosses fails its own delay and the shift, a model that never crosses the shift alone
+@pytest.mark.parametrize("full, shift", [(-1.0, 1.0), (30e-12, 1.0), (30e-12, -2.0)], ids=["full", "model", "slew"])
+def test_a_preset_delay_or_slew_fails_the_bound(full, shift):
+    assert playback.errors(full, shift)[0] > 1e10
 
 
 # errors and the worst row
 
-@pytest.mark.parametrize("full, model, of_bound, pct", [
-    (30e-12, 31e-12, 0.5, 100 / 30), (30e-12, 29e-12, 0.5, 100 / 30),
-    (50e-12, 52e-12, 0.8, 4.0), (50e-12, 48e-12, 0.8, 4.0),
+@pytest.mark.parametrize("full, shift, of_bound, pct", [
+    (30e-12, 1e-12, 0.5, 100 / 30), (30e-12, -1e-12, 0.5, 100 / 30),
+    (50e-12, 2e-12, 0.8, 4.0), (50e-12, -2e-12, 0.8, 4.0),
 ])
-def test_errors_take_the_larger_of_five_percent_and_two_picoseconds(full, model, of_bound, pct):
-    assert playback.errors(full, model) == pytest.approx((of_bound, pct), rel=1e-9)
+def test_errors_take_the_larger_of_five_percent_and_two_picoseconds(full, shift, of_bound, pct):
+    assert playback.errors(full, shift) == pytest.approx((of_bound, pct), rel=1e-9)
 
 
 def row(point, sink, edge, delay, slew, pct, driver=0.1e-12, wire=0.2e-12):
@@ -1005,12 +1027,19 @@ def measured():
         values |= {(point, "neta", "full", sink, f"delay_{edge}"): full,
                    (point, "neta", "full", sink, f"slew_{edge}"): 2 * full,
                    (point, "neta", copy, sink, f"delay_{edge}"): full * (1 + sign * 0.003 * count),
-                   (point, "neta", copy, sink, f"slew_{edge}"): 2 * full * (1 - sign * 0.002 * count)}
+                   (point, "neta", copy, sink, f"slew_{edge}"): 2 * full * (1 - sign * 0.002 * count),
+                   (point, "neta", copy, sink, f"shift_{edge}"): full * sign * 0.003 * count,
+                   (point, "neta", copy, sink, f"lower_shift_{edge}"): full * 0.001 * count,
+                   (point, "neta", copy, sink, f"upper_shift_{edge}"): full * (0.001 * count - sign * 0.004 * count)}
     for point in (1, 2):
         for offset, copy in enumerate(("full", "q4", "q9")):
             for edge in playback.EDGES:
                 values[point, "neta", copy, None, f"driver_{edge}"] = (
                     (20 + 2 * point + 0.3 * offset) * 1e-12 * (1.2 if edge == "fall" else 1.0))
+        for copy in ("q4", "q9"):
+            for edge in playback.EDGES:
+                values[point, "neta", copy, None, f"driver_shift_{edge}"] = (
+                    values[point, "neta", copy, None, f"driver_{edge}"] - values[point, "neta", "full", None, f"driver_{edge}"])
     return values
 
 
@@ -1025,10 +1054,14 @@ def test_each_row_takes_the_driver_of_its_own_point_copy_and_edge():
             assert item["driver_error"] == abs(own - full)
             sink_full = values[item["point"], "neta", "full", item["sink"], f"delay_{item['edge']}"]
             sink_own = values[item["point"], "neta", copy, item["sink"], f"delay_{item['edge']}"]
-            assert item["wire_error"] == pytest.approx(abs((sink_own - own) - (sink_full - full)), rel=1e-12, abs=1e-27)
+            assert item["wire_error"] == pytest.approx(abs((sink_own - own) - (sink_full - full)), rel=1e-9, abs=1e-27)
+            assert item["delay_error"] == pytest.approx(abs(sink_own - sink_full), rel=1e-9)
+            slew_full = values[item["point"], "neta", "full", item["sink"], f"slew_{item['edge']}"]
+            slew_own = values[item["point"], "neta", copy, item["sink"], f"slew_{item['edge']}"]
+            assert item["slew_error"] == pytest.approx(abs(slew_own - slew_full), rel=1e-9)
 
 
-def printed(compared, listed_name=True):
+def printed(compared, listed_name=True, form="{:.12e}"):
     """The deck's prints, in its order: point, net, model, sink, edge."""
     found = {}
     for point in (1, 2):
@@ -1040,7 +1073,7 @@ def printed(compared, listed_name=True):
                                   if (item["point"], item["sink"], item["edge"]) == (point, sink, edge))
                     for key in playback.JUDGED:
                         name = f"listed_{key}" if record["listed"] and listed_name else key
-                        found.setdefault(name, []).append(f"{values[key]:.12e}")
+                        found.setdefault(name, []).append(form.format(values[key]))
     return found
 
 
@@ -1072,7 +1105,9 @@ def test_a_print_just_past_the_agreement_fails_and_one_inside_passes(compared, k
     name = name.format(key=key)
     for factor, passes in ((0.99, True), (1.01, False)):
         found = printed(compared)
-        found[name][5] = repr(float(found[name][5]) + factor * playback.AGREEMENT[key])
+        exact = float(printed(compared, form="{!r}")[name][5])
+        assert exact != 0
+        found[name][5] = repr(exact * (1 + factor * playback.AGREEMENT_RTOL))
         if passes:
             check_printed(found, compared)
         else:
@@ -1287,18 +1322,18 @@ def test_a_failed_measure_of_a_model_shows_its_preset_in_the_printed_errors(cut_
         assert f"p1__stubnet__q2__s2_clk__{quantity}" not in found
     assert float(found["p1__stubnet__q2__s2_clk__level_high"][0]) == pytest.approx(0.0, abs=1e-6)
 
-    # the rows are s1_CLK rise and fall, then s2_CLK rise and fall, and each error of s2_CLK is the preset of 1 s
-    # against the full net's figure over the larger of 5% of that figure and 2 ps
+    # the rows are s1_CLK rise and fall, then s2_CLK rise and fall, and each shift of s2_CLK keeps its preset, a
+    # second for the delay and two seconds between the slew thresholds, over the larger of 5% of the full net's
+    # figure and 2 ps
     for position, edge in ((2, "rise"), (3, "fall")):
+        assert not [kind for kind in ("shift", "lower_shift", "upper_shift") if f"p1__stubnet__q2__s2_clk__{kind}_{edge}" in found]
         full_delay = float(found[f"p1__stubnet__full__s2_clk__delay_{edge}"][0])
         full_slew = float(found[f"p1__stubnet__full__s2_clk__slew_{edge}"][0])
-        preset = playback.PRESETS[False]
         assert float(found["delay_error_of_bound"][position]) == pytest.approx(
-            (preset - full_delay) / max(0.05 * full_delay, 2e-12), rel=1e-6)
+            1.0 / max(0.05 * full_delay, 2e-12), rel=1e-9)
         assert float(found["slew_error_of_bound"][position]) == pytest.approx(
-            (preset - full_slew) / max(0.05 * full_slew, 2e-12), rel=1e-6)
-        assert float(found["delay_error_pct"][position]) == pytest.approx(100 * (preset - full_delay) / full_delay,
-                                                                          rel=1e-6)
+            2.0 / max(0.05 * full_slew, 2e-12), rel=1e-9)
+        assert float(found["delay_error_pct"][position]) == pytest.approx(100 / full_delay, rel=1e-9)
         assert float(found["delay_error_of_bound"][position]) > 1e10
 
 

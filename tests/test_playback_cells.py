@@ -38,10 +38,16 @@ def played(tmp_path_factory):
     return playback.simulate(tt, nets, POINT, listed, cells, files, SETTLE, folder / "run")
 
 
+# the two copies of one circuit cross at times that differ by a few tens of units in the last place of a double
+# near 10 ns (1.7e-24 s), the floor of a shift measured between crossings
+FLOOR = 1e-21
+
+
 def test_the_full_net_against_itself_has_no_error(played):
     record = played["models"][f"{NET}_q98"]
     assert not record["listed"] and not record["misses"]
-    assert all(row[key] == 0.0 for row in record["rows"] for key in playback.JUDGED)
+    assert all(row[key] <= FLOOR for row in record["rows"] for key in ("delay_error", "slew_error", "driver_error"))
+    assert all(row[key] <= 1e-9 for row in record["rows"] for key in playback.JUDGED)
 
 
 def test_doubled_wire_resistance_misses_the_bound_on_the_long_net(played):
@@ -62,4 +68,4 @@ def test_the_deck_prints_the_listed_model_under_the_listed_names(played):
     for key in playback.JUDGED:
         assert len(found[key]) == rows and len(found[f"listed_{key}"]) == rows
     assert max(float(value) for value in found["listed_delay_error_of_bound"]) > 1.0
-    assert max(float(value) for value in found["delay_error_of_bound"]) == 0.0
+    assert max(float(value) for value in found["delay_error_of_bound"]) <= 1e-9

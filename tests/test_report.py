@@ -45,8 +45,10 @@ def played_rows(sinks, error):
 
 def refresh(rows):
     for row in rows:
-        row["delay_error_of_bound"], row["delay_error_pct"] = playback.errors(row["full_delay"], row["model_delay"])
-        row["slew_error_of_bound"], _ = playback.errors(row["full_slew"], row["model_slew"])
+        row["delay_error"] = abs(row["model_delay"] - row["full_delay"])
+        row["slew_error"] = abs(row["model_slew"] - row["full_slew"])
+        row["delay_error_of_bound"], row["delay_error_pct"] = playback.errors(row["full_delay"], row["delay_error"])
+        row["slew_error_of_bound"], _ = playback.errors(row["full_slew"], row["slew_error"])
         row["driver_error"] = abs(row["model_driver"] - row["full_driver"])
         row["wire_error"] = abs((row["model_delay"] - row["model_driver"]) - (row["full_delay"] - row["full_driver"]))
     return rows
@@ -81,7 +83,7 @@ def played(made, errors=None, listed=()):
 def results(nets, reduction=None):
     if reduction is None:
         reduction = {name: {"chosen": reduced_entry(), "stress": reduced_entry(order=13)} for name in nets}
-    return played({"corners": {"tt_025C_1v80": nets}, "ngspice": "45", "limits": BARS,
+    return played({"corners": {"tt_025C_1v80": nets}, "ngspice": "45", "limits": BARS, "benches": [],
                    "reduction": {"tt_025C_1v80": reduction},
                    "validation": {"tt_025C_1v80": {name: {"rise_time": 3e-12} for name in reduction}}})
 
@@ -301,6 +303,22 @@ def test_the_playback_names_every_net_corner_order_and_point():
     assert "2 ps floor falls in the 2 to 5 ps bin" in flat(text)
 
 
+def test_a_model_with_every_error_zero_names_no_place():
+    # the model's delays and slews equal the full net's, and its driver pin too, so every error column is zero
+    made = release2(errors={("tt_025C_1v80", "net_b_q13"): lambda *_: 0.0})
+    text = section(made)
+    row = table_row(text, "tt_025C_1v80", "net_b_q13")
+    assert row.count(report.EVERY_ZERO) == 5 and "point " not in row.replace(report.EVERY_ZERO, ""), row
+    assert table_row(text, "ss_100C_1v60", "net_b_q13").count(report.EVERY_ZERO) == 0
+    assert "s1_CLK rise, point 1" in table_row(text, "tt_025C_1v80", "net_a_q13")
+
+
+def test_every_histogram_states_its_print_resolution():
+    text = section(release2())
+    tables = text.count("| Delay error (ps) |")
+    assert tables > 2 and text.count(f"Print resolution: {report.RESOLUTION}.") == tables
+
+
 def test_training_points_are_told_apart_from_the_playback_points():
     text = section(release2(), slew_grid=[10e-12, 23e-12, 1500e-12],
                    thresholds={"slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
@@ -386,10 +404,11 @@ def test_the_histogram_counts_add_up_to_the_rows():
         for net, sinks in SINKS.items():
             header, counts = histogram_counts(text, f"{corner}:\n", net)
             assert sum(counts.values()) == 2 * len(sinks) * 2 * 3
-    assert report.histogram([0.0, 1e-16, 1e-15, 2e-12, 1e-11, 1.0]) == [2, 1] + [0] * 9 + [1, 0, 2]
+    assert report.histogram([0.0, 1e-16, 1e-15, 2e-12, 1e-11, 1.0]) == [1] + [0] * 5 + [1, 1] + [0] * 9 + [1, 0, 2]
 
 
-@pytest.mark.parametrize("error, label", [(0.0, "below 0.001"), (1e-15, "0.001 to 0.002"), (2e-12, "2 to 5"),
+@pytest.mark.parametrize("error, label", [(0.0, "below 1e-09"), (1e-21, "1e-09 to 1e-08"), (1e-16, "0.0001 to 0.001"),
+                                          (1e-15, "0.001 to 0.002"), (2e-12, "2 to 5"),
                                           (math.nextafter(2e-12, 0.0), "1 to 2"), (1e-11, "10 and over")])
 def test_a_value_on_a_bin_edge_falls_in_the_bin_above(error, label):
     assert report.bin_labels()[report.histogram_bin(error)] == label
