@@ -394,8 +394,11 @@ def run(chosen, jobs, out=BUILD, points=playback.CI_POINTS, table=case_table.TAB
             net, loads = read_net(paths[corner.name, case.name], case.name)
             proof = proofs[corner.name]["nets"][case.name]
             skipped = results["skipped"].setdefault(corner.name, {}).setdefault(case.name, [])
-            table[case.name] = reduce.reduce_net(case.name, corner.name, net, loads, proof,
-                                                 checked[corner.name][case.name], out, skipped=skipped)
+            point = checked[corner.name][case.name]
+            table[case.name] = reduce.reduce_net(case.name, corner.name, net, loads, proof, point, out, skipped=skipped)
+            # the full net's own poles against the same transient, which is what the transient can resolve
+            point["transient_error_pct"] = reduce.step_errors(reduce.playback_form(net), loads, point,
+                                                              choose.thresholds(corner.name))
 
     # every reduced model as a subcircuit, checked in AC, then played back with the kit cells
     names = model_names(results["reduction"])

@@ -27,20 +27,29 @@ def check_unseen(name, corner, ramp):
                              f"{UNSEEN_RTOL:.0%} of the training ramp {training:.6g} s")
 
 
-def step_errors(model, loads, proof, thresholds):
-    """Error in percent of the reduced model's sink delays against the ngspice transient of the full net."""
-    extra = proof.get("extra_load", 0.0)
-    delays = modes.t50(modes.modes(terminate(model, {sink: value + extra for sink, value in loads.items()})),
-                       proof["rise_time"], input_threshold=thresholds.driver, output_threshold=thresholds.sink)
+def delays(model, loads, point, thresholds):
+    """Sink delays of a model from its poles and residues, at a point's ramp and extra load."""
+    extra = point.get("extra_load", 0.0)
+    return modes.t50(modes.modes(terminate(model, {sink: value + extra for sink, value in loads.items()})),
+                     point["rise_time"], input_threshold=thresholds.driver, output_threshold=thresholds.sink)
+
+
+def relative_errors(name, found, wanted, reference):
+    """Error in percent of each sink delay against the wanted delay of that sink."""
     errors = {}
-    for sink, delay in delays.items():
-        if sink not in proof["sinks"]:
-            raise ReductionError(f"{model.name}: the ngspice proof has no sink {sink}")
-        wanted = proof["sinks"][sink]["t50"]
-        if not (math.isfinite(delay) and math.isfinite(wanted) and wanted > 0):
-            raise ReductionError(f"{model.name}: sink {sink} delay {delay!r} s against ngspice {wanted!r} s")
-        errors[sink] = abs(delay - wanted) / wanted * 100
+    for sink, delay in found.items():
+        if sink not in wanted:
+            raise ReductionError(f"{name}: {reference} has no sink {sink}")
+        if not (math.isfinite(delay) and math.isfinite(wanted[sink]) and wanted[sink] > 0):
+            raise ReductionError(f"{name}: sink {sink} delay {delay!r} s against {reference} {wanted[sink]!r} s")
+        errors[sink] = abs(delay - wanted[sink]) / wanted[sink] * 100
     return errors
+
+
+def step_errors(model, loads, proof, thresholds):
+    """Error in percent of the model's sink delays against the ngspice transient of the full net."""
+    measured = {sink: figures["t50"] for sink, figures in proof["sinks"].items()}
+    return relative_errors(model.name, delays(model, loads, proof, thresholds), measured, "the ngspice proof")
 
 
 def check_unseen_load(name, corner, extra):
@@ -65,6 +74,7 @@ def reduce_net(name, corner, net, loads, proof, validation, out, orders=choose.O
     check_unseen_load(name, corner, validation.get("extra_load", 0.0))
     thresholds = choose.thresholds(corner)
     playback = playback_form(net)
+    full = delays(playback, loads, validation, thresholds)
     roles, order = choose.models(name, corner, orders)
     found = {}
     for role, expansions in roles:
@@ -85,6 +95,8 @@ def reduce_net(name, corner, net, loads, proof, validation, out, orders=choose.O
         try:
             errors = step_errors(reduction.model, loads, validation, thresholds)
             near = step_errors(reduction.model, loads, proof, thresholds)
+            poles = relative_errors(reduction.model.name, delays(reduction.model, loads, validation, thresholds), full,
+                                    "the full net's poles")
         except ReductionError as error:
             raise ReductionError(f"corner {corner}: {error}") from None
         worst = worst_sink(errors)
@@ -102,6 +114,7 @@ def reduce_net(name, corner, net, loads, proof, validation, out, orders=choose.O
                           "frequency": verdict.frequency, "failures": verdict.failures},
             "step_error_pct": errors,
             "worst_sink": worst,
+            "pole_error_pct": poles,
             "near_step_error_pct": near,
             "near_worst_sink": worst_sink(near),
             "misses": ([f"linear step error {errors[worst]:.4g}% at {worst} (bound {STEP_BOUND_PCT:g}%)"]

@@ -7,7 +7,7 @@ import subprocess
 import textwrap
 
 from . import cases as case_table
-from . import playback
+from . import moments, playback
 from .cases import ROOT
 
 REPORT = ROOT / "reports" / "release1.md"
@@ -136,6 +136,15 @@ def _passivity(figures):
     return "fails: " + "; ".join(figures["passivity"]["failures"])
 
 
+def _worst_sink_cell(errors):
+    """The largest error of a {sink: error} table with its sink, or zero at every sink."""
+    try:
+        sink = moments.worst_sink(errors)
+    except ValueError as error:
+        raise ReportError(f"sink errors {errors}: {error}") from None
+    return "0 at every sink" if errors[sink] == 0 else f"{errors[sink]:.3g} ({sink})"
+
+
 def release2_text(results, command, commit, day, training, table=case_table.TABLE,
                   bound=(playback.BOUND_FRACTION, playback.BOUND_FLOOR), slew_grid=None, thresholds=None):
     """Part 1, the PRIMA models and their passivity, then part 2, their playback with the kit cells.
@@ -170,19 +179,27 @@ def release2_text(results, command, commit, day, training, table=case_table.TABL
         "sink's delay. The near step beside it is the ramp of the release 1 proofs deck (1% of the net's smallest",
         "first moment, no extra load), which lies next to the training set's ideal step, so it gates nothing.",
         "",
+        "The step error against the transient carries the transient's own error as well as the model's. The two",
+        "columns after it split them at the same point: the model against the full net's own poles and residues is",
+        "the model's error alone, and ngspice against the full net's poles is what the transient's time step and print",
+        "can resolve. A step error at or near the latter measures ngspice, not the model.",
+        "",
     ]
     for corner, nets in reduction.items():
         lines += [f"## {corner}", "",
                   "| Net | Role | q | Expansion points | Deflated | Validation ramp (ps) | Step error at validation (%) "
+                  "| Model against the full net's poles (%) | ngspice against the full net's poles (%) "
                   "| Near-step error (%) | Passivity |",
-                  "|---|---|---|---|---|---|---|---|---|"]
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
         for name, models in nets.items():
-            ramp = results["validation"][corner][name]["rise_time"]
+            point = results["validation"][corner][name]
+            transient = _worst_sink_cell(point["transient_error_pct"])
             for role, figures in models.items():
                 worst, near = figures["worst_sink"], figures["near_worst_sink"]
                 deflated = len(figures["deflations"])
                 lines.append(f"| {name} | {role} | {figures['order']} | {_points(figures)} | {deflated} "
-                             f"| {ramp * 1e12:.4g} | {figures['step_error_pct'][worst]:.3g} ({worst}) "
+                             f"| {point['rise_time'] * 1e12:.4g} | {figures['step_error_pct'][worst]:.3g} ({worst}) "
+                             f"| {_worst_sink_cell(figures['pole_error_pct'])} | {transient} "
                              f"| {figures['near_step_error_pct'][near]:.3g} ({near}) | {_passivity(figures)} |")
         missed = [f"{name} q{figures['order']}: " + "; ".join(figures["misses"])
                   for name, models in nets.items() for figures in models.values() if figures["misses"]]

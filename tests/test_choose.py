@@ -446,6 +446,29 @@ def test_the_near_step_is_reported_and_never_gates(proved, near, worst):
     assert record["stress"]["near_worst_sink"] == worst and record["stress"]["misses"] == []
 
 
+def test_each_model_is_also_held_against_the_full_net_s_own_poles(proved):
+    # the records put ngspice 0.5% off the chosen model's delays, and the stress model, exact on this small tree,
+    # takes the transient's whole error as its step error while it sits on the full net's poles
+    record = proved.run({"s1": 0.5, "s2": 0.5, "s3": 0.5})
+    point = proved.checked({"s1": 0.5, "s2": 0.5, "s3": 0.5})
+    full = reduce.delays(reduce.playback_form(proved.net), LOADS, point, proved.thresholds)
+    own = reduce.delays(proved.reduction.model, LOADS, point, proved.thresholds)
+    chosen, stress = record["chosen"], record["stress"]
+    assert chosen["pole_error_pct"] == pytest.approx({sink: abs(own[sink] - full[sink]) / full[sink] * 100 for sink in full},
+                                                     rel=1e-9)
+    transient = reduce.step_errors(reduce.playback_form(proved.net), LOADS, point, proved.thresholds)
+    assert stress["step_error_pct"] == pytest.approx(transient, rel=1e-6)
+    assert max(stress["pole_error_pct"].values()) < 1e-9 < 1e-3 < max(chosen["pole_error_pct"].values())
+
+
+def test_the_full_net_against_a_transient_gives_the_transient_s_own_error(proved):
+    point = proved.checked(EXACT)
+    full = reduce.delays(reduce.playback_form(proved.net), LOADS, point, proved.thresholds)
+    point["sinks"] = {sink: {"t50": delay * 1.002} for sink, delay in full.items()}
+    errors = reduce.step_errors(reduce.playback_form(proved.net), LOADS, point, proved.thresholds)
+    assert errors == pytest.approx({sink: 0.2 / 1.002 for sink in full}, rel=1e-9)
+
+
 def test_the_validation_extra_load_is_applied(proved):
     record = proved.checked({"s1": 0.5, "s2": 0.25, "s3": 0.125})
     errors = reduce.step_errors(proved.reduction.model, LOADS, record, proved.thresholds)

@@ -485,6 +485,8 @@ def test_a_second_run_into_an_existing_build_folder_succeeds(tmp_path, stub_kit)
         assert second["corners"][corner]["dlclkp2_fan4_60um"]["elmore"] == nets["dlclkp2_fan4_60um"]["elmore"]
         assert (tmp_path / "models" / corner / "dlclkp2_fan4_60um.json").is_file() == (not nets["dlclkp2_fan4_60um"]["misses"])
         assert second["playback"][corner]["transients"] == first["playback"][corner]["transients"] == 3
+        transient = second["validation"][corner]["dlclkp2_fan4_60um"]["transient_error_pct"]
+        assert sorted(transient) == sorted(nets["dlclkp2_fan4_60um"]["sinks"]) and max(transient.values()) < 0.1
     assert (tmp_path / "nets" / "schematic" / "dlclkp2_fan4_60um.spice").is_file()
     assert first["benches"] == second["benches"] == ["dlclkp2_fan4_60um"]
     assert (tmp_path / "benches" / "playback.sp").is_file() and (tmp_path / "benches" / "elmore.sp").is_file()

@@ -22,6 +22,7 @@ def reduced_entry(order=5, error=0.02, passive=True, misses=()):
     return {"order": order, "points": [0.0], "blocks": [2], "deflations": [], "passive": passive,
             "passivity": {"hermitian_smallest": 1e-10, "failures": [] if passive else ["symmetry: G or E is 0.2 from symmetric"]},
             "step_error_pct": {"s1_CLK": error}, "worst_sink": "s1_CLK", "misses": list(misses),
+            "pole_error_pct": {"s1_CLK": 2e-9 * order},
             "near_step_error_pct": {"s1_CLK": 0.5}, "near_worst_sink": "s1_CLK"}
 
 
@@ -85,7 +86,8 @@ def results(nets, reduction=None):
         reduction = {name: {"chosen": reduced_entry(), "stress": reduced_entry(order=13)} for name in nets}
     return played({"corners": {"tt_025C_1v80": nets}, "ngspice": "45", "limits": BARS, "benches": [],
                    "reduction": {"tt_025C_1v80": reduction},
-                   "validation": {"tt_025C_1v80": {name: {"rise_time": 3e-12} for name in reduction}}})
+                   "validation": {"tt_025C_1v80": {name: {"rise_time": 3e-12, "transient_error_pct": {"s1_CLK": 4e-3}}
+                                                   for name in reduction}}})
 
 
 def git(folder, *words):
@@ -215,9 +217,11 @@ def test_release2_names_training_and_validation_points_and_lists_misses():
     assert "extra capacitance of 0 fF, 20 fF" in written
     assert "Validation point, which the choice never saw" in written
     assert "with an extra\n10 fF at every sink" in written
-    assert "| net_a | chosen | 5 | 0/s x2 | 0 | 3 | 1.3 (s1_CLK) | 0.5 (s1_CLK) | passive (1e-10) |" in written
-    assert ("| net_a | stress | 13 | 0/s x2 | 0 | 3 | 0.02 (s1_CLK) | 0.5 (s1_CLK) "
+    assert ("| net_a | chosen | 5 | 0/s x2 | 0 | 3 | 1.3 (s1_CLK) | 1e-08 (s1_CLK) | 0.004 (s1_CLK) | 0.5 (s1_CLK) "
+            "| passive (1e-10) |") in written
+    assert ("| net_a | stress | 13 | 0/s x2 | 0 | 3 | 0.02 (s1_CLK) | 2.6e-08 (s1_CLK) | 0.004 (s1_CLK) | 0.5 (s1_CLK) "
             "| fails: symmetry: G or E is 0.2 from symmetric |") in written
+    assert "the model against the full net's own poles and residues is the model's error alone" in " ".join(written.split())
     assert "Missed, listed in signoff/pending: net_a q5: linear step error 1.3% at s1_CLK (bound 1%)." in written
 
 
@@ -254,7 +258,9 @@ def release2(errors=None, listed=()):
     for corner in CORNERS:
         made["corners"][corner] = {name: two_sink_entry(sinks) for name, sinks in SINKS.items()}
         made["reduction"][corner] = {name: {"chosen": reduced_entry(), "stress": reduced_entry(order=13)} for name in SINKS}
-        made["validation"][corner] = {name: {"rise_time": 30e-12 if name == "net_a" else 70e-12} for name in SINKS}
+        made["validation"][corner] = {name: {"rise_time": 30e-12 if name == "net_a" else 70e-12,
+                                             "transient_error_pct": {sink: 1e-3 * number for number, sink in enumerate(sinks, 1)}}
+                                      for name, sinks in SINKS.items()}
     return played(made, errors, listed)
 
 
