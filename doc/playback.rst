@@ -45,7 +45,7 @@ report.
 
 One playback deck serves every corner and names the same subcircuits at each, so a net's models are
 the chosen model of every corner and the stress model of six blocks at s0 = 0, all built at every
-corner. A model whose order an earlier one already has at that corner is not written, and the run
+corner, with the multipoint model of a net that the case table marks. A model whose order an earlier one already has at that corner is not written, and the run
 says so. A net whose set of orders differs between corners stops the run, since the deck could not
 name its subcircuits at every corner. The chosen model is first, so it keeps the name. On
 sdlclkp4_fan2_1200um the chosen models of tt and ss are both of order 5 at different points, so each

@@ -93,6 +93,14 @@ Every net also gets a stress model of 6 blocks at s0 = 0, which the passivity be
 chosen one. Without orthogonalisation the reduced E fails the definite test at this order on every net
 of the case table at every corner (see Faults below).
 
+No net of the CI sample chooses a multipoint model, so the case table marks dlclkp2_fan2_1500um
+``multipoint = true``. ``nodred choose`` then records for it, in ``[[multipoint]]`` rows of
+``orders.toml``, the candidate of least q among those with two expansion points, chosen on the same
+training set and target. It is q = 9 at every corner, two blocks at 0 and two at 1/τ, and it is built,
+checked for passivity and played back beside the chosen and stress models, so that signoff's
+passivity bench and playback judge a multipoint model on every run. A run stops before any
+simulation when a marked net lacks its rows.
+
 Validation
 ----------
 

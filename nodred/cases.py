@@ -35,6 +35,7 @@ class Case:
     about: str = ""
     loop: dict | None = dataclasses.field(default=None, hash=False)
     pi_swap_shift: dict | None = dataclasses.field(default=None, hash=False, compare=False)
+    multipoint: bool = False
 
     @property
     def ports(self):
@@ -74,6 +75,8 @@ def _case(entry, where, least=2):
         raise CaseError(f"{where}: segment_um must be positive and trunk_width_um at least 0.14")
     if case.loop is not None:
         _loop(case, where)
+    if not isinstance(case.multipoint, bool):
+        raise CaseError(f"{where}: multipoint is true or false")
     if case.pi_swap_shift is not None and not isinstance(case.pi_swap_shift, dict):
         raise CaseError(f"{where}: pi_swap_shift is a table of the measured shift and its run")
     return case

@@ -101,12 +101,15 @@ def training_error(reduced, loads, thresholds, full):
     return worst, where
 
 
-def choose(playback, loads, thresholds):
-    """The candidate of least order within TARGET_PCT on the training set, then fewest points and blocks."""
+def choose(playback, loads, thresholds, points=None):
+    """The candidate of least order within TARGET_PCT on the training set, then fewest points and blocks; with
+    points given, among the candidates of that many expansion points only."""
     full = reference(playback, loads, thresholds)
     slowest = max(modes.modes(terminate(playback, loads)).poles)
     tried = []
     for expansions in candidates(-1.0 / slowest):
+        if points is not None and len(expansions) != points:
+            continue
         reduction = prima(playback, expansions)
         try:
             error, where = training_error(reduction.model, loads, thresholds, full)
@@ -123,12 +126,17 @@ def choose(playback, loads, thresholds):
 
 # the recorded choices
 
-def text(rows):
+def text(rows, multipoint=()):
     lines = ["# Orders and expansion points of the reduced models, per net and corner.",
              "# Written by nodred choose from the training set of nodred/choose.py; the flow reads it and never",
              "# writes it. Points are in 1/s, and error_pct is the worst training error of delay or slew.", ""]
-    for row in rows:
-        lines += ["[[model]]",
+    if multipoint:
+        rows = [*rows, *multipoint]
+    for number, row in enumerate(rows):
+        if multipoint and number == len(rows) - len(multipoint):
+            lines += ["# A second model of the nets that the case table marks multipoint: the least order with two",
+                      "# expansion points, played back and checked for passivity beside the chosen model.", ""]
+        lines += ["[[multipoint]]" if number >= len(rows) - len(multipoint) else "[[model]]",
                   f'net = "{row["net"]}"',
                   f'corner = "{row["corner"]}"',
                   f'points = [{", ".join(repr(float(point)) for point in row["points"])}]',
@@ -145,15 +153,15 @@ def row(net, corner, choice):
             "error_pct": choice.error_pct, "where": choice.where}
 
 
-def recorded(path=ORDERS):
-    """{(net, corner): row} of the recorded choices."""
+def recorded(path=ORDERS, table="model"):
+    """{(net, corner): row} of the recorded choices, or of the multipoint models with table="multipoint"."""
     path = Path(path)
     try:
-        rows = tomllib.loads(path.read_text()).get("model", [])
+        rows = tomllib.loads(path.read_text()).get(table, [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise OrderError(f"{path}: {error}") from None
     if not (isinstance(rows, list) and all(isinstance(entry, dict) for entry in rows)):
-        raise OrderError(f"{path}: model must be a list of [[model]] tables")
+        raise OrderError(f"{path}: {table} must be a list of [[{table}]] tables")
     found = {}
     for index, entry in enumerate(rows, 1):
         points, blocks = entry.get("points"), entry.get("blocks")
@@ -162,11 +170,11 @@ def recorded(path=ORDERS):
                 and type(entry.get("order")) is int and entry["order"] > 0
                 and all(type(point) in (int, float) and math.isfinite(point) and point >= 0 for point in points)
                 and all(type(count) is int and count >= 1 for count in blocks)):
-            raise OrderError(f"{path}: [[model]] {index} needs net, corner, a positive order, and equal lists of "
+            raise OrderError(f"{path}: [[{table}]] {index} needs net, corner, a positive order, and equal lists of "
                              f"points (finite, not negative) and blocks (one or more)")
         key = entry["net"], entry["corner"]
         if key in found:
-            raise OrderError(f"{path}: [[model]] {index} repeats {key[0]} at {key[1]}")
+            raise OrderError(f"{path}: [[{table}]] {index} repeats {key[0]} at {key[1]}")
         found[key] = entry
     return found
 
@@ -186,7 +194,7 @@ def models(net, corner, path=ORDERS):
     """(role, expansions) of every model of a net that is played back, and the chosen model's recorded order.
 
     The chosen models of the other corners are built at this corner too, because one playback deck serves
-    every corner and names the same subcircuits at each.
+    every corner and names the same subcircuits at each. A net with a multipoint row has that model as well.
     """
     table = recorded(path)
     if (net, corner) not in table:
@@ -196,6 +204,9 @@ def models(net, corner, path=ORDERS):
     for (name, other), entry in table.items():
         if name == net and other != corner and expansions(entry) not in [item for _, item in roles]:
             roles.append((f"chosen at {other}", expansions(entry)))
+    multipoint = recorded(path, "multipoint").get((net, corner))
+    if multipoint is not None and expansions(multipoint) not in [item for _, item in roles]:
+        roles.append(("multipoint", expansions(multipoint)))
     if STRESS not in [item for _, item in roles]:
         roles.append(("stress", STRESS))
     return roles, order

@@ -90,18 +90,28 @@ def choose(args):
     corners = corner_table.load()
     paths = flow.write_nets(chosen, corners)
     rows = dict(orders.recorded()) if orders.ORDERS.is_file() else {}
+    multipoint = dict(orders.recorded(table="multipoint")) if orders.ORDERS.is_file() else {}
     for corner in corners:
         for case in chosen:
             net, loads = flow.read_net(paths[corner.name, case.name], case.name)
-            choice = orders.choose(playback_form(net), loads, orders.thresholds(corner.name))
-            rows[case.name, corner.name] = orders.row(case.name, corner.name, choice)
-            points = ", ".join(f"{expansion.point:.4g}/s x{expansion.blocks}" for expansion in choice.expansions)
-            print(f"{corner.name} {case.name}: q = {choice.order} at {points}, "
-                  f"training error {choice.error_pct:.3g}% ({choice.where})")
+            found = {"chosen": orders.choose(playback_form(net), loads, orders.thresholds(corner.name))}
+            rows[case.name, corner.name] = orders.row(case.name, corner.name, found["chosen"])
+            multipoint.pop((case.name, corner.name), None)
+            if case.multipoint:
+                found["multipoint"] = orders.choose(playback_form(net), loads, orders.thresholds(corner.name), points=2)
+                multipoint[case.name, corner.name] = orders.row(case.name, corner.name, found["multipoint"])
+            for role, choice in found.items():
+                points = ", ".join(f"{expansion.point:.4g}/s x{expansion.blocks}" for expansion in choice.expansions)
+                print(f"{corner.name} {case.name}: {role} q = {choice.order} at {points}, "
+                      f"training error {choice.error_pct:.3g}% ({choice.where})")
     order = {case.name: index for index, case in enumerate(case_table.nets())}
     corner_order = {corner.name: index for index, corner in enumerate(corners)}
-    keys = sorted(rows, key=lambda key: (order.get(key[0], len(order)), key[0], corner_order.get(key[1], 0)))
-    orders.ORDERS.write_text(orders.text([rows[key] for key in keys]))
+
+    def ranked(table):
+        keys = sorted(table, key=lambda key: (order.get(key[0], len(order)), key[0], corner_order.get(key[1], 0)))
+        return [table[key] for key in keys]
+
+    orders.ORDERS.write_text(orders.text(ranked(rows), ranked(multipoint)))
     print(f"orders: {orders.ORDERS.relative_to(ROOT)}")
 
 

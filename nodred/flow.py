@@ -315,12 +315,13 @@ def signoff_nets(chosen, table=case_table.TABLE, config=playback.CONFIG):
 
 
 def check_inputs(chosen, corners, config=playback.CONFIG):
-    """Refuse, before anything is simulated, nets without recorded orders or with kit cells that the signoff
-    configuration's view lacks."""
-    recorded = choose.recorded(choose.ORDERS)
-    if missing := [f"{case.name} at {corner.name}" for case in chosen for corner in corners
-                   if (case.name, corner.name) not in recorded]:
-        raise FlowError(f"{choose.ORDERS}: no recorded order for {', '.join(missing)}; run nodred choose first")
+    """Refuse, before anything is simulated, nets without recorded orders (and multipoint models where the case
+    table asks for one) or with kit cells that the signoff configuration's view lacks."""
+    for table, wanted in (("model", chosen), ("multipoint", [case for case in chosen if case.multipoint])):
+        recorded = choose.recorded(choose.ORDERS, table)
+        if missing := [f"{case.name} at {corner.name}" for case in wanted for corner in corners
+                       if (case.name, corner.name) not in recorded]:
+            raise FlowError(f"{choose.ORDERS}: no [[{table}]] row for {', '.join(missing)}; run nodred choose first")
     try:
         kit = set(playback.cell_view(config))
     except playback.PlaybackError as error:

@@ -109,6 +109,12 @@ def test_unknown_case_key_fails(tmp_path):
     refused(path, re.escape("case 1: unknown keys ['fanout']"))
 
 
+@pytest.mark.parametrize("value", ['"yes"', "1"])
+def test_a_multipoint_mark_other_than_true_or_false_fails(tmp_path, value):
+    assert cases.load(variant(tmp_path, 'driver_pin = "GCLK"', 'driver_pin = "GCLK"\nmultipoint = true'))["two_sinks"].multipoint
+    refused(variant(tmp_path, 'driver_pin = "GCLK"', f'driver_pin = "GCLK"\nmultipoint = {value}'), "multipoint is true or false")
+
+
 def test_unknown_sink_key_fails(tmp_path):
     path = variant(tmp_path, "row = 1, tap_um = 40.0}", "row = 1, tap_um = 40.0, layer = 1}")
     refused(path, "case 1: .*layer")

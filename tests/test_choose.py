@@ -248,10 +248,20 @@ def test_the_committed_orders_parse():
         assert all(point >= 0 and blocks >= 1 for point, blocks in zip(entry["points"], entry["blocks"]))
 
 
+def test_a_garbled_multipoint_row_fails_naming_its_table(tmp_path):
+    path = tmp_path / "orders.toml"
+    path.write_text(ROW + ROW.replace("[[model]]", "[[multipoint]]").replace("blocks = [2]", "blocks = [0]"))
+    assert choose.recorded(path)[("tree", TT)]["order"] == 6
+    with pytest.raises(OrderError, match=r"\[\[multipoint\]\] 1 needs"):
+        choose.recorded(path, "multipoint")
+    with pytest.raises(OrderError, match=r"\[\[multipoint\]\] 1 needs"):
+        choose.models("tree", TT, path)
+
+
 def test_the_committed_orders_are_the_generator_text():
     text = choose.ORDERS.read_text()
     assert "Written by nodred choose" in text.splitlines()[1]
-    assert choose.text(list(choose.recorded().values())) == text
+    assert choose.text(list(choose.recorded().values()), list(choose.recorded(table="multipoint").values())) == text
 
 
 @pytest.mark.parametrize("text, message", [
@@ -314,6 +324,28 @@ def test_the_committed_order_is_what_choose_gives_now(sample_nets, name, corner)
     assert [expansion.blocks for expansion in choice.expansions] == entry["blocks"]
     assert [expansion.point for expansion in choice.expansions] == pytest.approx(entry["points"], rel=1e-9)
     assert choice.error_pct <= choose.TARGET_PCT
+
+
+MARKED = [case.name for case in cases.nets() if case.multipoint]
+
+
+def test_the_sample_holds_a_net_marked_multipoint_with_a_row_at_every_corner():
+    assert MARKED and set(MARKED) <= set(SAMPLE)
+    assert set(choose.recorded(table="multipoint")) == {(name, corner) for name in MARKED for corner in CORNERS}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", MARKED)
+def test_the_committed_multipoint_model_is_what_choose_gives_now(sample_nets, name, corner):
+    net, loads = flow.read_net(sample_nets[corner, name], name)
+    choice = choose.choose(reduce.playback_form(net), loads, choose.thresholds(corner), points=2)
+    entry = choose.recorded(table="multipoint")[name, corner]
+    assert len(choice.expansions) == 2 and choice.order == entry["order"]
+    assert [expansion.blocks for expansion in choice.expansions] == entry["blocks"]
+    assert [expansion.point for expansion in choice.expansions] == pytest.approx(entry["points"], rel=1e-9)
+    assert choice.error_pct <= choose.TARGET_PCT
+    roles, _ = choose.models(name, corner)
+    assert ("multipoint", choose.expansions(entry)) in roles
 
 
 # unseen validation point

@@ -539,8 +539,19 @@ def test_a_net_without_recorded_orders_fails_before_anything_runs(tmp_path, monk
                              choose.ORDERS.read_text()))
     monkeypatch.setattr(choose, "ORDERS", orders)
     nothing_simulated(monkeypatch)
-    with pytest.raises(flow.FlowError, match="no recorded order for dlclkp2_fan4_60um at ss_100C_1v60; run nodred choose"):
+    with pytest.raises(flow.FlowError, match="no \\[\\[model\\]\\] row for dlclkp2_fan4_60um at ss_100C_1v60; run nodred choose"):
         flow.run([cases.load()["dlclkp2_fan4_60um"]], 1, tmp_path / "build")
+
+
+def test_a_net_marked_multipoint_without_its_rows_fails_before_anything_runs(tmp_path, monkeypatch):
+    orders = tmp_path / "orders.toml"
+    orders.write_text(re.sub(r'(?ms)^\[\[multipoint\]\]\nnet = "dlclkp2_fan2_1500um"\ncorner = "ff_n40C_1v95"\n.*?(\n\n|\Z)', "",
+                             choose.ORDERS.read_text()))
+    assert len(choose.recorded(orders, "multipoint")) == 2
+    monkeypatch.setattr(choose, "ORDERS", orders)
+    nothing_simulated(monkeypatch)
+    with pytest.raises(flow.FlowError, match="no \\[\\[multipoint\\]\\] row for dlclkp2_fan2_1500um at ff_n40C_1v95"):
+        flow.run([cases.load()["dlclkp2_fan2_1500um"]], 1, tmp_path / "build")
 
 
 def test_a_kit_cell_outside_the_configuration_s_view_fails_before_anything_runs(tmp_path, monkeypatch):

@@ -20,7 +20,7 @@ Every reduced model is written as a SPICE subcircuit in modal form, checked agai
 | models | `nodred run` | `build/models/CORNER/NET.json` for every net whose figures meet the limits |
 | choose orders | `nodred choose` | `orders.toml`, committed: each net's PRIMA order and expansion points per corner, chosen on the training set |
 | validate | `nodred run` | `build/validation/CORNER/`, one ngspice session per corner with every net at its validation point, a ramp and sink load that the choice of orders never saw |
-| reduce | `nodred run` | `build/reduced/CORNER/NET_qN.json`, the chosen model of every corner and the stress PRIMA model of each net, with their passivity and their sink delays against the validation run |
+| reduce | `nodred run` | `build/reduced/CORNER/NET_qN.json`, the chosen model of every corner and the stress PRIMA model of each net, and the two-point model of a net that the case table marks multipoint, with their passivity and their sink delays against the validation run |
 | subcircuits | `nodred run` | `build/reduced/CORNER/NET_qN.sp`, each checked against its model in one ngspice AC run per corner (`build/subckt/CORNER/`) |
 | playback | `nodred run` | `build/playback/CORNER/shardN/`, one ngspice session per corner and shard of nets with the kit cells from `signoff extract` (`build/extracted/`), and `build/benches/playback.sp`, the deck that signoff simulates |
 | delivered models | `nodred run` | `build/models/CORNER/NET_qN.sp` and `.json` for every reduced model without a miss |
