@@ -185,6 +185,15 @@ within 1% of a training ramp or of a net's validation ramp, or whose load lies w
 a training load, the validation load or an axis value, and a set with no slew in the last interval
 of each driver's index or no load in the last interval of the load axis.
 
+Every point of every net is also held against the kit Liberty of its corner. The slew at the gating
+cell's clock pin is compared with that pin's max_transition, the net's total capacitance with the
+point's extra load at every sink with the driver pin's max_capacitance, and the worst sink slew of
+the full net's playback with that sink's clock pin max_transition. A point outside a limit stays a
+valid playback, because the transistors need no table, and the report and the run list it. The
+``last`` point at ss lies outside at every net, since its 2.98 ns slew is past the gating cells'
+1.5 ns clock max_transition there. The STA comparisons read Liberty tables, so they keep their
+points inside the written Liberty's limits or list them.
+
 Runs
 ----
 

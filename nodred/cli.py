@@ -49,6 +49,10 @@ def run(args):
             print(f"{corner} {model}: playback delay error up to {record['worst_delay_error_of_bound']['value']:.3g} "
                   f"of its bound, slew {record['worst_slew_error_of_bound']['value']:.3g}, {state}")
         print(f"{corner}: {entry['transients']} playback transients in {len(entry['sessions'])} ngspice sessions")
+        outside = [f"{net} point {row['point']}" for net, rows in entry["limits"].items() for row in rows
+                   if not row["inside"]]
+        if outside:
+            print(f"{corner}: outside the kit Liberty's limits: {', '.join(outside)}")
 
     # only the run of every net rewrites the committed reports, and both name the tree as it was before
     made_at = report.commit()

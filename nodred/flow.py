@@ -414,6 +414,10 @@ def run(chosen, jobs, out=BUILD, points=playback.CI_POINTS, table=case_table.TAB
     if cells is None:
         cells = playback.extract_cells(playback.cell_view(config), out / "extracted", config)
     results["playback"] = play(plans, corners, results, paths, listed, points, cells, jobs, out)
+    for corner in corners:
+        entry = results["playback"][corner.name]
+        entry["limits"] = {case.name: playback.point_limits(case, corner.name, results["corners"][corner.name][case.name],
+                                                            entry["full"], points[corner.name]) for case in chosen}
     deliver(results, out)
     results["benches"] = [case.name for case in benched]
     (out / "results.json").write_text(json.dumps(results, indent=1) + "\n")

@@ -26,6 +26,7 @@ _TIME_UNITS = {"ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
 _CAP_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9, "uf": 1e-6}
 _DIRECTIONS = ("input", "output", "inout", "internal")
 _PIN_CAPS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")
+_PIN_TIMES = ("max_transition",)
 
 
 class LibertyError(ValueError):
@@ -51,6 +52,9 @@ class Pin:
     rise_capacitance: float | None = None
     fall_capacitance: float | None = None
     max_capacitance: float | None = None
+
+    # seconds
+    max_transition: float | None = None
 
 
 @dataclass(frozen=True)
@@ -424,7 +428,7 @@ class _Library:
             if not pin_group.args:
                 raise LibertyError(self.path, pin_group.line, "pin group has no name")
             props = dict(inherited)
-            props.update(self._pin_attrs(pin_group, capacitance_unit, group.args[0]))
+            props.update(self._pin_attrs(pin_group, capacitance_unit, time_unit, group.args[0]))
             if "direction" not in props:
                 raise LibertyError(
                     self.path, pin_group.line,
@@ -444,7 +448,7 @@ class _Library:
             if sub.name == "pin":
                 add(sub, {})
             elif sub.name in ("bus", "bundle"):
-                inherited = self._pin_attrs(sub, capacitance_unit, group.args[0])
+                inherited = self._pin_attrs(sub, capacitance_unit, time_unit, group.args[0])
                 for member in sub.groups:
                     if member.name == "pin":
                         add(member, inherited)
@@ -453,12 +457,12 @@ class _Library:
             time_unit=time_unit, capacitance_unit=capacitance_unit,
         )
 
-    def _pin_attrs(self, pin_group: _Group, unit: float, cell: str) -> dict:
+    def _pin_attrs(self, pin_group: _Group, unit: float, time_unit: float, cell: str) -> dict:
         props: dict = {}
         seen: dict[str, int] = {}
         what = f"cell {cell!r} {pin_group.name} {', '.join(pin_group.args)!r}"
         for attr in pin_group.attrs:
-            if attr.name not in ("direction", "clock") + _PIN_CAPS:
+            if attr.name not in ("direction", "clock") + _PIN_CAPS + _PIN_TIMES:
                 continue
             if attr.name in seen:
                 raise LibertyError(
@@ -481,9 +485,9 @@ class _Library:
                 value = float(attr.value)
                 if value < 0:
                     raise LibertyError(self.path, attr.line, f"{what}: {attr.name} {attr.value} is negative")
-                props[attr.name] = value * unit
+                props[attr.name] = value * (time_unit if attr.name in _PIN_TIMES else unit)
         for entry in pin_group.complexes:
-            if entry.name in ("direction", "clock") + _PIN_CAPS:
+            if entry.name in ("direction", "clock") + _PIN_CAPS + _PIN_TIMES:
                 raise LibertyError(
                     self.path, entry.line, f"{what}: {entry.name} must be written '{entry.name} : value ;'"
                 )

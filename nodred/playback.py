@@ -164,6 +164,42 @@ def slew_grids(cells, corner):
     return {cell: liberty.transition_index(liberty.kit_library(corner), cell, "CLK") for cell in cells}
 
 
+def point_limits(case, corner, figures, full, points):
+    """Each point of one net at one corner against the kit Liberty's limits: the slew at the gating cell's clock
+    pin against its max_transition, the driver's load against its max_capacitance, and every sink's measured
+    slew against its clock pin's max_transition."""
+    library = liberty.kit_library(corner)
+    cells = liberty.read_cells(library, sorted({case.driver, *(sink.cell for sink in case.sinks)}))
+    driver = cells[case.driver]
+
+    def limit(cell, pin, name):
+        value = getattr(cells[cell].pins[pin], name)
+        if value is None or not value > 0:
+            raise PlaybackError(f"{library}: {cell} pin {pin} has no positive {name}, so the points of {case.name} "
+                                f"cannot be checked against it")
+        return value
+
+    clock_limit = limit(case.driver, liberty.clock_pin(driver), "max_transition")
+    load_limit = limit(case.driver, case.driver_pin, "max_capacitance")
+    rows = []
+    for index, (slew, load) in enumerate(points, 1):
+        sinks = []
+        for port, sink in zip(case.sink_ports, case.sinks):
+            measured = full.get(f"{case.name}/{port}/p{index}")
+            if measured is None:
+                raise PlaybackError(f"corner {corner}, net {case.name}: no full-net figures at {port}, point {index}")
+            worst = max(EDGES, key=lambda edge: measured[f"slew_{edge}"])
+            sinks.append((measured[f"slew_{worst}"] / limit(sink.cell, sink.pin, "max_transition"), port, worst,
+                          measured[f"slew_{worst}"]))
+        ratio, port, edge, value = max(sinks)
+        total = figures["total_capacitance"] + len(case.sinks) * load
+        rows.append({"point": index, "clock_slew": slew, "clock_limit": clock_limit, "load": total,
+                     "load_limit": load_limit, "sink_slew": value, "sink_limit": value / ratio, "sink": port,
+                     "edge": edge, "inside": slew <= clock_limit and total <= load_limit and ratio <= 1})
+    return rows
+
+
+# the transistor view
 # the transistor view
 
 def cell_view(config=CONFIG):

@@ -365,6 +365,39 @@ def _ac_worst(results, corner, models):
     return f"{record['worst_error']:.3g} ({model}, {record['output']}, {record['frequency']:.4g} Hz)"
 
 
+def limits_text(played, corners):
+    """The playback points held against the kit Liberty's limits, with each net and point outside them."""
+    rows, outside = 0, []
+    for corner in corners:
+        if "limits" not in played[corner]:
+            raise ReportError(f"corner {corner}: the playback carries no points against the Liberty limits")
+        for net, points in played[corner]["limits"].items():
+            for row in points:
+                rows += 1
+                if not row["inside"]:
+                    outside.append((corner, net, row))
+    lines = ["### Points against the Liberty limits", "", *_paragraph(
+        "Each point of each net is held against the kit Liberty of its corner: the slew at the gating cell's clock",
+        "pin against that pin's max_transition, the net's total capacitance with the point's extra load at every",
+        "sink against the driver pin's max_capacitance, and the worst sink slew of the full net's playback against",
+        "that sink's clock pin max_transition. A point outside a limit is still a valid playback, but a timing",
+        "comparison there would read a Liberty table past its limits, so the STA comparisons must keep their",
+        f"points inside or list them. {rows - len(outside)} of {rows} net and point pairs lie inside every limit.")]
+    if outside:
+        lines += ["| Corner | Net | Point | Clock slew of max_transition (ps) | Load of max_capacitance (fF) "
+                  "| Worst sink slew of max_transition (ps) |", "|---|---|---|---|---|---|"]
+        for corner, net, row in outside:
+            def cell(value, limit, scale):
+                mark = " over" if value > limit else ""
+                return f"{value * scale:.4g} of {limit * scale:.4g}{mark}"
+
+            lines.append(f"| {corner} | {net} | {row['point']} | {cell(row['clock_slew'], row['clock_limit'], 1e12)} "
+                         f"| {cell(row['load'], row['load_limit'], 1e15)} "
+                         f"| {cell(row['sink_slew'], row['sink_limit'], 1e12)} ({row['sink']} {row['edge']}) |")
+        lines.append("")
+    return lines
+
+
 def playback_text(results, training, bound, slew_grid=None, thresholds=None, table=case_table.TABLE):
     found = played_models(results)
     played = results["playback"]
@@ -427,6 +460,8 @@ def playback_text(results, training, bound, slew_grid=None, thresholds=None, tab
     if skipped:
         lines += _paragraph("Models not built, because the chosen model of the corner has their order and a "
                             "subcircuit is named by its order:", "; ".join(skipped) + ".")
+
+    lines += limits_text(played, corners)
 
     # worst errors per corner
     for corner, models in found.items():

@@ -185,6 +185,7 @@ def test_units_are_scaled_to_si():
     assert a.pins["D"].clock is False
     assert a.pins["Q"].max_capacitance == si(120e-15)
     assert a.pins["Q"].capacitance is None
+    assert a.pins["EN"].max_transition == si(1.5e-9) and a.pins["Q"].max_transition is None
     assert liberty.clock_pin(a) == "EN"
     assert liberty.clock_pin(b) == "CK"
     assert set(b.pins) == {"CK", "Q", "QN"}
@@ -305,6 +306,8 @@ GARBLED = CASES / "cells_garbled.lib"
     "name, message",
     [
         ("cap_not_a_number", r"capacitance '0\.00x2' is not a number"),
+        ("transition_not_a_number", r"max_transition '1\.5ns' is not a number"),
+        ("transition_negative", r"max_transition -1\.5 is negative"),
         ("clock_not_boolean", r"clock 'maybe' is not true or false"),
         ("bad_direction", r"direction 'sideways'"),
         ("no_semicolon", r"attribute 'direction' is not ended by ';'"),

@@ -1646,3 +1646,70 @@ def test_a_changed_order_leaves_the_configuration_behind(build, tmp_path):
     listed = {entry["name"] for entry in config["cell"] if entry["netlist"].startswith("build/reduced/")}
     reduction, _ = build(cases.sample(), orders)
     assert "dlclkp2_fan2_20um_q6" in listed - built_names(reduction)
+
+
+# points against the kit Liberty's limits
+
+LIMITED = cases.load()["dlclkp2_fan2_1500um"]
+
+
+def kit_limits(corner=TT):
+    cells = liberty.read_cells(liberty.kit_library(corner), [LIMITED.driver, *(sink.cell for sink in LIMITED.sinks)])
+    sinks = [cells[sink.cell].pins[sink.pin].max_transition for sink in LIMITED.sinks]
+    return cells[LIMITED.driver].pins["CLK"].max_transition, cells[LIMITED.driver].pins["GCLK"].max_capacitance, sinks
+
+
+def limited_full(slews, point=1):
+    return {f"{LIMITED.name}/{port}/p{point}": {"slew_rise": rise, "slew_fall": fall}
+            for port, (rise, fall) in zip(LIMITED.sink_ports, slews)}
+
+
+def test_the_kit_limits_of_the_sample_s_cells_are_read():
+    clock, load, sinks = kit_limits()
+    assert clock == pytest.approx(1.5e-9, rel=1e-9) and load == pytest.approx(295.725e-15, rel=1e-9)
+    assert all(limit == pytest.approx(1.5e-9, rel=1e-9) for limit in sinks)
+
+
+@pytest.mark.parametrize("which", ["clock", "load", "sink"])
+@pytest.mark.parametrize("factor, inside", [(1.0, True), (1 + 1e-9, False)])
+def test_a_point_just_past_each_limit_lies_outside_and_one_at_it_inside(which, factor, inside):
+    clock, load, sinks = kit_limits()
+    extra = 10e-15
+    slew = clock * factor if which == "clock" else 0.5 * clock
+    total = (load * factor if which == "load" else 0.5 * load) - len(LIMITED.sinks) * extra
+    slews = [(0.3 * sinks[0], 0.4 * sinks[0]), (0.2 * sinks[1], sinks[1] * factor if which == "sink" else 0.1 * sinks[1])]
+    row, = playback.point_limits(LIMITED, TT, {"total_capacitance": total}, limited_full(slews), [(slew, extra)])
+    assert row["inside"] is inside
+    assert row["load"] == pytest.approx(total + 2 * extra, rel=1e-12) and row["load_limit"] == load
+    assert row["clock_slew"] == slew and row["clock_limit"] == clock
+
+
+@pytest.mark.parametrize("slews, sink, edge", [
+    ([(0.9e-9, 0.7e-9), (1.2e-9, 1.1e-9)], "s2_CLK", "rise"),
+    ([(1.1e-9, 1.2e-9), (0.7e-9, 0.9e-9)], "s1_CLK", "fall"),
+])
+def test_the_worst_sink_slew_is_named_in_either_order(slews, sink, edge):
+    _, _, limits = kit_limits()
+    row, = playback.point_limits(LIMITED, TT, {"total_capacitance": 100e-15}, limited_full(slews), [(100e-12, 4e-15)])
+    assert (row["sink"], row["edge"]) == (sink, edge)
+    assert row["sink_slew"] == 1.2e-9 and row["sink_limit"] == pytest.approx(limits[0], rel=1e-12)
+    assert row["inside"]
+
+
+def test_a_point_without_its_full_net_figures_fails():
+    with pytest.raises(PlaybackError, match=f"corner {TT}, net {LIMITED.name}: no full-net figures at s1_CLK, point 2"):
+        playback.point_limits(LIMITED, TT, {"total_capacitance": 100e-15}, limited_full([(1e-10, 1e-10)] * 2),
+                              [(100e-12, 4e-15), (200e-12, 4e-15)])
+
+
+def test_a_library_without_a_limit_fails(tmp_path, monkeypatch):
+    text = liberty.kit_library(TT).read_text(errors="replace")
+    start = text.index('cell ("sky130_fd_sc_hd__dlclkp_2")')
+    gclk = text.index('pin ("GCLK")', start)
+    end = text.index("max_capacitance", gclk)
+    garbled = tmp_path / "kit.lib"
+    garbled.write_text(text[:end] + "max_capacitance_gone" + text[end + len("max_capacitance"):])
+    monkeypatch.setattr(liberty, "kit_library", lambda corner: garbled)
+    with pytest.raises(PlaybackError, match="pin GCLK has no positive max_capacitance"):
+        playback.point_limits(LIMITED, TT, {"total_capacitance": 100e-15}, limited_full([(1e-10, 1e-10)] * 2),
+                              [(100e-12, 4e-15)])

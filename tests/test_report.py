@@ -59,6 +59,12 @@ def record(net, rows, listed=False):
     return {"net": net, "listed": listed, "rows": rows} | playback.worst(rows)
 
 
+def limit_row(point, clock_slew=100e-12, load=200e-15, sink_slew=900e-12):
+    return {"point": point, "clock_slew": clock_slew, "clock_limit": 1.5e-9, "load": load, "load_limit": 300e-15,
+            "sink_slew": sink_slew, "sink_limit": 1.5e-9, "sink": "s1_CLK", "edge": "fall",
+            "inside": clock_slew <= 1.5e-9 and load <= 300e-15 and sink_slew <= 1.5e-9}
+
+
 def played(made, errors=None, listed=()):
     """Playback, AC check and delivery of every reduced model, merged as the flow merges them."""
     errors = errors or {}
@@ -75,7 +81,9 @@ def played(made, errors=None, listed=()):
                 figures["delivered"] = not figures["misses"]
         made["playback"][corner] = {"points": POINTS, "transients": 3, "full": {}, "models": models,
                                     "sessions": [{"settle": 2e-9, "deck": "playback.sp", "log": "ngspice.log",
-                                                  "transients": 3}]}
+                                                  "transients": 3}],
+                                    "limits": {name: [limit_row(number) for number in range(1, len(POINTS) + 1)]
+                                               for name in nets}}
         made["subckt"][corner] = {model: {"path": f"{model}.sp", "worst_error": 1e-12 * number, "frequency": 1e9,
                                           "output": "v(s1_CLK)/i(s1_CLK)"} for number, model in enumerate(models, 1)}
     return made
@@ -323,6 +331,18 @@ def test_every_histogram_states_its_print_resolution():
     text = section(release2())
     tables = text.count("| Delay error (ps) |")
     assert tables > 2 and text.count(f"Print resolution: {report.RESOLUTION}.") == tables
+
+
+def test_points_outside_the_liberty_limits_are_listed_with_what_they_pass():
+    made = release2()
+    made["playback"]["ss_100C_1v60"]["limits"]["net_b"][2] = limit_row(3, clock_slew=2.98e-9, load=320e-15)
+    text = section(made)
+    assert "11 of 12 net and point pairs lie inside every limit." in flat(text)
+    assert ("| ss_100C_1v60 | net_b | 3 | 2980 of 1500 over | 320 of 300 over | 900 of 1500 (s1_CLK fall) |"
+            in text)
+    del made["playback"]["tt_025C_1v80"]["limits"]
+    with pytest.raises(report.ReportError, match="corner tt_025C_1v80: the playback carries no points against"):
+        section(made)
 
 
 def test_training_points_are_told_apart_from_the_playback_points():

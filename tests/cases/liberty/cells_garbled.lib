@@ -17,6 +17,20 @@ library ("cells_garbled") {
             capacitance : 0.00x2; /* GARBLE cap_not_a_number */
         }
     }
+    cell ("transition_not_a_number") {
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            max_transition : 1.5ns; /* GARBLE transition_not_a_number */
+        }
+    }
+    cell ("transition_negative") {
+        pin ("CLK") {
+            direction : "input";
+            clock : "true";
+            max_transition : -1.5; /* GARBLE transition_negative */
+        }
+    }
     cell ("clock_not_boolean") {
         pin ("CLK") {
             direction : "input";

@@ -22,6 +22,7 @@ library (small_ff) {
             direction : input ;
             clock : true ;
             capacitance : 2.25 ;
+            max_transition : 150 ;
         }
         pin (Q) {
             direction : output ;
