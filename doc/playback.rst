@@ -107,9 +107,10 @@ with Q at 1.44 V. The falling edge and the second rising edge are measured. Befo
 every sink cell's Q must lie within 1% of the supply from ground, where its data input, tied low,
 puts it.
 
-The settling time of a session is five times the slowest net's time constant, taken as a driver
-resistance (6 kOhm for dlclkp_2, 3 kOhm for sdlclkp_4, at or above the cells' own at tt) times the
-net's total capacitance with the point's largest extra load, plus its largest first moment. At each
+The settling time of each point of a session is five times the slowest net's time constant at that
+point, taken as a driver resistance (6 kOhm for dlclkp_2, 3 kOhm for sdlclkp_4, at or above the
+cells' own at tt) times the net's total capacitance with the point's own extra load at every sink,
+plus its largest first moment. At each
 point the deck measures every sink's level where each measured edge starts and at the stop time,
 and nodred's run fails if one lies more than 1% of the supply from its rail.
 
@@ -125,7 +126,7 @@ Delay is taken from the gating cell's CLK crossing to each sink pin's crossing a
 thresholds, and slew between the slew thresholds, both edges. The thresholds are read from each
 corner's kit Liberty header, and the deck writer refuses corners whose thresholds differ, because
 one deck serves them all, and a slew derate other than 1, which the deck does not apply. The corner
-is known inside the deck by its supply, which sets its settling time, its slews and its listed
+is known inside the deck by its supply, which sets its slews, its settling times and its listed
 models, so the writer refuses corners whose supplies lie within 0.1% of each other. Every sink of a
 point takes the same extra load.
 

@@ -505,19 +505,19 @@ def listed_models(pending):
 
 
 def bench_corners(plans, corners, results, points):
-    """(corner, vdd, settling time, points) for a deck of these nets."""
+    """(corner, vdd, settling times, points) for a deck of these nets, each point settling for the slowest net at
+    its own extra load."""
     found = []
     for corner in corners:
-        load = max(extra for _, extra in points[corner.name])
-        settle = max(playback.settle_time(results["corners"][corner.name][plan.name], load, plan.driver_cell)
-                     for plan in plans)
-        found.append((corner.name, corner.vdd, settle, points[corner.name]))
+        settles = [max(playback.settle_time(results["corners"][corner.name][plan.name], load, plan.driver_cell)
+                       for plan in plans) for _, load in points[corner.name]]
+        found.append((corner.name, corner.vdd, settles, points[corner.name]))
     return found
 
 
 def _playback_job(job):
-    corner, plans, points, listed, cells, files, settle, folder = job
-    return playback.simulate(corner, plans, points, listed, cells, files, settle, folder)
+    corner, plans, points, listed, cells, files, settles, folder = job
+    return playback.simulate(corner, plans, points, listed, cells, files, settles, folder)
 
 
 def play(plans, corners, results, paths, listed, points, cells, jobs, out):
@@ -525,15 +525,15 @@ def play(plans, corners, results, paths, listed, points, cells, jobs, out):
     work = []
     for corner in corners:
         # nets of like settling time share a session, which is as long as its slowest net needs
-        ranked = sorted(plans, key=lambda plan: bench_corners([plan], [corner], results, points)[0][2])
+        ranked = sorted(plans, key=lambda plan: max(bench_corners([plan], [corner], results, points)[0][2]))
         shards = [ranked[start:start + playback.SHARD_NETS] for start in range(0, len(ranked), playback.SHARD_NETS)]
         for number, shard in enumerate(shards, 1):
             files = [paths[corner.name, plan.name] for plan in shard]
             files += [Path(results["reduction"][corner.name][plan.name][role]["subckt"]) for plan in shard
                       for role in results["reduction"][corner.name][plan.name]]
             files = list(dict.fromkeys(files))
-            settle = bench_corners(shard, [corner], results, points)[0][2]
-            work.append((corner, shard, points[corner.name], listed, cells, files, settle,
+            settles = bench_corners(shard, [corner], results, points)[0][2]
+            work.append((corner, shard, points[corner.name], listed, cells, files, settles,
                          out / "playback" / corner.name / f"shard{number}"))
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
         runs = list(pool.map(_playback_job, work))

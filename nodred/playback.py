@@ -323,12 +323,15 @@ def state_node(net, copy, sink):
 
 
 def deck_text(nets, corners, listed, cell_pins, header=""):
-    """The playback deck of some nets at the given corners, each corner as (name, vdd, settle, points).
+    """The playback deck of some nets at the given corners, each corner as (name, vdd, settles, points), with one
+    settling time for each point.
 
-    Every corner has as many points with the same loads, and its own slews.
+    Every corner has as many points with the same loads, and its own slews and settling times.
     """
     if not nets or not corners or not all(points for *_, points in corners):
         raise PlaybackError("a playback deck needs nets, corners and points")
+    if uneven := [name for name, _, settles, points in corners if len(settles) != len(points)]:
+        raise PlaybackError(f"corners {', '.join(uneven)} do not give one settling time for each point")
     for index, (name, vdd, _, points) in enumerate(corners):
         for other, other_vdd, _, other_points in corners[index + 1:]:
             if abs(vdd - other_vdd) <= SUPPLY_RTOL * max(vdd, other_vdd):
@@ -367,9 +370,9 @@ def deck_text(nets, corners, listed, cell_pins, header=""):
         circuit.append({"copies": copies})
 
     models = [model for net in nets for model in net.models]
-    corner_scopes = [{"corner_index": index, "vdd": number(vdd), "settle": number(settle),
+    corner_scopes = [{"corner_index": index, "vdd": number(vdd),
                       "listings": [{"flag": flag(model), "listed": int((model, name) in listed)} for model in models]}
-                     for index, (name, vdd, settle, _) in enumerate(corners, 1)]
+                     for index, (name, vdd, _, _) in enumerate(corners, 1)]
 
     point_scopes = []
     for index, (_, load) in enumerate(corners[0][3], 1):
@@ -398,9 +401,10 @@ def deck_text(nets, corners, listed, cell_pins, header=""):
                            for model, copy in zip(net.models, net.copies[1:])],
             })
         slews = [{"corner_index": position, "slew_ps": f"{points[index - 1][0] * 1e12:g}",
+                  "settle": number(settles[index - 1]),
                   "ramp_rise": number(ramp(points[index - 1][0], values, "rise")),
                   "ramp_fall": number(ramp(points[index - 1][0], values, "fall"))}
-                 for position, (_, _, _, points) in enumerate(corners, 1)]
+                 for position, (_, _, settles, points) in enumerate(corners, 1)]
         point_scopes.append({"point": index, "load_ff": f"{load * 1e15:g}", "slews": slews,
                              "extra_load": number(load), "nets": measured})
 
@@ -597,10 +601,11 @@ def check_printed(found, compared, nets, points, corner, log):
 
 # runs
 
-def simulate(corner, nets, points, listed, cells, files, settle, folder):
-    """One ngspice session of some nets at one corner, every point in turn, checked and compared."""
+def simulate(corner, nets, points, listed, cells, files, settles, folder):
+    """One ngspice session of some nets at one corner, every point in turn with its settling time, checked and
+    compared."""
     cell_pins = {cell: pins(path, cell) for cell, path in cells.items()}
-    text = deck_text(nets, [(corner.name, corner.vdd, settle, points)], listed, cell_pins,
+    text = deck_text(nets, [(corner.name, corner.vdd, settles, points)], listed, cell_pins,
                      header(corner, list(cells.values()), files))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -620,5 +625,5 @@ def simulate(corner, nets, points, listed, cells, files, settle, folder):
     for (point, net, copy, sink, quantity), value in values.items():
         if copy == FULL:
             full.setdefault(f"{net}/{sink or 'driver'}/p{point}", {})[quantity] = value
-    return {"corner": corner.name, "settle": settle, "points": [list(point) for point in points],
+    return {"corner": corner.name, "settle": list(settles), "points": [list(point) for point in points],
             "transients": len(points), "deck": str(deck), "log": str(log), "models": compared, "full": full}

@@ -388,7 +388,8 @@ NET_A = Net("neta", "drvcell", "drv_GCLK", "GCLK",
 NET_B = Net("netb", "drvcell", "drv_GCLK", "GCLK", [Sink("s1_CLK", "ffcell", "CLK")], ["netb_q3"])
 TT_POINTS = [(35e-12, 4e-15), (1000e-12, 30e-15)]
 SS_POINTS = [(50e-12, 4e-15), (2980e-12, 30e-15)]
-SMALL_CORNERS = [(TT, 1.8, 2e-9, TT_POINTS), (SS, 1.6, 3.5e-9, SS_POINTS)]
+TT_SETTLES, SS_SETTLES = [1.5e-9, 2e-9], [2.5e-9, 3.5e-9]
+SMALL_CORNERS = [(TT, 1.8, TT_SETTLES, TT_POINTS), (SS, 1.6, SS_SETTLES, SS_POINTS)]
 UNEVEN = thresholds(rise=(20.0, 80.0), fall=(10.0, 90.0), inputs=(45.0, 55.0))
 
 
@@ -438,13 +439,13 @@ def corner_block(lines, vdd):
     return lines[start + 1:lines.index("end", start)]
 
 
-def test_each_corner_block_sets_its_index_settling_time_and_only_its_own_listed_models(uneven):
+def test_each_corner_block_sets_its_index_and_only_its_own_listed_models(uneven):
     lines = small_deck()
-    assert corner_block(lines, 1.8) == ["let corner_index = 1", "let settle = 2e-09", "let listed__neta_q4 = 0",
+    assert corner_block(lines, 1.8) == ["let corner_index = 1", "let listed__neta_q4 = 0",
                                         "let listed__neta_q9 = 0", "let listed__netb_q3 = 0"]
-    assert corner_block(lines, 1.6) == ["let corner_index = 2", "let settle = 3.5e-09", "let listed__neta_q4 = 0",
+    assert corner_block(lines, 1.6) == ["let corner_index = 2", "let listed__neta_q4 = 0",
                                         "let listed__neta_q9 = 1", "let listed__netb_q3 = 0"]
-    assert corner_block(small_deck(listed=set()), 1.6)[3] == "let listed__neta_q9 = 0"
+    assert corner_block(small_deck(listed=set()), 1.6)[2] == "let listed__neta_q9 = 0"
 
 
 def test_the_deck_takes_each_threshold_from_the_liberty_header(uneven):
@@ -485,15 +486,16 @@ def slew_blocks(lines):
     return found
 
 
-def test_each_corner_sets_its_own_ramps_at_each_point(uneven):
+def test_each_corner_sets_its_own_ramps_and_settling_time_at_each_point(uneven):
     blocks = slew_blocks(small_deck())
     assert sorted(blocks) == [(1, 1), (1, 2), (2, 1), (2, 2)]
-    for index, points in ((1, TT_POINTS), (2, SS_POINTS)):
+    for index, points, settles in ((1, TT_POINTS, TT_SETTLES), (2, SS_POINTS, SS_SETTLES)):
         for point, (slew, _) in enumerate(points, 1):
             block = blocks[point, index]
             assert block[0] == f"* {slew * 1e12:g} ps input slew"
-            ramps = [float(line.rpartition("= ")[2]) for line in block[1:]]
-            assert [line.rpartition(" = ")[0] for line in block[1:]] == [
+            assert block[1] == f"let settle = {settles[point - 1]!r}"
+            ramps = [float(line.rpartition("= ")[2]) for line in block[2:]]
+            assert [line.rpartition(" = ")[0] for line in block[2:]] == [
                 "let ramp_rise", "let ramp_fall", "alterparam ramp_rise", "alterparam ramp_fall"]
             assert ramps == pytest.approx([slew / 0.6, slew / 0.8] * 2, rel=1e-15)
 
@@ -505,7 +507,7 @@ def alterations(lines, name):
 def test_each_point_sets_the_extra_load_that_every_corner_shares(uneven):
     lines = small_deck()
     assert alterations(lines, "extra_load") == [4e-15, 30e-15]
-    assert "* point 2: 30 fF extra at every sink, and the slew of each corner" in lines
+    assert "* point 2: 30 fF extra at every sink, and the slew and settling time of each corner" in lines
 
 
 def test_each_point_has_three_clock_edges_and_runs_two_steps_past_the_stop_time(uneven):
@@ -604,16 +606,16 @@ def test_a_header_goes_right_after_the_title(uneven):
 @pytest.mark.parametrize("other", [1.8, 1.8 * (1 + 0.99 * playback.SUPPLY_RTOL),
                                    1.8 / (1 + 0.99 * playback.SUPPLY_RTOL)])
 def test_corners_whose_supplies_the_deck_cannot_tell_apart_fail(uneven, other):
-    for ordered in ([(TT, 1.8, 2e-9, TT_POINTS), (SS, other, 3.5e-9, SS_POINTS)],
-                    [(SS, other, 3.5e-9, SS_POINTS), (TT, 1.8, 2e-9, TT_POINTS)]):
+    for ordered in ([(TT, 1.8, TT_SETTLES, TT_POINTS), (SS, other, SS_SETTLES, SS_POINTS)],
+                    [(SS, other, SS_SETTLES, SS_POINTS), (TT, 1.8, TT_SETTLES, TT_POINTS)]):
         with pytest.raises(PlaybackError, match="too close for the deck to tell them apart"):
             small_deck(corners=ordered)
 
 
 @pytest.mark.parametrize("other", [1.8 * (1 + 1.01 * playback.SUPPLY_RTOL), 1.8 / (1 + 1.01 * playback.SUPPLY_RTOL)])
 def test_corners_just_past_the_supply_tolerance_pass(uneven, other):
-    for ordered in ([(TT, 1.8, 2e-9, TT_POINTS), (SS, other, 3.5e-9, SS_POINTS)],
-                    [(SS, other, 3.5e-9, SS_POINTS), (TT, 1.8, 2e-9, TT_POINTS)]):
+    for ordered in ([(TT, 1.8, TT_SETTLES, TT_POINTS), (SS, other, SS_SETTLES, SS_POINTS)],
+                    [(SS, other, SS_SETTLES, SS_POINTS), (TT, 1.8, TT_SETTLES, TT_POINTS)]):
         small_deck(corners=ordered)
 
 
@@ -624,8 +626,8 @@ def test_corners_just_past_the_supply_tolerance_pass(uneven, other):
     [(50e-12, 4e-15), (2980e-12, 30e-15), (700e-12, 14e-15)],
 ], ids=["other load", "loads swapped", "fewer points", "more points"])
 def test_corners_whose_points_differ_in_load_or_count_fail(uneven, points):
-    for ordered in ([(TT, 1.8, 2e-9, TT_POINTS), (SS, 1.6, 3.5e-9, points)],
-                    [(SS, 1.6, 3.5e-9, points), (TT, 1.8, 2e-9, TT_POINTS)]):
+    for ordered in ([(TT, 1.8, TT_SETTLES, TT_POINTS), (SS, 1.6, SS_SETTLES[:len(points)] + [3.5e-9] * (len(points) - 2), points)],
+                    [(SS, 1.6, SS_SETTLES[:len(points)] + [3.5e-9] * (len(points) - 2), points), (TT, 1.8, TT_SETTLES, TT_POINTS)]):
         with pytest.raises(PlaybackError, match="different point loads"):
             small_deck(corners=ordered)
 
@@ -637,12 +639,18 @@ def test_corners_with_unequal_liberty_thresholds_fail(uneven):
 
 
 @pytest.mark.parametrize("changes", [
-    {"nets": []}, {"corners": []}, {"corners": [(TT, 1.8, 2e-9, [])]},
-    {"corners": [(TT, 1.8, 2e-9, TT_POINTS), (SS, 1.6, 3.5e-9, [])]},
+    {"nets": []}, {"corners": []}, {"corners": [(TT, 1.8, [], [])]},
+    {"corners": [(TT, 1.8, TT_SETTLES, TT_POINTS), (SS, 1.6, [], [])]},
 ], ids=["nets", "corners", "points", "points of one corner"])
 def test_a_deck_without_nets_corners_or_points_fails(uneven, changes):
     with pytest.raises(PlaybackError, match="needs nets, corners and points"):
         small_deck(**changes)
+
+
+@pytest.mark.parametrize("settles", [[2e-9], [2e-9, 2e-9, 2e-9]], ids=["fewer", "more"])
+def test_a_corner_without_one_settling_time_per_point_fails(uneven, settles):
+    with pytest.raises(PlaybackError, match=f"corners {SS} do not give one settling time for each point"):
+        small_deck(corners=[(TT, 1.8, TT_SETTLES, TT_POINTS), (SS, 1.6, settles, SS_POINTS)])
 
 
 def test_a_net_without_sinks_fails(uneven):
@@ -684,18 +692,19 @@ def test_a_garbled_figure_fails_as_a_playback_error(total):
         playback.settle_time(settling(21e-12, total), 30e-15, DLCLKP)
 
 
-def test_a_deck_settles_for_its_slowest_net_at_its_largest_load_per_corner():
+def test_a_deck_settles_each_point_for_its_slowest_net_at_that_point_s_load():
     # at tt the net on dlclkp_2 is the slower one although the net on sdlclkp_4 has more capacitance:
-    # 5 x (6 kOhm x 110 fF + 21 ps) = 3.405 ns against 5 x (3 kOhm x 160 fF + 21 ps) = 2.505 ns
+    # 5 x (6 kOhm x 110 fF + 21 ps) = 3.405 ns against 5 x (3 kOhm x 160 fF + 21 ps) = 2.505 ns at 30 fF, and
+    # 5 x (6 kOhm x 58 fF + 21 ps) = 1.845 ns against 5 x (3 kOhm x 108 fF + 21 ps) = 1.725 ns at 4 fF
     plans = [Net("slow", DLCLKP, "drv_GCLK", "GCLK", [], []), Net("heavy", SDLCLKP, "drv_GCLK", "GCLK", [], [])]
     results = {"corners": {TT: {"slow": settling(21e-12, 50e-15), "heavy": settling(21e-12, 100e-15)},
                            SS: {"slow": settling(21e-12, 50e-15), "heavy": settling(40e-12, 300e-15)}}}
     points = {TT: [(35e-12, 30e-15), (180e-12, 4e-15)], SS: [(35e-12, 30e-15), (2980e-12, 4e-15)]}
     for ordered in (plans, plans[::-1]):
-        # at ss, 5 x (3 kOhm x 360 fF + 40 ps) = 5.6 ns
+        # at ss, 5 x (3 kOhm x 360 fF + 40 ps) = 5.6 ns and 5 x (3 kOhm x 308 fF + 40 ps) = 4.82 ns
         assert flow.bench_corners(ordered, [CORNERS[TT], CORNERS[SS]], results, points) == [
-            (TT, 1.8, pytest.approx(3.41e-9, rel=1e-12), points[TT]),
-            (SS, 1.6, pytest.approx(5.6e-9, rel=1e-12), points[SS])]
+            (TT, 1.8, pytest.approx([3.41e-9, 1.85e-9], rel=1e-12), points[TT]),
+            (SS, 1.6, pytest.approx([5.6e-9, 4.82e-9], rel=1e-12), points[SS])]
 
 
 # signoff bench
@@ -1159,7 +1168,7 @@ def stubbed(monkeypatch):
 
 def test_the_deck_runs_and_its_prints_agree_with_its_measures(stubbed, tmp_path):
     found = playback.simulate(stubbed[TT], [STUB_NET], [(35e-12, 4e-15)], {("stubnet_q4", TT)}, STUB_CELLS,
-                              [CASES / "stub_nets.spice"], 2e-9, tmp_path)
+                              [CASES / "stub_nets.spice"], [2e-9], tmp_path)
     record = found["models"]["stubnet_q4"]
     assert record["listed"] and record["misses"] == [] and len(record["rows"]) == 4
     assert 0.1 < record["worst_delay_error_of_bound"]["value"] < 1
@@ -1179,7 +1188,8 @@ def test_the_deck_runs_and_its_prints_agree_with_its_measures(stubbed, tmp_path)
 
 # ngspice 45 fails a find at the transient's last time point on some stop times, here 6.225 ns and 8.05 ns, unless
 # the transient runs past the stop time
-@pytest.mark.parametrize("points, settle", [([(35e-12, 4e-15), (1000e-12, 30e-15)], 2e-9), ([(100e-12, 4e-15)], 2.5e-9)],
+@pytest.mark.parametrize("points, settle", [([(35e-12, 4e-15), (1000e-12, 30e-15)], [2e-9, 2e-9]),
+                                           ([(100e-12, 4e-15)], [2.5e-9])],
                          ids=["slow point", "longer settling"])
 def test_the_deck_runs_at_any_stop_time(stubbed, tmp_path, points, settle):
     found = playback.simulate(stubbed[TT], [STUB_NET], points, set(), STUB_CELLS, [CASES / "stub_nets.spice"], settle,
@@ -1192,13 +1202,13 @@ def test_a_missing_stdbuf_fails_before_ngspice_runs(stubbed, tmp_path, monkeypat
     monkeypatch.setattr(ngspice.shutil, "which", lambda name: None if name == "stdbuf" else which(name))
     with pytest.raises(PlaybackError, match=f"corner {TT}: stdbuf is not on PATH"):
         playback.simulate(stubbed[TT], [STUB_NET], [(35e-12, 4e-15)], set(), STUB_CELLS, [CASES / "stub_nets.spice"],
-                          2e-9, tmp_path)
+                          [2e-9], tmp_path)
     assert not (tmp_path / playback.LOG_NAME).exists()
 
 
 STUB_TT = [(35e-12, 4e-15), (180e-12, 30e-15)]
 STUB_SS = [(100e-12, 4e-15), (600e-12, 30e-15)]
-STUB_CORNERS = [(TT, 1.8, 2e-9, STUB_TT), (SS, 1.6, 2.5e-9, STUB_SS)]
+STUB_CORNERS = [(TT, 1.8, [1.5e-9, 2e-9], STUB_TT), (SS, 1.6, [2e-9, 2.5e-9], STUB_SS)]
 
 
 def run_deck(folder, vdd, corners_of_deck, listed):
@@ -1227,8 +1237,8 @@ def test_a_deck_of_two_corners_takes_the_slews_and_settling_of_its_supply(two_co
     log, status = two_corner_runs[corner]
     text = log.read_text()
     assert status == 0 and not ngspice._problems(text)
-    _, vdd, settle, points = next(item for item in STUB_CORNERS if item[0] == corner)
-    for index, (slew, _) in enumerate(points, 1):
+    _, vdd, settles, points = next(item for item in STUB_CORNERS if item[0] == corner)
+    for index, ((slew, _), settle) in enumerate(zip(points, settles), 1):
         assert f"nodred point {index} stop {playback.START + 3 * slew / 0.6 + 3 * settle:.6G}" in text
     found = playback.read_log(log)
     values = playback.measures(found, [STUB_NET], points, corner, log)
@@ -1249,8 +1259,8 @@ def crossings(log):
 def test_the_fall_and_the_second_rise_are_measured(two_corner_runs, corner):
     log, _ = two_corner_runs[corner]
     found = crossings(log)
-    _, _, settle, points = next(item for item in STUB_CORNERS if item[0] == corner)
-    for index, (slew, _) in enumerate(points, 1):
+    _, _, settles, points = next(item for item in STUB_CORNERS if item[0] == corner)
+    for index, ((slew, _), settle) in enumerate(zip(points, settles), 1):
         ramp = slew / 0.6
         fall_start = playback.START + ramp + settle
         rise_start = fall_start + ramp + settle
@@ -1302,7 +1312,7 @@ def cut_runs(tmp_path_factory):
         for net in (CUT_MODEL, CUT_FULL):
             with pytest.raises(PlaybackError) as failure:
                 playback.simulate(CORNERS[TT], [net], [(35e-12, 4e-15)], set(), STUB_CELLS, [CASES / "stub_nets.spice"],
-                                  2e-9, folder / net.name)
+                                  [2e-9], folder / net.name)
             runs[net.name] = SimpleNamespace(error=str(failure.value), log=folder / net.name / playback.LOG_NAME)
     return runs
 
@@ -1572,8 +1582,9 @@ def test_each_corner_s_nets_are_played_in_shards_by_settling_time(shards, revers
     assert [run["nets"] for run in shards.runs] == [["n3", "n1", "n5", "n2"], ["n4"]]
     assert [run["folder"] for run in shards.runs] == [Path("playback", TT, "shard1"), Path("playback", TT, "shard2")]
 
-    # each session settles for its own slowest net, 5 x (6 kOhm x (120 or 150 fF + 30 fF) + 20 ps)
-    assert [run["settle"] for run in shards.runs] == [pytest.approx(4.6e-9, rel=1e-12), pytest.approx(5.5e-9, rel=1e-12)]
+    # each session settles for its own slowest net, 5 x (6 kOhm x (120 or 150 fF + 4 or 30 fF) + 20 ps)
+    assert [run["settle"] for run in shards.runs] == [pytest.approx([3.82e-9, 4.6e-9], rel=1e-12),
+                                                      pytest.approx([4.72e-9, 5.5e-9], rel=1e-12)]
     assert shards.runs[1]["files"] == [Path("/nets/n4.spice"), Path("/reduced/n4_q3.sp")]
     assert all(run["points"] == shards.points[TT] for run in shards.runs)
 

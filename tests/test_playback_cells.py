@@ -6,7 +6,7 @@ from nodred.cases import ROOT
 
 NET = "dlclkp2_fan2_1500um"
 POINT = [(35e-12, 4e-15)]
-SETTLE = 6e-9
+SETTLE = [6e-9]
 
 
 def write_net(path, name, scale):

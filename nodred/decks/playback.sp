@@ -33,13 +33,12 @@ Cextra__<<copy_tag>>__<<sink>> <<sink_node>> 0 {extra_load}
 set numdgt=12
 version -s
 
-* the corner is known by its supply, which sets the settling time, the slews and the models listed as missing
+* the corner is known by its supply, which sets the slews, the settling times and the models listed as missing
 let supply_voltage = @vsupply[dc]
 let corner_index = 0
 *@each corner
 if abs(supply_voltage - <<vdd>>) lt 1e-6
 let corner_index = <<corner_index>>
-let settle = <<settle>>
 *@each listing
 let <<flag>> = <<listed>>
 *@end
@@ -62,10 +61,11 @@ let driver_fall = <<driver_fall>>*supply_voltage
 
 *@each point
 if corner_index gt 0
-* point <<point>>: <<load_ff>> fF extra at every sink, and the slew of each corner
+* point <<point>>: <<load_ff>> fF extra at every sink, and the slew and settling time of each corner
 *@each slew
 if corner_index eq <<corner_index>>
 * <<slew_ps>> ps input slew
+let settle = <<settle>>
 let ramp_rise = <<ramp_rise>>
 let ramp_fall = <<ramp_fall>>
 alterparam ramp_rise = <<ramp_rise>>
