@@ -145,8 +145,9 @@ checks that the deck's printed errors agree to 1e-11 of their value, the roundin
 thirteen digits. Each measure is preset before it is taken, a delay or slew to -1 in the full net's
 copy and to 1 in a model's, a shift to 1 s, and the lower and upper slew shifts to -1 s and 1 s, so
 a measure that fails keeps a value that fails its error and its level check. Two copies of one
-circuit cross within 1e-21 s of each other (the full net against itself with the kit cells at tt
-gave 1e-23 s), which is the floor of a shift.
+circuit cross within 1e-21 s of each other, which is the floor of a shift: the full net of
+dlclkp2_fan2_1500um against itself with the kit cells at tt, 35 ps and 4 fF
+(``tests/test_playback_cells.py``) gave shifts of 1e-23 to 4e-23 s.
 
 The driver pin's shift is the driver's part of a sink's delay error, which the model changes through
 the load it presents, and the sink's shift less the driver pin's is the wire's part. The report
@@ -200,8 +201,9 @@ Runs
 
 Nodred's own playback runs one ngspice session per corner and shard of four nets, the nets ranked
 by settling time so that the short nets do not run as long as the stress case. The deck sets KLU as
-ngspice's solver, which took 335 s against 435 s on one session of four nets at ss, with the same
-measures to seven digits. Every point of a
+ngspice's solver. The ss session of the four short nets of ``make`` at commit b461a07, run again
+alone on one core, took 335 s with KLU against 435 s without, with the same delays and slews to
+seven digits. Every point of a
 session is one transient of every copy of its nets. Signoff simulates the deck that
 ``build/benches/playback.sp`` holds, the CI sample at the CI points, in one session per corner.
 
