@@ -147,7 +147,7 @@ copy and to 1 in a model's, a shift to 1 s, and the lower and upper slew shifts 
 a measure that fails keeps a value that fails its error and its level check. Two copies of one
 circuit cross within 1e-21 s of each other, which is the floor of a shift: the full net of
 dlclkp2_fan2_1500um against itself with the kit cells at tt, 35 ps and 4 fF
-(``tests/test_playback_cells.py``) gave shifts of 1e-23 to 4e-23 s.
+(``tests/test_playback_cells.py``) gave shifts of 2e-24 to 4e-23 s.
 
 The driver pin's shift is the driver's part of a sink's delay error, which the model changes through
 the load it presents, and the sink's shift less the driver pin's is the wire's part. The report
