@@ -146,7 +146,7 @@ def transient(deck):
     """Run ngspice once on a deck in its own folder, returning the wall-clock time and the log."""
     start = time.perf_counter()
     try:
-        log = ngspice.run_ngspice(deck, "of no corner")
+        log = ngspice.run_ngspice(deck, None)
     except ngspice.NgspiceError as error:
         raise ScalingError(f"{deck}: {error}") from None
     return time.perf_counter() - start, log

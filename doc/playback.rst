@@ -135,6 +135,8 @@ from the full net's, at the input threshold and at both slew thresholds, and the
 driver pin's crossing at the output threshold. ngspice keeps a measure to seven significant digits,
 and a shift measured between the two crossings keeps seven digits of itself, where the difference of
 two delays from CLK would lose every digit below a ten-millionth of the delay (0.0001 ps on 1 ns).
+The slew error and the wire part are each the difference of two shifts, so they keep seven digits
+of the larger shift.
 The deck prints ``delay_error_of_bound`` and ``slew_error_of_bound``, the model's shift over the
 larger of 5% of the full net's value and 2 ps, and ``delay_error_pct``. A model that stands in
 ``signoff/pending`` as ``nodred:model:NET/CORNER/qN`` prints the same figures at that corner as
@@ -144,7 +146,8 @@ also prints every measure under a name of its own, and nodred rebuilds each erro
 checks that the deck's printed errors agree to 1e-11 of their value, the rounding of a print to
 thirteen digits. Each measure is preset before it is taken, a delay or slew to -1 in the full net's
 copy and to 1 in a model's, a shift to 1 s, and the lower and upper slew shifts to -1 s and 1 s, so
-a measure that fails keeps a value that fails its error and its level check. Two copies of one
+a measure that fails keeps a value that fails its error, and a delay, slew or level that fails also
+fails nodred's level check. Two copies of one
 circuit cross within 1e-21 s of each other, which is the floor of a shift: the full net of
 dlclkp2_fan2_1500um against itself with the kit cells at tt, 35 ps and 4 fF
 (``tests/test_playback_cells.py``) gave shifts of 2e-24 to 4e-23 s.

@@ -116,6 +116,8 @@ def choose(playback, loads, thresholds, points=None):
         except ValueError as failure:
             error, where = math.inf, f"refused: {failure}"
         tried.append(Choice(expansions, reduction.order, error, where))
+    if not tried:
+        raise OrderError(f"{playback.name}: no candidate has {points} expansion points")
     within = [choice for choice in tried if choice.error_pct <= TARGET_PCT]
     if not within:
         best = min(tried, key=lambda choice: choice.error_pct)
@@ -172,6 +174,8 @@ def recorded(path=ORDERS, table="model"):
                 and all(type(count) is int and count >= 1 for count in blocks)):
             raise OrderError(f"{path}: [[{table}]] {index} needs net, corner, a positive order, and equal lists of "
                              f"points (finite, not negative) and blocks (one or more)")
+        if table == "multipoint" and len(set(points)) < 2:
+            raise OrderError(f"{path}: [[multipoint]] {index} needs two or more different expansion points")
         key = entry["net"], entry["corner"]
         if key in found:
             raise OrderError(f"{path}: [[{table}]] {index} repeats {key[0]} at {key[1]}")

@@ -316,18 +316,45 @@ def signoff_nets(chosen, table=case_table.TABLE, config=playback.CONFIG):
 
 def check_inputs(chosen, corners, config=playback.CONFIG):
     """Refuse, before anything is simulated, nets without recorded orders (and multipoint models where the case
-    table asks for one) or with kit cells that the signoff configuration's view lacks."""
+    table asks for one), with kit cells that the signoff configuration's view lacks, or whose points have no
+    Liberty limits; return the limits, {(corner, net): limits}."""
     for table, wanted in (("model", chosen), ("multipoint", [case for case in chosen if case.multipoint])):
         recorded = choose.recorded(choose.ORDERS, table)
         if missing := [f"{case.name} at {corner.name}" for case in wanted for corner in corners
                        if (case.name, corner.name) not in recorded]:
             raise FlowError(f"{choose.ORDERS}: no [[{table}]] row for {', '.join(missing)}; run nodred choose first")
     try:
-        kit = set(playback.cell_view(config))
+        playback.check_kit({cell for case in chosen for cell in [case.driver, *(sink.cell for sink in case.sinks)]},
+                           config)
+        return {(corner.name, case.name): playback.kit_limits(case, corner.name) for corner in corners for case in chosen}
     except playback.PlaybackError as error:
         raise FlowError(str(error)) from None
-    if missing := sorted({cell for case in chosen for cell in [case.driver, *(sink.cell for sink in case.sinks)]} - kit):
-        raise FlowError(f"{config}: [library] cells lacks {', '.join(missing)}, which the chosen nets use")
+
+
+def planned_models(chosen, corners, paths):
+    """{net: [NET_qN]} of the models that the run will build, from the recorded orders, before any simulation.
+
+    A net whose models differ between corners, or whose multipoint model would take the order of another model
+    and so not be built, is refused."""
+    names = {}
+    for case in chosen:
+        found = {}
+        for corner in corners:
+            net, _ = read_net(paths[corner.name, case.name], case.name)
+            form = reduce.playback_form(net)
+            orders = {}
+            for role, expansions in choose.models(case.name, corner.name, choose.ORDERS)[0]:
+                order = prima(form, expansions).order
+                if role == "multipoint" and order in orders:
+                    raise FlowError(f"corner {corner.name}, net {case.name}: the multipoint model has the order "
+                                    f"{order} of the {orders[order]} model, so it would not be built")
+                orders.setdefault(order, role)
+            found[corner.name] = [subckt.name(case.name, order) for order in sorted(orders)]
+        if len({tuple(models) for models in found.values()}) != 1:
+            raise FlowError(f"net {case.name}: the models differ between corners ({found}), and one playback deck "
+                            f"names the same subcircuits at every corner")
+        names[case.name] = next(iter(found.values()))
+    return names
 
 
 def run(chosen, jobs, out=BUILD, points=playback.CI_POINTS, table=case_table.TABLE, config=playback.CONFIG, cells=None):
@@ -341,14 +368,19 @@ def run(chosen, jobs, out=BUILD, points=playback.CI_POINTS, table=case_table.TAB
         corner_table.check_pairing(corners, locked)
     bars = limits()
     drivers = sorted({case.driver for case in chosen})
-    check_inputs(chosen, corners, config)
+    liberty_limits = check_inputs(chosen, corners, config)
     benched = signoff_nets(chosen, table, config)
 
-    # a run that fails must not leave an earlier run's delivered models behind
-    for stale in (out / "models").glob("*/*_q*.*"):
-        stale.unlink()
+    # a run that fails must not leave an earlier run's delivered models or signoff's benches behind
+    for stale in [*(out / "models").glob("*/*_q*.*"), out / "benches" / "elmore.sp", out / "benches" / "playback.sp"]:
+        stale.unlink(missing_ok=True)
     points = playback_points(points, drivers, corners, list(choose.TRAINING_RAMPS))
     paths = write_nets(chosen, corners, out / "nets")
+    planned = planned_models(chosen, corners, paths)
+    try:
+        playback.check_config([playback.net_plan(case, planned[case.name]) for case in benched], config)
+    except playback.PlaybackError as error:
+        raise FlowError(f"before any simulation: {error}") from None
     by_corner = {corner.name: {case.name: paths[corner.name, case.name] for case in chosen} for corner in corners}
     work = [(corner, by_corner[corner.name], out / "proofs" / corner.name) for corner in corners]
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -396,36 +428,35 @@ def run(chosen, jobs, out=BUILD, points=playback.CI_POINTS, table=case_table.TAB
             proof = proofs[corner.name]["nets"][case.name]
             skipped = results["skipped"].setdefault(corner.name, {}).setdefault(case.name, [])
             point = checked[corner.name][case.name]
-            table[case.name] = reduce.reduce_net(case.name, corner.name, net, loads, proof, point, out, skipped=skipped)
+            full = reduce.delays(reduce.playback_form(net), loads, point, choose.thresholds(corner.name))
+            table[case.name] = reduce.reduce_net(case.name, corner.name, net, loads, proof, point, out, skipped=skipped,
+                                                 full=full)
             # the full net's own poles against the same transient, which is what the transient can resolve
-            point["transient_error_pct"] = reduce.step_errors(reduce.playback_form(net), loads, point,
-                                                              choose.thresholds(corner.name))
+            point["transient_error_pct"] = reduce.relative_errors(
+                case.name, full, {sink: figures["t50"] for sink, figures in point["sinks"].items()}, "the ngspice proof")
 
     # every reduced model as a subcircuit, checked in AC, then played back with the kit cells
     names = model_names(results["reduction"])
+    if names != planned:
+        raise FlowError(f"the models built, {names}, are not those planned before the run, {planned}")
     results["subckt"] = write_subckts(results["reduction"], out)
     listed = listed_models(ROOT / "signoff" / "pending")
     plans = [playback.net_plan(case, names[case.name]) for case in chosen]
     sample = [plan for plan in plans if plan.name in {case.name for case in benched}]
-    try:
-        playback.check_config(sample, config)
-    except playback.PlaybackError as error:
-        raise FlowError(f"before the playback: {error}") from None
     if cells is None:
         cells = playback.extract_cells(playback.cell_view(config), out / "extracted", config)
     results["playback"] = play(plans, corners, results, paths, listed, points, cells, jobs, out)
     for corner in corners:
         entry = results["playback"][corner.name]
         entry["limits"] = {case.name: playback.point_limits(case, corner.name, results["corners"][corner.name][case.name],
-                                                            entry["full"], points[corner.name]) for case in chosen}
+                                                            entry["full"], points[corner.name],
+                                                            liberty_limits[corner.name, case.name]) for case in chosen}
     deliver(results, out)
     results["benches"] = [case.name for case in benched]
     (out / "results.json").write_text(json.dumps(results, indent=1) + "\n")
 
     # the benches that signoff simulates with its own copy of each net and cell, at the CI points whatever this
     # run covered; a run of nets that signoff does not name writes none
-    for stale in (out / "benches" / "elmore.sp", out / "benches" / "playback.sp"):
-        stale.unlink(missing_ok=True)
     if sample:
         first = results["corners"][corners[0].name]
         ngspice.write_elmore_bench(out / "benches" / "elmore.sp",

@@ -561,6 +561,21 @@ def thresholds(path) -> dict[str, float]:
     return out
 
 
+def pin_limit(cell: Cell, pin: str, name: str) -> float:
+    """A pin's max_transition (s) or max_capacitance (F), or the library's default_ of it where the pin has none."""
+    value = getattr(cell.pins[pin], name)
+    if value is not None:
+        return value
+    library = _library(cell.path)
+    attr = library.header_attr(f"default_{name}")
+    if attr is None:
+        raise LibertyError(cell.path, cell.pins[pin].line,
+                           f"cell {cell.name!r} pin {pin!r} has no {name} and the library no default_{name}")
+    if attr.quoted or not _NUMBER.fullmatch(attr.value) or not float(attr.value) >= 0:
+        raise LibertyError(cell.path, attr.line, f"default_{name} {attr.value!r} is not a number of zero or more")
+    return float(attr.value) * (library.time_unit if name in _PIN_TIMES else library.capacitance_unit)
+
+
 def time_unit(path) -> float:
     """The library's time unit in seconds."""
     return _library(path).time_unit

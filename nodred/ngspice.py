@@ -46,9 +46,9 @@ class NgspiceError(RuntimeError):
         self.quantity = quantity
         self.reason = reason
         self.log = str(log)
-        where = [f"corner {corner}"] + [f"{label} {value}" for label, value in (("net", net), ("sink", sink)) if value]
+        where = [f"{label} {value}" for label, value in (("corner", corner), ("net", net), ("sink", sink)) if value]
         where += [quantity] if quantity else []
-        super().__init__(f"{', '.join(where)}: {reason} (log {self.log})")
+        super().__init__(f"{', '.join(where)}: {reason} (log {self.log})" if where else f"{reason} (log {self.log})")
 
 
 @dataclass(frozen=True)

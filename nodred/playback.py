@@ -164,42 +164,47 @@ def slew_grids(cells, corner):
     return {cell: liberty.transition_index(liberty.kit_library(corner), cell, "CLK") for cell in cells}
 
 
-def point_limits(case, corner, figures, full, points):
-    """Each point of one net at one corner against the kit Liberty's limits: the slew at the gating cell's clock
-    pin against its max_transition, the driver's load against its max_capacitance, and every sink's measured
-    slew against its clock pin's max_transition."""
+def kit_limits(case, corner):
+    """The kit Liberty's limits that a net's points are held against at a corner: max_transition of the gating
+    cell's clock pin, max_capacitance of its driver pin, and max_transition of each sink's clock pin."""
     library = liberty.kit_library(corner)
-    cells = liberty.read_cells(library, sorted({case.driver, *(sink.cell for sink in case.sinks)}))
-    driver = cells[case.driver]
+    try:
+        cells = liberty.read_cells(library, sorted({case.driver, *(sink.cell for sink in case.sinks)}))
+        driver = cells[case.driver]
+        found = {"clock": liberty.pin_limit(driver, liberty.clock_pin(driver), "max_transition"),
+                 "load": liberty.pin_limit(driver, case.driver_pin, "max_capacitance"),
+                 "sinks": {port: liberty.pin_limit(cells[sink.cell], sink.pin, "max_transition")
+                           for port, sink in zip(case.sink_ports, case.sinks)}}
+    except KeyError as error:
+        raise PlaybackError(f"corner {corner}, net {case.name}: the limits of its points: no pin {error} in "
+                            f"{library}") from None
+    if bad := [name for name, value in (("clock", found["clock"]), ("load", found["load"]), *found["sinks"].items())
+               if not value > 0]:
+        raise PlaybackError(f"corner {corner}, net {case.name}: limits of {', '.join(bad)} in {library} are not positive")
+    return found
 
-    def limit(cell, pin, name):
-        value = getattr(cells[cell].pins[pin], name)
-        if value is None or not value > 0:
-            raise PlaybackError(f"{library}: {cell} pin {pin} has no positive {name}, so the points of {case.name} "
-                                f"cannot be checked against it")
-        return value
 
-    clock_limit = limit(case.driver, liberty.clock_pin(driver), "max_transition")
-    load_limit = limit(case.driver, case.driver_pin, "max_capacitance")
+def point_limits(case, corner, figures, full, points, limits):
+    """Each point of one net at one corner against its kit limits, the worst sink being the first in port order
+    of those with the largest slew over its limit."""
     rows = []
     for index, (slew, load) in enumerate(points, 1):
         sinks = []
-        for port, sink in zip(case.sink_ports, case.sinks):
+        for port in case.sink_ports:
             measured = full.get(f"{case.name}/{port}/p{index}")
             if measured is None:
                 raise PlaybackError(f"corner {corner}, net {case.name}: no full-net figures at {port}, point {index}")
-            worst = max(EDGES, key=lambda edge: measured[f"slew_{edge}"])
-            sinks.append((measured[f"slew_{worst}"] / limit(sink.cell, sink.pin, "max_transition"), port, worst,
-                          measured[f"slew_{worst}"]))
-        ratio, port, edge, value = max(sinks)
+            edge = max(EDGES, key=lambda item: measured[f"slew_{item}"])
+            sinks.append((port, edge, measured[f"slew_{edge}"], limits["sinks"][port]))
+        port, edge, value, limit = max(sinks, key=lambda item: item[2] / item[3])
         total = figures["total_capacitance"] + len(case.sinks) * load
-        rows.append({"point": index, "clock_slew": slew, "clock_limit": clock_limit, "load": total,
-                     "load_limit": load_limit, "sink_slew": value, "sink_limit": value / ratio, "sink": port,
-                     "edge": edge, "inside": slew <= clock_limit and total <= load_limit and ratio <= 1})
+        rows.append({"point": index, "clock_slew": slew, "clock_limit": limits["clock"], "load": total,
+                     "load_limit": limits["load"], "sink_slew": value, "sink_limit": limit, "sink": port, "edge": edge,
+                     "inside": (slew <= limits["clock"] and total <= limits["load"]
+                                and all(found <= bound for _, _, found, bound in sinks))})
     return rows
 
 
-# the transistor view
 # the transistor view
 
 def cell_view(config=CONFIG):
@@ -317,9 +322,14 @@ def _tag(net, copy):
     return f"{net}__{copy}".lower()
 
 
+def node(net, copy, port):
+    """The node of one port of one copy of a net."""
+    return f"{_tag(net, copy)}__{port}".lower()
+
+
 def state_node(net, copy, sink):
     """The sink cell's Q output, by which the copies' states before the first edge are compared."""
-    return f"{_tag(net, copy)}__{sink}__q".lower()
+    return f"{node(net, copy, sink)}__q"
 
 
 def deck_text(nets, corners, listed, cell_pins, header=""):
@@ -353,14 +363,14 @@ def deck_text(nets, corners, listed, cell_pins, header=""):
         copies = []
         for copy, subckt in zip(net.copies, [net.name] + net.models):
             tag = _tag(net.name, copy)
-            driver_node = f"{tag}__{net.driver_port}".lower()
+            driver_node = node(net.name, copy, net.driver_port)
             sinks = []
             for sink in net.sinks:
-                node = f"{tag}__{sink.port}".lower()
-                sinks.append({"sink": sink.port.lower(), "sink_node": node, "sink_cell": sink.cell,
+                sink_node = node(net.name, copy, sink.port)
+                sinks.append({"sink": sink.port.lower(), "sink_node": sink_node, "sink_cell": sink.cell,
                               "state_node": state_node(net.name, copy, sink.port),
-                              "sink_pins": connect(sink.cell, cell_pins[sink.cell], {sink.pin.upper(): node},
-                                                   f"{tag}__{sink.port}".lower())})
+                              "sink_pins": connect(sink.cell, cell_pins[sink.cell], {sink.pin.upper(): sink_node},
+                                                   sink_node)})
             copies.append({"copy_tag": tag, "subckt": subckt, "driver_node": driver_node,
                            "copy_nodes": " ".join([driver_node] + [item["sink_node"] for item in sinks]),
                            "driver_cell": net.driver_cell,
@@ -380,23 +390,23 @@ def deck_text(nets, corners, listed, cell_pins, header=""):
         for net in nets:
             measured.append({
                 "copies": [{"copy_prefix": prefix(index, net.name, copy),
-                            "driver_node": f"{_tag(net.name, copy)}__{net.driver_port}".lower(),
+                            "driver_node": node(net.name, copy, net.driver_port),
                             "preset": number(PRESETS[copy == FULL]),
-                            "sinks": [{"sink_node": f"{_tag(net.name, copy)}__{sink.port}".lower(),
+                            "sinks": [{"sink_node": node(net.name, copy, sink.port),
                                        "state_node": state_node(net.name, copy, sink.port),
                                        "figure_prefix": prefix(index, net.name, copy, sink.port)}
                                       for sink in net.sinks]} for copy in net.copies],
                 "models": [{"flag": flag(model),
                             "edges": [{"edge": edge, "crossing": CROSSINGS[edge],
                                        "model_prefix": prefix(index, net.name, copy),
-                                       "full_driver_node": f"{_tag(net.name, FULL)}__{net.driver_port}".lower(),
-                                       "model_driver_node": f"{_tag(net.name, copy)}__{net.driver_port}".lower()}
+                                       "full_driver_node": node(net.name, FULL, net.driver_port),
+                                       "model_driver_node": node(net.name, copy, net.driver_port)}
                                       for edge in EDGES],
                             "sinks": [{"edges": [{"edge": edge, "crossing": CROSSINGS[edge],
                                                   "model_prefix": prefix(index, net.name, copy, sink.port),
                                                   "full_prefix": prefix(index, net.name, FULL, sink.port),
-                                                  "full_node": f"{_tag(net.name, FULL)}__{sink.port}".lower(),
-                                                  "model_node": f"{_tag(net.name, copy)}__{sink.port}".lower()}
+                                                  "full_node": node(net.name, FULL, sink.port),
+                                                  "model_node": node(net.name, copy, sink.port)}
                                                  for edge in EDGES]} for sink in net.sinks]}
                            for model, copy in zip(net.models, net.copies[1:])],
             })
@@ -424,15 +434,19 @@ def deck_text(nets, corners, listed, cell_pins, header=""):
     })
 
 
+def check_kit(cells, config=CONFIG):
+    """Refuse kit cells that the signoff configuration's [library] does not list."""
+    if missing := sorted(set(cells) - set(cell_view(config))):
+        raise PlaybackError(f"{config}: [library] cells lacks {', '.join(missing)}")
+
+
 def check_config(nets, config=CONFIG):
     """Refuse nets whose copies or kit cells the signoff configuration does not give its decks."""
     known = config_cells(config)
     wanted = [name for net in nets for name in [net.name, *net.models]]
     if missing := [name for name in wanted if name not in known]:
         raise PlaybackError(f"{config}: no [[cell]] for {', '.join(missing)}, which the playback deck names")
-    kit = set(cell_view(config))
-    if missing := sorted({cell for net in nets for cell in [net.driver_cell, *(sink.cell for sink in net.sinks)]} - kit):
-        raise PlaybackError(f"{config}: [library] cells lacks {', '.join(missing)}")
+    check_kit({cell for net in nets for cell in [net.driver_cell, *(sink.cell for sink in net.sinks)]}, config)
 
 
 def write_bench(path, nets, corners, listed, cell_pins, config=CONFIG):

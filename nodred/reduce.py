@@ -61,12 +61,13 @@ def check_unseen_load(name, corner, extra):
                              f"load {training:.6g} F")
 
 
-def reduce_net(name, corner, net, loads, proof, validation, out, orders=choose.ORDERS, skipped=None):
+def reduce_net(name, corner, net, loads, proof, validation, out, orders=choose.ORDERS, skipped=None, full=None):
     """Every played-back model of one net at one corner, written, checked and proved.
 
     The validation point is unseen by the choice, and the release 1 proof's near step is reported beside it.
     A model whose order an earlier role already has is not written, since a subcircuit is named by its order,
-    and is told in skipped, without which it fails the net.
+    and is told in skipped, without which it fails the net. full gives the full net's own delays at the validation
+    point where the caller has them.
     """
     if "rise_time" not in validation or "rise_time" not in proof:
         raise ReductionError(f"corner {corner}, net {name}: the validation point and the proof each need a rise_time")
@@ -74,7 +75,8 @@ def reduce_net(name, corner, net, loads, proof, validation, out, orders=choose.O
     check_unseen_load(name, corner, validation.get("extra_load", 0.0))
     thresholds = choose.thresholds(corner)
     playback = playback_form(net)
-    full = delays(playback, loads, validation, thresholds)
+    if full is None:
+        full = delays(playback, loads, validation, thresholds)
     roles, order = choose.models(name, corner, orders)
     found = {}
     for role, expansions in roles:

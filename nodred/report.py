@@ -17,12 +17,12 @@ REPORT2 = ROOT / "reports" / "release2.md"
 # floor is an edge and the lowest edge is the floor of two copies of one circuit
 HISTOGRAM_EDGES = (1e-21, 1e-20, 1e-19, 1e-18, 1e-17, 1e-16, 1e-15, 2e-15, 5e-15, 1e-14, 2e-14, 5e-14, 1e-13,
                    2e-13, 5e-13, 1e-12, 2e-12, 5e-12, 1e-11)
-RESOLUTION = "seven significant digits of each error"
+RESOLUTION = "seven significant digits of each delay error, which is one shift between two crossings"
 BAR_WIDTH = 10
 HISTOGRAM_COLUMNS = 6
 FIGURES = (*playback.JUDGED, "delay_error", "slew_error", "full_delay", "model_delay", "full_slew", "model_slew")
 # every figure of a playback table that is zero reads as such, since its worst row would name an arbitrary place
-EVERY_ZERO = "0 at every sink, edge and point"
+EVERY_ZERO = "0 at every sink, edge and point, to the print resolution"
 
 
 class ReportError(ValueError):
@@ -331,12 +331,16 @@ def played_models(results):
     return found
 
 
+def _where(row, key, text):
+    """A worst figure with where it lies, or the note that it is zero everywhere, where a place would mean nothing."""
+    return EVERY_ZERO if row[key] == 0 else f"{text} ({row['sink']} {row['edge']}, point {row['point']})"
+
+
 def _worst_cell(rows, key, record, corner, model, error):
     row = _worst_row(rows, key, record, corner, model)
     if row[key] == 0:
         return EVERY_ZERO
-    return (f"{row[key]:.3g} ({row[error] * 1e12:.3g} ps, {row['sink']} {row['edge']}, "
-            f"point {row['point']})")
+    return f"{row[key]:.3g} ({row[error] * 1e12:.3g} ps, {row['sink']} {row['edge']}, point {row['point']})"
 
 
 def _parts(rows, key):
@@ -346,9 +350,7 @@ def _parts(rows, key):
     if not all(math.isfinite(row[key]) for row in rows):
         raise ReportError(f"a {key} of the playback is not a finite number")
     row = max(rows, key=lambda item: item[key])
-    if row[key] == 0:
-        return EVERY_ZERO
-    return f"{row[key] * 1e12:.3g} ({row['sink']} {row['edge']}, point {row['point']})"
+    return _where(row, key, f"{row[key] * 1e12:.3g}")
 
 
 def _paragraph(*sentences):
@@ -473,8 +475,7 @@ def playback_text(results, training, bound, slew_grid=None, thresholds=None, tab
         for model, entry in models.items():
             record, rows = entry["record"], entry["rows"]
             percent = _worst_row(rows, "delay_error_pct", record, corner, model)
-            percent = (EVERY_ZERO if percent["delay_error_pct"] == 0 else
-                       f"{percent['delay_error_pct']:.3g} ({percent['sink']} {percent['edge']}, point {percent['point']})")
+            percent = _where(percent, "delay_error_pct", f"{percent['delay_error_pct']:.3g}")
             lines.append(f"| {entry['net']} | q{entry['order']} {', '.join(entry['roles'])} "
                          f"| {_worst_cell(rows, 'delay_error_of_bound', record, corner, model, 'delay_error')} "
                          f"| {_worst_cell(rows, 'slew_error_of_bound', record, corner, model, 'slew_error')} "

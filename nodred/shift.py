@@ -215,7 +215,7 @@ def simulate(name, cell, driver_file, pi, corner, values, folder, slews=SLEWS):
     deck, times = write_deck(folder, name, cell, driver_file, pins, pi, corner, values, slews)
     listed = [figure for figure, *_ in figures(name, slews)]
     try:
-        log = ngspice.run_ngspice(deck, corner.name, listed)
+        log = ngspice.run_ngspice(deck, corner.name, listed, settings=ngspice.KIT_SETTINGS)
     except NgspiceError as error:
         raise _blame(error, name, slews) from None
     delays = read_delays(log, name, corner.name, corner.vdd, slews)

@@ -258,6 +258,20 @@ def test_a_garbled_multipoint_row_fails_naming_its_table(tmp_path):
         choose.models("tree", TT, path)
 
 
+@pytest.mark.parametrize("points, blocks", [("[0.0]", "[2]"), ("[0.0, 0.0]", "[1, 1]")], ids=["one", "repeated"])
+def test_a_multipoint_row_of_fewer_than_two_different_points_fails(tmp_path, points, blocks):
+    path = tmp_path / "orders.toml"
+    path.write_text(ROW + ROW.replace("[[model]]", "[[multipoint]]").replace("points = [0.0]", f"points = {points}")
+                    .replace("blocks = [2]", f"blocks = {blocks}"))
+    with pytest.raises(OrderError, match=r"\[\[multipoint\]\] 1 needs two or more different expansion points"):
+        choose.recorded(path, "multipoint")
+
+
+def test_a_count_of_points_that_no_candidate_has_fails(tmp_path):
+    with pytest.raises(OrderError, match="tree: no candidate has 3 expansion points"):
+        choose.choose(reduce.playback_form(tree(tmp_path)), LOADS, choose.thresholds(TT), points=3)
+
+
 def test_the_committed_orders_are_the_generator_text():
     text = choose.ORDERS.read_text()
     assert "Written by nodred choose" in text.splitlines()[1]

@@ -523,14 +523,38 @@ def test_signoff_s_benches_hold_the_sample_that_the_configuration_names(tmp_path
         flow.signoff_nets(chosen, user_table(tmp_path, ["dlclkp2_fan2_20um", "sdlclkp4_fan2_30um"]))
 
 
-def test_a_configuration_without_the_sample_s_models_fails_before_the_playback(tmp_path, monkeypatch):
+def test_a_configuration_without_the_sample_s_models_fails_before_anything_runs(tmp_path, monkeypatch):
     config = tmp_path / "clock_nets.toml"
     config.write_text(re.sub(r'(?ms)^\[\[cell\]\]\nname = "dlclkp2_fan4_60um_q30"\n.*?\n\n', "",
                              playback.CONFIG.read_text()))
     assert "dlclkp2_fan4_60um_q30" not in config.read_text()
-    monkeypatch.setattr(playback, "extract_cells", lambda *args: (_ for _ in ()).throw(AssertionError("extracted")))
-    with pytest.raises(flow.FlowError, match="before the playback: .*no \\[\\[cell\\]\\] for dlclkp2_fan4_60um_q30"):
+    nothing_simulated(monkeypatch)
+    with pytest.raises(flow.FlowError, match="before any simulation: .*no \\[\\[cell\\]\\] for dlclkp2_fan4_60um_q30"):
         flow.run([cases.load()["dlclkp2_fan4_60um"]], 1, tmp_path / "build", config=config)
+
+
+def test_the_models_are_planned_before_the_run_as_the_run_builds_them(tmp_path):
+    chosen = [cases.load()[name] for name in ("dlclkp2_fan2_1500um", "sdlclkp4_fan2_2800um")]
+    paths = flow.write_nets(chosen, corners.load(), tmp_path)
+    planned = flow.planned_models(chosen, corners.load(), paths)
+    assert planned == {"dlclkp2_fan2_1500um": ["dlclkp2_fan2_1500um_q5", "dlclkp2_fan2_1500um_q9", "dlclkp2_fan2_1500um_q13"],
+                       "sdlclkp4_fan2_2800um": ["sdlclkp4_fan2_2800um_q5", "sdlclkp4_fan2_2800um_q7",
+                                                "sdlclkp4_fan2_2800um_q13"]}
+    named = playback.config_cells()
+    assert all(name in named for names in planned.values() for name in names)
+
+
+def test_a_multipoint_model_that_would_take_another_model_s_order_fails_before_anything_runs(tmp_path, monkeypatch):
+    orders = tmp_path / "orders.toml"
+    text = choose.ORDERS.read_text()
+    row = re.search(r'(?ms)^\[\[multipoint\]\]\nnet = "dlclkp2_fan2_1500um"\ncorner = "ss_100C_1v60"\n.*?\n\n', text)[0]
+    orders.write_text(text.replace(row, re.sub(r"blocks = \[2, 2\]", "blocks = [1, 1]", row)))
+    monkeypatch.setattr(choose, "ORDERS", orders)
+    case = cases.load()["dlclkp2_fan2_1500um"]
+    paths = flow.write_nets([case], corners.load(), tmp_path / "nets")
+    with pytest.raises(flow.FlowError, match="corner ss_100C_1v60, net dlclkp2_fan2_1500um: the multipoint model has "
+                                             "the order 5 of the chosen model, so it would not be built"):
+        flow.planned_models([case], corners.load(), paths)
 
 
 def test_a_net_without_recorded_orders_fails_before_anything_runs(tmp_path, monkeypatch):
@@ -558,7 +582,7 @@ def test_a_kit_cell_outside_the_configuration_s_view_fails_before_anything_runs(
     config = tmp_path / "clock_nets.toml"
     config.write_text(playback.CONFIG.read_text().replace('"sky130_fd_sc_hd__dlxtp_1", ', ""))
     nothing_simulated(monkeypatch)
-    with pytest.raises(flow.FlowError, match="\\[library\\] cells lacks sky130_fd_sc_hd__dlxtp_1, which the chosen nets use"):
+    with pytest.raises(flow.FlowError, match="\\[library\\] cells lacks sky130_fd_sc_hd__dlxtp_1$"):
         flow.run([cases.load()["dlclkp2_fan4_60um"]], 1, tmp_path / "build", config=config)
 
 

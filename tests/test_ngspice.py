@@ -481,6 +481,13 @@ def test_a_problem_line_fails_a_run_with_no_figures_in_one_line(tmp_path, monkey
                                 f"(log {folder / ngspice.LOG_NAME})")
 
 
+def test_a_run_of_no_corner_fails_naming_only_its_reason(tmp_path, monkeypatch):
+    folder = stand_in(tmp_path, monkeypatch, "Error: no such vector\n", 1)
+    with pytest.raises(NgspiceError) as error:
+        ngspice.run_ngspice(folder / "ladder.sp", None)
+    assert str(error.value) == f"ngspice exited 1: Error: no such vector (log {folder / ngspice.LOG_NAME})"
+
+
 @pytest.mark.parametrize("missing", ["ngspice", "stdbuf"])
 def test_a_missing_binary_fails_before_anything_runs(tmp_path, monkeypatch, missing):
     folder = stand_in(tmp_path, monkeypatch, "** ngspice-45\n", 0)

@@ -1664,63 +1664,76 @@ def test_a_changed_order_leaves_the_configuration_behind(build, tmp_path):
 LIMITED = cases.load()["dlclkp2_fan2_1500um"]
 
 
-def kit_limits(corner=TT):
-    cells = liberty.read_cells(liberty.kit_library(corner), [LIMITED.driver, *(sink.cell for sink in LIMITED.sinks)])
-    sinks = [cells[sink.cell].pins[sink.pin].max_transition for sink in LIMITED.sinks]
-    return cells[LIMITED.driver].pins["CLK"].max_transition, cells[LIMITED.driver].pins["GCLK"].max_capacitance, sinks
-
-
 def limited_full(slews, point=1):
     return {f"{LIMITED.name}/{port}/p{point}": {"slew_rise": rise, "slew_fall": fall}
             for port, (rise, fall) in zip(LIMITED.sink_ports, slews)}
 
 
 def test_the_kit_limits_of_the_sample_s_cells_are_read():
-    clock, load, sinks = kit_limits()
-    assert clock == pytest.approx(1.5e-9, rel=1e-9) and load == pytest.approx(295.725e-15, rel=1e-9)
-    assert all(limit == pytest.approx(1.5e-9, rel=1e-9) for limit in sinks)
+    found = playback.kit_limits(LIMITED, TT)
+    assert found["clock"] == pytest.approx(1.5e-9, rel=1e-9) and found["load"] == pytest.approx(295.725e-15, rel=1e-9)
+    assert found["sinks"] == pytest.approx({"s1_CLK": 1.5e-9, "s2_CLK": 1.5e-9}, rel=1e-9)
 
 
 @pytest.mark.parametrize("which", ["clock", "load", "sink"])
-@pytest.mark.parametrize("factor, inside", [(1.0, True), (1 + 1e-9, False)])
-def test_a_point_just_past_each_limit_lies_outside_and_one_at_it_inside(which, factor, inside):
-    clock, load, sinks = kit_limits()
+@pytest.mark.parametrize("past, inside", [(False, True), (True, False)])
+def test_a_point_just_past_each_limit_lies_outside_and_one_at_it_inside(which, past, inside):
+    limits = playback.kit_limits(LIMITED, TT)
+    clock, load, sink = limits["clock"], limits["load"], limits["sinks"]["s2_CLK"]
+
+    def at(value):
+        return math.nextafter(value, math.inf) if past else value
+
     extra = 10e-15
-    slew = clock * factor if which == "clock" else 0.5 * clock
-    total = (load * factor if which == "load" else 0.5 * load) - len(LIMITED.sinks) * extra
-    slews = [(0.3 * sinks[0], 0.4 * sinks[0]), (0.2 * sinks[1], sinks[1] * factor if which == "sink" else 0.1 * sinks[1])]
-    row, = playback.point_limits(LIMITED, TT, {"total_capacitance": total}, limited_full(slews), [(slew, extra)])
+    slew = at(clock) if which == "clock" else 0.5 * clock
+    total = at(load) if which == "load" else 0.5 * load
+    slews = [(0.3e-9, 0.4e-9), (0.2e-9, at(sink) if which == "sink" else 0.1e-9)]
+    row, = playback.point_limits(LIMITED, TT, {"total_capacitance": total - 2 * extra}, limited_full(slews),
+                                 [(slew, extra)], limits)
     assert row["inside"] is inside
-    assert row["load"] == pytest.approx(total + 2 * extra, rel=1e-12) and row["load_limit"] == load
-    assert row["clock_slew"] == slew and row["clock_limit"] == clock
+    assert row["load_limit"] == load and row["clock_limit"] == clock and row["clock_slew"] == slew
 
 
 @pytest.mark.parametrize("slews, sink, edge", [
     ([(0.9e-9, 0.7e-9), (1.2e-9, 1.1e-9)], "s2_CLK", "rise"),
     ([(1.1e-9, 1.2e-9), (0.7e-9, 0.9e-9)], "s1_CLK", "fall"),
-])
-def test_the_worst_sink_slew_is_named_in_either_order(slews, sink, edge):
-    _, _, limits = kit_limits()
-    row, = playback.point_limits(LIMITED, TT, {"total_capacitance": 100e-15}, limited_full(slews), [(100e-12, 4e-15)])
-    assert (row["sink"], row["edge"]) == (sink, edge)
-    assert row["sink_slew"] == 1.2e-9 and row["sink_limit"] == pytest.approx(limits[0], rel=1e-12)
-    assert row["inside"]
+    ([(1.2e-9, 0.7e-9), (0.9e-9, 1.2e-9)], "s1_CLK", "rise"),
+], ids=["second", "first", "tie"])
+def test_the_worst_sink_slew_is_named_in_either_order_and_the_first_on_a_tie(slews, sink, edge):
+    limits = playback.kit_limits(LIMITED, TT)
+    row, = playback.point_limits(LIMITED, TT, {"total_capacitance": 100e-15}, limited_full(slews), [(100e-12, 4e-15)],
+                                 limits)
+    assert (row["sink"], row["edge"], row["sink_slew"]) == (sink, edge, 1.2e-9)
+    assert row["sink_limit"] == limits["sinks"][sink] and row["inside"]
 
 
 def test_a_point_without_its_full_net_figures_fails():
     with pytest.raises(PlaybackError, match=f"corner {TT}, net {LIMITED.name}: no full-net figures at s1_CLK, point 2"):
         playback.point_limits(LIMITED, TT, {"total_capacitance": 100e-15}, limited_full([(1e-10, 1e-10)] * 2),
-                              [(100e-12, 4e-15), (200e-12, 4e-15)])
+                              [(100e-12, 4e-15), (200e-12, 4e-15)], playback.kit_limits(LIMITED, TT))
 
 
-def test_a_library_without_a_limit_fails(tmp_path, monkeypatch):
+def kit_copy(tmp_path, monkeypatch, cell, pin, name, replacement):
+    """The tt kit Liberty with one attribute of one pin renamed, in place of the kit's."""
     text = liberty.kit_library(TT).read_text(errors="replace")
-    start = text.index('cell ("sky130_fd_sc_hd__dlclkp_2")')
-    gclk = text.index('pin ("GCLK")', start)
-    end = text.index("max_capacitance", gclk)
+    start = text.index(f'cell ("{cell}")')
+    at = text.index(name, text.index(f'pin ("{pin}")', start))
     garbled = tmp_path / "kit.lib"
-    garbled.write_text(text[:end] + "max_capacitance_gone" + text[end + len("max_capacitance"):])
+    garbled.write_text(text[:at] + replacement + text[at + len(name):])
     monkeypatch.setattr(liberty, "kit_library", lambda corner: garbled)
-    with pytest.raises(PlaybackError, match="pin GCLK has no positive max_capacitance"):
-        playback.point_limits(LIMITED, TT, {"total_capacitance": 100e-15}, limited_full([(1e-10, 1e-10)] * 2),
-                              [(100e-12, 4e-15)])
+
+
+def test_a_driver_without_max_capacitance_fails_before_anything_is_simulated(tmp_path, monkeypatch):
+    kit_copy(tmp_path, monkeypatch, LIMITED.driver, "GCLK", "max_capacitance", "max_capacitance_gone")
+    with pytest.raises(liberty.LibertyError, match="kit.lib:[0-9]+: cell 'sky130_fd_sc_hd__dlclkp_2' pin 'GCLK' has no "
+                                                   "max_capacitance and the library no default_max_capacitance"):
+        flow.check_inputs([LIMITED], [CORNERS[TT]])
+
+
+def test_a_sink_without_max_transition_takes_the_library_default(tmp_path, monkeypatch):
+    kit_copy(tmp_path, monkeypatch, "sky130_fd_sc_hd__dfrtp_1", "CLK", "max_transition : 1.5", "max_transition_gone : 1.5")
+    assert playback.kit_limits(LIMITED, TT)["sinks"]["s2_CLK"] == pytest.approx(1.5e-9, rel=1e-12)
+    text = liberty.kit_library(TT).read_text().replace("default_max_transition : 1.5", "default_max_transition : 1.2")
+    liberty.kit_library(TT).write_text(text)
+    assert playback.kit_limits(LIMITED, TT)["sinks"]["s2_CLK"] == pytest.approx(1.2e-9, rel=1e-12)
+    assert playback.kit_limits(LIMITED, TT)["sinks"]["s1_CLK"] == pytest.approx(1.5e-9, rel=1e-12)
