@@ -111,10 +111,11 @@ capacitance. The full net runs in ngspice with a step limit of 1% of its smalles
 the 50% delay of the reduced model at each sink is compared with it. A net, corner and order that
 misses 1% stands in ``signoff/pending`` as ``nodred:model:NET/CORNER/qN`` with its error.
 
-That error holds the transient's own error as well as the model's, and on the long nets the
-transient's is the larger: the stress models, within 2e-9% of the full net, showed errors up to
-3.6e-3% against ngspice, as large as the chosen models'. The report therefore splits the figure at
-the same point. The reduced model's delays against the full net's own poles and residues give the
+That error holds the transient's own error as well as the model's, and on most nets the
+transient's is the larger. In the ``make full`` run of the release 2 report (commit 18b7ab1) every
+stress model lay within 3.1e-10% of the full net's own poles and residues, while its error against
+ngspice reached 2.0e-3% (sdlclkp4_fan2_2800um at ss), the transient's own error at that point. The
+report therefore splits the figure at the same point. The reduced model's delays against the full net's own poles and residues give the
 model's error alone, and the full net's poles against the ngspice transient give the error that the
 transient's time step and print leave. Neither gates anything.
 
