@@ -56,5 +56,5 @@ The project needs `signoff`, the sign-off tool on this machine, which the projec
 | `signoff/` | sign-off configuration, the locked limits files of the specification and the pending list |
 | `bench/` | the scaling benchmark and the measurement of the planted faults |
 | `reports/` | committed reports, each naming the run that made it |
-| `doc/` | the reduction method, the subcircuit and its playback, and the design review table |
+| `doc/` | the reduction method, the subcircuit and its playback, the CI budget, and the design review table |
 | `tests/faults/` | the planted faults that signoff applies to copies of the project |
