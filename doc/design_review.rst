@@ -268,3 +268,90 @@ were not reviewed again; their tests are named in the last column.
        refuses supplies within 0.1% of each other) and the one set of orders per net stay, and the
        playback design states them.
      - ``tests/test_playback.py``.
+
+The repair of CI time and user runs took in the misses that the review of the playback listed after
+it landed (the first six rows). A reviewer with no part in the repair then read its whole diff of the
+package, the deck template, the docs and the tests' changes, and probed a multipoint row of one
+point; the last five rows are its findings, all mended.
+
+.. list-table:: Repair of CI time and user runs
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A case table of a user's own nets ran 924 s of simulation and then stopped without reports,
+       because the playback bench for signoff needs ``[[cell]]`` rows that the user's nets lack.
+     - serious
+     - Orders, multipoint rows, kit cells, Liberty limits and the models to build are checked before
+       any simulation, and signoff's benches are written only for the sample that the configuration
+       names; a sample that it names in part stops the run.
+     - ``tests/test_flow.py``, the cases of inputs checked before anything is simulated.
+   * - 2
+     - ngspice keeps a measure to seven digits, so every delay error below 0.0001 ps read as zero and
+       the report named a place for a worst error of zero.
+     - serious
+     - The deck measures each error as the shift between the model's crossing and the full net's, a
+       table that is zero throughout says so, and every histogram states its resolution.
+     - ``tests/test_playback.py``, ``tests/test_playback_cells.py`` (the floor of the full net
+       against itself), ``tests/test_report.py``.
+   * - 3
+     - The linear validation error of an exact model was the transient's own error, so the figure
+       could not tell the model from the time step.
+     - minor
+     - Each model is also held against the full net's own poles, and the full net's poles against the
+       transient, beside the step error.
+     - ``tests/test_choose.py``, and the release 2 report.
+   * - 4
+     - No net of the CI sample had a multipoint model, so signoff judged the multipoint expansion on
+       no net.
+     - minor
+     - dlclkp2_fan2_1500um is marked multipoint and plays back its q = 9 two-point model.
+     - ``tests/test_choose.py``, signoff's passivity bench and playback.
+   * - 5
+     - Playback points at ss loaded the gating cell past the kit Liberty's max_capacitance and drove
+       sinks past max_transition, which STA would time on extrapolated tables.
+     - minor
+     - Every point is held against the limits, and the report and the run list those outside.
+     - ``tests/test_playback.py``, ``tests/test_report.py``.
+   * - 6
+     - Single-token mutants survived: the subcircuit writer's symmetry test with ``<`` for ``<=``, and
+       the passivity sweep's worst point with ``>`` for ``>=``.
+     - minor
+     - A pencil exactly at the limit is taken and one just past refused, and a sweep of equal values
+       reports its first point.
+     - ``tests/test_subckt.py``, ``tests/test_passivity.py``.
+   * - 7
+     - A ``[[multipoint]]`` row of one point, or of the order of another model, passed every check
+       and stopped the run after the simulations, or left the multipoint model unbuilt.
+     - minor
+     - A multipoint row needs two different points, and the models are planned from the recorded
+       orders before any simulation.
+     - ``tests/test_choose.py``, ``tests/test_flow.py``.
+   * - 8
+     - The worst sink against max_transition was the last port on a tie, and its limit was rebuilt by
+       a division, so a slew one unit past the limit could read as inside.
+     - minor
+     - The first port takes a tie and every slew is compared with its own limit.
+     - ``tests/test_playback.py``.
+   * - 9
+     - A run that failed left the previous run's benches in ``build/benches/`` for ``signoff run``.
+     - minor
+     - A run clears them first, with the delivered models.
+     - ``tests/test_flow.py``.
+   * - 10
+     - A pin without max_transition failed the run after all the playback, where Liberty gives the
+       library's default.
+     - minor
+     - The limits are read before any simulation, and a pin without one takes the library's
+       ``default_max_transition`` or ``default_max_capacitance``.
+     - ``tests/test_playback.py``.
+   * - 11
+     - The pi-swap shift ran the kit's models without the settings of every other kit session.
+     - minor
+     - It runs with them. The recorded shifts of both nets came out the same to two decimals.
+     - ``tests/test_shift.py``.
