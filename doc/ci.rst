@@ -1,0 +1,99 @@
+CI and its budget
+=================
+
+``.ci/run`` installs what the project imports, checks the versions of the EDA tools on PATH, runs the
+README's test command (``make test``), writes the models afresh for the CI sample (``make``), runs
+``signoff run`` on every configuration and prints ``signoff/pending``. It must end within 60 minutes
+on a machine of two cores, and it prints the wall time of each stage at its end. Every part that adds
+simulation states its share here.
+
+Stages
+------
+
+The table gives each stage's wall time on a clean clone with an empty HOME under ``taskset -c 0,1``,
+with the machine's other six cores idle, before the repair of CI time (commit b461a07) and after it
+(commit 86cf9ce). The set-up of ``.venv`` is part of ``make test``. The stages at b461a07 were run by
+a script that repeats its ``.ci/run``, and its ``signoff run`` ended in a failed lock check only,
+because the lock has gained three files since.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - b461a07 (s)
+     - 86cf9ce (s)
+     - What runs
+   * - ``make test``
+     - 383
+     - 202
+     - the set-up, then pytest: 2048 tests at b461a07, 2107 at 86cf9ce (157 s)
+   * - ``make``
+     - 615
+     - 389
+     - proofs, validation and AC checks (linear, one session each per corner), ``signoff extract``,
+       and the playback of the six sample nets in two sessions per corner, 18 transients
+   * - ``signoff run signoff/clock_nets.toml``
+     - 792
+     - 687
+     - signoff's own Elmore, moments and poles decks, the playback deck (three transients per corner
+       of every copy of the six nets, 19 copies at b461a07 and 20 at 86cf9ce), the passivity bench
+       and the two faults
+   * - whole ``.ci/run``
+     - 1790, the sum of the stages
+     - 1279
+     -
+
+In signoff's run at 86cf9ce the playback deck took 327 s at tt, 420 s at ss and 305 s at ff, two
+corners at a time, and ``make``'s own playback 365 s of its 389 s.
+
+Work removed
+------------
+
+No check was removed, and every gate runs on the same nets, corners and points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Saving
+   * - The test that runs the whole flow twice into one build folder plays back linear stand-ins for
+       the kit cells (``tests/cases/playback/stub_kit_cells.spice``) instead of the extracted cells.
+       It still writes every stage's files twice.
+     - 353 s at b461a07 (``pytest --durations`` on two cores, beside another run) to 11 to 17 s
+       (the test alone)
+   * - The playback deck sets KLU as ngspice's solver, in ``make`` and in signoff's deck.
+     - a fifth of a playback session (435 s to 335 s on one session of four nets at ss)
+   * - Each playback point settles for its slowest net at its own extra load, not at the corner's
+       largest, so the points at 4 and 14 fF run shorter.
+     - in signoff's deck, points 1 and 2 end at 16.2 and 17.8 ns at tt where they ended at 18.9 and
+       19.6 ns
+   * - A run checks its orders, models, signoff rows and Liberty limits before it simulates.
+     - a failed user run ends in seconds rather than after the playback
+
+Work that stays twice
+---------------------
+
+Signoff simulates the playback deck itself, which is its check and is not the project's to remove, so
+the playback runs once in ``make`` and once in signoff. The kit cells are extracted once by ``make``,
+once by ``tests/test_playback_cells.py`` and again inside signoff. The proofs, validation and AC check
+of a corner are separate linear sessions of well under a second each, so joining them would save
+nothing that shows.
+
+Later parts
+-----------
+
+About 39 of the 60 minutes are left at 86cf9ce.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Simulation it adds
+   * - clock-cell Liberty
+     - about 1,000 single-cell transients, and signoff's arcs check of the new configuration
+   * - SPEF and run R
+     - OpenSTA runs of under a second each
+   * - STA runs A and B with the companion Tcl
+     - the reduced models' playback at training points, about 144 transients
+   * - balanced truncation
+     - the truncated models' playback, about 54 transients
