@@ -132,20 +132,19 @@ def text(rows, multipoint=()):
     lines = ["# Orders and expansion points of the reduced models, per net and corner.",
              "# Written by nodred choose from the training set of nodred/choose.py; the flow reads it and never",
              "# writes it. Points are in 1/s, and error_pct is the worst training error of delay or slew.", ""]
-    if multipoint:
-        rows = [*rows, *multipoint]
-    for number, row in enumerate(rows):
-        if multipoint and number == len(rows) - len(multipoint):
+    for table, group in (("model", rows), ("multipoint", multipoint)):
+        if table == "multipoint" and group:
             lines += ["# A second model of the nets that the case table marks multipoint: the least order with two",
                       "# expansion points, played back and checked for passivity beside the chosen model.", ""]
-        lines += ["[[multipoint]]" if number >= len(rows) - len(multipoint) else "[[model]]",
-                  f'net = "{row["net"]}"',
-                  f'corner = "{row["corner"]}"',
-                  f'points = [{", ".join(repr(float(point)) for point in row["points"])}]',
-                  f'blocks = [{", ".join(str(blocks) for blocks in row["blocks"])}]',
-                  f'order = {row["order"]}',
-                  f'error_pct = {row["error_pct"]:.4g}',
-                  f'where = "{row["where"]}"', ""]
+        for row in group:
+            lines += [f"[[{table}]]",
+                      f'net = "{row["net"]}"',
+                      f'corner = "{row["corner"]}"',
+                      f'points = [{", ".join(repr(float(point)) for point in row["points"])}]',
+                      f'blocks = [{", ".join(str(blocks) for blocks in row["blocks"])}]',
+                      f'order = {row["order"]}',
+                      f'error_pct = {row["error_pct"]:.4g}',
+                      f'where = "{row["where"]}"', ""]
     return "\n".join(lines)
 
 

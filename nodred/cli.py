@@ -98,11 +98,12 @@ def choose(args):
     for corner in corners:
         for case in chosen:
             net, loads = flow.read_net(paths[corner.name, case.name], case.name)
-            found = {"chosen": orders.choose(playback_form(net), loads, orders.thresholds(corner.name))}
+            form, thresholds = playback_form(net), orders.thresholds(corner.name)
+            found = {"chosen": orders.choose(form, loads, thresholds)}
             rows[case.name, corner.name] = orders.row(case.name, corner.name, found["chosen"])
             multipoint.pop((case.name, corner.name), None)
             if case.multipoint:
-                found["multipoint"] = orders.choose(playback_form(net), loads, orders.thresholds(corner.name), points=2)
+                found["multipoint"] = orders.choose(form, loads, thresholds, points=2)
                 multipoint[case.name, corner.name] = orders.row(case.name, corner.name, found["multipoint"])
             for role, choice in found.items():
                 points = ", ".join(f"{expansion.point:.4g}/s x{expansion.blocks}" for expansion in choice.expansions)

@@ -332,29 +332,27 @@ def check_inputs(chosen, corners, config=playback.CONFIG):
 
 
 def planned_models(chosen, corners, paths):
-    """{net: [NET_qN]} of the models that the run will build, from the recorded orders, before any simulation.
+    """The PRIMA models that the run will play back, built from the recorded orders before any simulation, as
+    ({net: [NET_qN]}, {(corner, net): the models of reduce.build}).
 
     A net whose models differ between corners, or whose multipoint model would take the order of another model
-    and so not be built, is refused."""
-    names = {}
+    and so not be played back, is refused."""
+    names, models = {}, {}
     for case in chosen:
         found = {}
         for corner in corners:
             net, _ = read_net(paths[corner.name, case.name], case.name)
-            form = reduce.playback_form(net)
-            orders = {}
-            for role, expansions in choose.models(case.name, corner.name, choose.ORDERS)[0]:
-                order = prima(form, expansions).order
-                if role == "multipoint" and order in orders:
+            built, left = models[corner.name, case.name] = reduce.build(case.name, corner.name, net, choose.ORDERS)
+            for role, reduction, same in left:
+                if role == "multipoint":
                     raise FlowError(f"corner {corner.name}, net {case.name}: the multipoint model has the order "
-                                    f"{order} of the {orders[order]} model, so it would not be built")
-                orders.setdefault(order, role)
-            found[corner.name] = [subckt.name(case.name, order) for order in sorted(orders)]
-        if len({tuple(models) for models in found.values()}) != 1:
+                                    f"{reduction.order} of the {same} model, so it would not be built")
+            found[corner.name] = [subckt.name(case.name, order) for order in sorted(item.order for _, item in built)]
+        if len({tuple(listed) for listed in found.values()}) != 1:
             raise FlowError(f"net {case.name}: the models differ between corners ({found}), and one playback deck "
                             f"names the same subcircuits at every corner")
         names[case.name] = next(iter(found.values()))
-    return names
+    return names, models
 
 
 def run(chosen, jobs, out=BUILD, points=playback.CI_POINTS, table=case_table.TABLE, config=playback.CONFIG, cells=None):
@@ -376,7 +374,7 @@ def run(chosen, jobs, out=BUILD, points=playback.CI_POINTS, table=case_table.TAB
         stale.unlink(missing_ok=True)
     points = playback_points(points, drivers, corners, list(choose.TRAINING_RAMPS))
     paths = write_nets(chosen, corners, out / "nets")
-    planned = planned_models(chosen, corners, paths)
+    planned, models = planned_models(chosen, corners, paths)
     try:
         playback.check_config([playback.net_plan(case, planned[case.name]) for case in benched], config)
     except playback.PlaybackError as error:
@@ -430,15 +428,13 @@ def run(chosen, jobs, out=BUILD, points=playback.CI_POINTS, table=case_table.TAB
             point = checked[corner.name][case.name]
             full = reduce.delays(reduce.playback_form(net), loads, point, choose.thresholds(corner.name))
             table[case.name] = reduce.reduce_net(case.name, corner.name, net, loads, proof, point, out, skipped=skipped,
-                                                 full=full)
+                                                 full=full, models=models[corner.name, case.name])
             # the full net's own poles against the same transient, which is what the transient can resolve
             point["transient_error_pct"] = reduce.relative_errors(
                 case.name, full, {sink: figures["t50"] for sink, figures in point["sinks"].items()}, "the ngspice proof")
 
     # every reduced model as a subcircuit, checked in AC, then played back with the kit cells
     names = model_names(results["reduction"])
-    if names != planned:
-        raise FlowError(f"the models built, {names}, are not those planned before the run, {planned}")
     results["subckt"] = write_subckts(results["reduction"], out)
     listed = listed_models(ROOT / "signoff" / "pending")
     plans = [playback.net_plan(case, names[case.name]) for case in chosen]

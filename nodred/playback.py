@@ -419,7 +419,8 @@ def deck_text(nets, corners, listed, cell_pins, header=""):
                              "extra_load": number(load), "nets": measured})
 
     return ngspice.fill(TEMPLATE, {
-        "header": header, "start": number(START), "step": number(STEP_LIMIT), **{f"{kind}_preset": number(value) for kind, value in SHIFT_PRESETS.items()},
+        "header": header, "start": number(START), "step": number(STEP_LIMIT),
+        **{f"{kind}_preset": number(value) for kind, value in SHIFT_PRESETS.items()},
         "nets": circuit, "corners": corner_scopes, "points": point_scopes,
         "clock_rise": number(values["input_threshold_pct_rise"] / 100),
         "clock_fall": number(values["input_threshold_pct_fall"] / 100),

@@ -61,13 +61,36 @@ def check_unseen_load(name, corner, extra):
                              f"load {training:.6g} F")
 
 
-def reduce_net(name, corner, net, loads, proof, validation, out, orders=choose.ORDERS, skipped=None, full=None):
+def build(name, corner, net, orders=choose.ORDERS):
+    """The PRIMA model of every role of one net at one corner, ([(role, reduction)], [(role, reduction, other)]).
+
+    A role whose order an earlier role already has is left out, since a subcircuit is named by its order, and
+    is returned second with the role that has the order.
+    """
+    form = playback_form(net)
+    roles, order = choose.models(name, corner, orders)
+    built, left = [], []
+    for role, expansions in roles:
+        reduction = prima(form, expansions)
+        if role == "chosen" and reduction.order != order:
+            raise ReductionError(f"corner {corner}, net {name}: the recorded order is {order} and PRIMA gives "
+                                 f"{reduction.order}; run nodred choose {name}")
+        same = next((other for other, found in built if found.order == reduction.order), None)
+        if same is None:
+            built.append((role, reduction))
+        else:
+            left.append((role, reduction, same))
+    return built, left
+
+
+def reduce_net(name, corner, net, loads, proof, validation, out, orders=choose.ORDERS, skipped=None, full=None,
+               models=None):
     """Every played-back model of one net at one corner, written, checked and proved.
 
     The validation point is unseen by the choice, and the release 1 proof's near step is reported beside it.
     A model whose order an earlier role already has is not written, since a subcircuit is named by its order,
     and is told in skipped, without which it fails the net. full gives the full net's own delays at the validation
-    point where the caller has them.
+    point, and models the result of build, where the caller has them.
     """
     if "rise_time" not in validation or "rise_time" not in proof:
         raise ReductionError(f"corner {corner}, net {name}: the validation point and the proof each need a rise_time")
@@ -77,21 +100,15 @@ def reduce_net(name, corner, net, loads, proof, validation, out, orders=choose.O
     playback = playback_form(net)
     if full is None:
         full = delays(playback, loads, validation, thresholds)
-    roles, order = choose.models(name, corner, orders)
+    built, left = build(name, corner, net, orders) if models is None else models
+    for role, reduction, same in left:
+        if skipped is None:
+            raise ReductionError(f"corner {corner}, net {name}: the {role} model has the order "
+                                 f"{reduction.order} of the {same} model, and no list takes the skip")
+        points = ", ".join(f"{item.point:.4g}/s x{item.blocks}" for item in reduction.expansions)
+        skipped.append(f"{role} (q{reduction.order} at {points}) has the order of the {same} model and is not played back")
     found = {}
-    for role, expansions in roles:
-        reduction = prima(playback, expansions)
-        if role == "chosen" and reduction.order != order:
-            raise ReductionError(f"corner {corner}, net {name}: the recorded order is {order} and PRIMA gives "
-                                 f"{reduction.order}; run nodred choose {name}")
-        same = next((other for other, figures in found.items() if figures["order"] == reduction.order), None)
-        if same is not None:
-            if skipped is None:
-                raise ReductionError(f"corner {corner}, net {name}: the {role} model has the order "
-                                     f"{reduction.order} of the {same} model, and no list takes the skip")
-            skipped.append(f"{role} (q{reduction.order} at {', '.join(f'{item.point:.4g}/s x{item.blocks}' for item in expansions)}) "
-                           f"has the order of the {same} model and is not played back")
-            continue
+    for role, reduction in built:
         path = reduced.write(reduction, name, corner, out / "reduced" / corner / f"{name}_q{reduction.order}.json")
         verdict = passivity.check(reduction.model)
         try:

@@ -9,6 +9,7 @@ from scipy.optimize import brentq
 from nodred import cases, choose, corners, flow, modes, reduce, validation
 from nodred.choose import OrderError, Thresholds
 from nodred.descriptor import terminate
+from nodred.cases import ROOT
 from nodred.liberty import LibertyError
 from nodred.netlist import read
 from nodred.prima import Expansion, prima
@@ -570,3 +571,20 @@ def test_a_validation_point_without_a_ramp_fails_before_any_model(proved, tmp_pa
     with pytest.raises((reduce.ReductionError, KeyError), match="rise_time"):
         reduce.reduce_net("tree", TT, proved.net, LOADS, proved.proof(EXACT), checked, tmp_path / "unseen", proved.orders)
     assert not (tmp_path / "unseen").exists()
+
+
+def test_the_command_rewrites_the_rows_of_a_marked_net_as_they_stand(tmp_path, monkeypatch, capsys):
+    from nodred import cli
+
+    orders = tmp_path / "orders.toml"
+    orders.write_text(choose.ORDERS.read_text())
+    monkeypatch.setattr(choose, "ORDERS", orders)
+    monkeypatch.setattr(cli, "ROOT", tmp_path)
+    write_nets = flow.write_nets
+    monkeypatch.setattr(flow, "write_nets", lambda chosen, corners: write_nets(chosen, corners, tmp_path / "nets"))
+    assert cli.main(["choose", "dlclkp2_fan2_1500um"]) == 0
+    assert (tmp_path / "nets" / "tt_025C_1v80" / "dlclkp2_fan2_1500um.spice").is_file()
+    assert orders.read_text() == (ROOT / "orders.toml").read_text()
+    printed = capsys.readouterr().out
+    assert printed.count("dlclkp2_fan2_1500um: multipoint q = 9 at 0/s x2, ") == len(CORNERS)
+    assert printed.count("dlclkp2_fan2_1500um: chosen q = 5 at 0/s x2, ") == len(CORNERS)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from nodred import cases, choose, corners, flow, netlist, ngspice, playback
+from nodred import cases, choose, corners, flow, netlist, ngspice, playback, subckt
 from nodred.cases import ROOT
 
 BARS = flow.limits()
@@ -536,12 +536,17 @@ def test_a_configuration_without_the_sample_s_models_fails_before_anything_runs(
 def test_the_models_are_planned_before_the_run_as_the_run_builds_them(tmp_path):
     chosen = [cases.load()[name] for name in ("dlclkp2_fan2_1500um", "sdlclkp4_fan2_2800um")]
     paths = flow.write_nets(chosen, corners.load(), tmp_path)
-    planned = flow.planned_models(chosen, corners.load(), paths)
+    planned, models = flow.planned_models(chosen, corners.load(), paths)
     assert planned == {"dlclkp2_fan2_1500um": ["dlclkp2_fan2_1500um_q5", "dlclkp2_fan2_1500um_q9", "dlclkp2_fan2_1500um_q13"],
                        "sdlclkp4_fan2_2800um": ["sdlclkp4_fan2_2800um_q5", "sdlclkp4_fan2_2800um_q7",
                                                 "sdlclkp4_fan2_2800um_q13"]}
     named = playback.config_cells()
     assert all(name in named for names in planned.values() for name in names)
+    for (corner, name), (built, left) in models.items():
+        assert [subckt.name(name, reduction.order) for _, reduction in sorted(built, key=lambda item: item[1].order)] \
+            == planned[name]
+        assert [role for role, _ in built][0] == "chosen" and left == []
+    assert [role for role, _ in models["tt_025C_1v80", "dlclkp2_fan2_1500um"][0]] == ["chosen", "multipoint", "stress"]
 
 
 def test_a_multipoint_model_that_would_take_another_model_s_order_fails_before_anything_runs(tmp_path, monkeypatch):
