@@ -141,6 +141,23 @@ def bench(args):
         print(line)
 
 
+def characterise(args):
+    from .characterise import build
+
+    record = build.build(jobs=args.jobs, from_results=args.from_results)
+    for row in record["cells"]:
+        head = (f"{row['cell']} {row['corner']} {row['kind']}: {row['slews']} slews x {row['loads']} loads, "
+                f"{row['runs']} runs in {row['sessions']} sessions, {row['seconds']:.0f} s")
+        if row["failed"] or row["worst_of_tolerance"] is None:
+            print(f"{head}, FAILED: {row['failed']}")
+        else:
+            print(f"{head}, worst centre {row['worst_error_pct']:+.2f}% ({row['worst_of_tolerance']:.2f} of the "
+                  f"tolerance){' MISSED' if row['missed'] else ''}")
+    for corner, path in record["libraries"].items():
+        print(f"wrote {path}")
+    return False
+
+
 def pending(args):
     from . import flow
 
@@ -198,6 +215,12 @@ def main(argv=None):
     one.add_argument("--all", action="store_true", help="every net of the table, segments left out")
     one.add_argument("--jobs", type=int, default=2, help="ngspice processes at once, one thread each")
     one.set_defaults(run=run)
+
+    one = commands.add_parser("characterise", help="the clock-cell Liberty of the six cells at every corner")
+    one.add_argument("--jobs", type=int, default=2, help="ngspice processes at once, one thread each")
+    one.add_argument("--from-results", action="store_true",
+                     help="write the libraries again from the last run's measurements, simulating nothing")
+    one.set_defaults(run=characterise)
 
     one = commands.add_parser("shift", help="the pi-swap shift of the gating cell's delay, as the case table records it")
     one.add_argument("names", nargs="+")

@@ -624,3 +624,63 @@ def transition_index(path, cell_name, related_pin) -> list[float]:
     if not found:
         raise LibertyError(library.path, group.line, f"cell {cell_name!r} has no delay table related to pin {related_pin!r}")
     return sorted(found)
+
+
+# header of a corner, for the libraries that nodred writes
+
+_UNIT_ATTRIBUTES = ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit")
+_CONDITIONS = ("process", "temperature", "voltage")
+_NOMINAL = ("nom_process", "nom_temperature", "nom_voltage")
+
+
+@dataclass(frozen=True)
+class Header:
+    units: dict
+    capacitive_load_unit: tuple
+    thresholds: dict
+    conditions_name: str
+    conditions: dict
+    nominal: dict
+
+
+def _header_number(library, attr, what):
+    if attr is None:
+        raise library._missing(what)
+    if not _NUMBER.fullmatch(attr.value):
+        raise LibertyError(library.path, attr.line, f"{what} {attr.value!r} is not a number")
+    return float(attr.value)
+
+
+def header(path) -> Header:
+    """Units, thresholds and operating conditions of a library's header, each garbled or missing one named with
+    its file and line."""
+    library = _library(path)
+    units = {}
+    for name in _UNIT_ATTRIBUTES:
+        attr = library.header_attr(name)
+        if attr is None:
+            raise library._missing(name)
+        if not re.fullmatch(r"\s*(1|10|100)\s*[a-zA-Z]+\s*", attr.value):
+            raise LibertyError(library.path, attr.line, f"{name} {attr.value!r} is not a Liberty unit")
+        units[name] = attr.value.strip()
+    library.time_unit
+    load_unit = next(entry for entry in library.header.complexes if entry.name == "capacitive_load_unit") \
+        if library.capacitance_unit else None
+    default = library.header_attr("default_operating_conditions")
+    if default is None:
+        raise library._missing("default_operating_conditions")
+    found = [group for group in library.header.groups
+             if group.name == "operating_conditions" and group.args == [default.value]]
+    if len(found) != 1:
+        raise LibertyError(library.path, default.line, f"default_operating_conditions {default.value!r} names "
+                                                       f"{len(found)} operating_conditions groups, not one")
+    conditions = {}
+    for name in _CONDITIONS:
+        attrs = [attr for attr in found[0].attrs if attr.name == name]
+        if len(attrs) != 1:
+            raise LibertyError(library.path, found[0].line, f"operating_conditions {default.value!r} has "
+                                                            f"{len(attrs)} {name} attributes, not one")
+        conditions[name] = _header_number(library, attrs[0], f"operating_conditions {name}")
+    nominal = {name: _header_number(library, library.header_attr(name), name) for name in _NOMINAL}
+    return Header(units, (float(load_unit.args[0]), load_unit.args[1].lower()), thresholds(path), default.value,
+                  conditions, nominal)
