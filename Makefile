@@ -6,12 +6,14 @@ JOBS ?= 2
 .PHONY: all test full fixtures signoff clean
 
 all: $(VENV)/installed
+	$(RUN) characterise --jobs $(JOBS)
 	$(RUN) run --jobs $(JOBS)
 
 test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q
 
 full: $(VENV)/installed
+	$(RUN) characterise --jobs $(JOBS)
 	$(RUN) run --all --jobs $(JOBS)
 
 fixtures: $(VENV)/installed
@@ -19,6 +21,7 @@ fixtures: $(VENV)/installed
 
 signoff: all
 	signoff run signoff/clock_nets.toml
+	signoff run signoff/clock_cells.toml
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

@@ -21,7 +21,9 @@ from nodred.prima import Expansion, prima
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = {"one_sided_projection": "One-sided projection",
           "arnoldi_no_orthogonalisation": "Arnoldi without orthogonalisation"}
-MOMENT_RTOL = 1e-8
+# moments that PRIMA matches agree to about 1e-15; the first one past them came within 9.5e-9 on
+# dlclkp2_fan2_20um at tt, so a looser tolerance would count it
+MOMENT_RTOL = 1e-10
 RAMP = 5e-12
 SEARCH_BLOCKS = 12
 # one BLAS thread per measurement, as the other benches run

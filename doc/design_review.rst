@@ -355,3 +355,85 @@ point; the last five rows are its findings, all mended.
      - minor
      - It runs with them. The recorded shifts of both nets came out the same to two decimals.
      - ``tests/test_shift.py``.
+
+The clock-cell Liberty stage was written into ``doc/characterise.rst`` before it was built, and
+reviewed by one reviewer with no part in it, who worked cases through it at the worst corners with
+ngspice runs of the extracted cells: the slowest edges into 300 to 500 fF at ss, and the sharpest
+edges into 0.5 to 1 fF at ff. The rows below are its findings. The build took them in before the stage
+landed; the mends were not reviewed again.
+
+.. list-table:: Clock-cell Liberty
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ff and 0.5 fF, with ``reltol = 1e-5`` and ngspice's own steps, the output transitions of
+       sdlclkp_4 and dfxbp_1 read 3 to 6% high and scattered by 0.8 ps from point to point, more than
+       the 2% that the grid refinement tests, which would then chase the noise.
+     - serious
+     - ``trtol = 1`` in the deck: the transitions fall within 0.5% of a 0.25 ps step at the same cost.
+     - ``tests/test_characterise.py``, the smallest-load row at ff against a 0.25 ps step within
+       0.2 ps; it fails with the default ``trtol``.
+   * - 2
+     - A purely relative 2% rule asks 0.3 ps of a 15 ps transition and is meaningless for a delay near
+       zero (sdlclkp_4 at ff, 1 fF and 3.5 ns: 35 ps).
+     - serious
+     - A centre misses only past the larger of 2% and 0.8 ps, the 2 ps floor in the same share.
+       A table that still misses leaves its cell out of the shipped library, as the specification
+       asks, and the cell must be listed.
+     - ``tests/test_characterise_grid.py``, a value just inside and just past the floor.
+   * - 3
+     - Charge over the ramp and its settling made dfrtp_1's CLK 2.07 fF on both edges against 1.88 and
+       1.68 fF over the ramp, and eight such lumped pins made dlclkp_2's delay 6.3% longer than eight
+       real sinks, most of the 3% left for effective capacitance and the wire.
+     - serious
+     - Each edge's charge is taken over its own ramp; rise and fall capacitance now differ.
+     - ``tests/test_characterise.py``, a deck written by hand; a bench of lumped pins against real
+       sinks was not built.
+   * - 4
+     - A crossing found by its count from time zero picked the initialising edge of sdfxtp_2 at ff
+       (SCE and D high), a delay of -39.85 ns.
+     - serious
+     - Every measure starts at its own edge (``td``), and the output must sit at the rail it leaves
+       before the edge and at the other one after it.
+     - ``tests/test_characterise.py``, the level checks just inside and past 1%.
+   * - 5
+     - The design's own figures put ss and ff past signoff's 10% kit median in either view, and a
+       corner left out of the library would stop the nets, which need its pin capacitances.
+     - serious
+     - Both views were measured with signoff's reference check; the per-corner view passes ff (8.2%)
+       and misses ss (11.1%), which is left out and listed. The whole library of every corner is
+       written to ``build/characterise/`` for the sink terminations.
+     - ``signoff/pending``; ``tests/test_flow.py``, a missing library stops the nets by name.
+   * - 6
+     - The centre of an interval understated the interpolation error at a knee (sdlclkp_4 fall
+       transition at ff, 1 fF: 2.02% at the centre, 5.13% at worst).
+     - minor
+     - The bound is stated as holding at the centres; signoff's own point between grid points passed
+       on every table.
+     - ``doc/characterise.rst``.
+   * - 7
+     - A side state faster than the one characterised would have stopped dfrtp_1, and the clock level
+       decides RESET_B to Q (CLK low slower at ss by 2.7%).
+     - minor
+     - Only a slower state stops a cell, past the larger of 0.5% and 0.2 ps, and RESET_B to Q is two
+       conditional arcs, ``when : "CLK"`` and ``when : "!CLK"``, each with its own tables.
+     - ``tests/test_characterise.py``; signoff's arcs check of both conditional arcs.
+   * - 8
+     - Without the ``clock_gate_*_pin`` attributes Yosys reported a malformed library and mapped no
+       flip-flop, and the derate was stated backwards.
+     - minor
+     - The writer sets every clock-gating pin attribute and ``clock : true``; the derate is stated as
+       Liberty defines it.
+     - ``tests/test_mapping.py``.
+   * - 9
+     - Choosing the view by the project's own median at the kit's points would extrapolate 19 of 49
+       flip-flop points and use another statistic than signoff's.
+     - minor
+     - The view was chosen once, outside CI, by signoff's reference check on both libraries.
+     - ``doc/characterise.rst``, section "Choice of view".

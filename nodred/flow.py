@@ -18,6 +18,8 @@ from .descriptor import stamp
 RC_SUFFIX = {"nominal": "nom", "maximum": "max", "minimum": "min"}
 LIMITS = ROOT / "signoff" / "clock_nets.limits.toml"
 BUILD = ROOT / "build"
+# the clock-cell Liberty as characterised, every cell and corner, of which build/lib/ ships those that pass
+CLOCK_LIBRARY = BUILD / "characterise" / "{corner}" / "nodred_clock_cells.lib"
 
 
 class FlowError(RuntimeError):
@@ -74,15 +76,24 @@ def net_text(case, corner, subckt, loads, library):
              f".subckt {case.name} {' '.join(subckt.ports)}"]
     lines += [f"{element.name} {element.nodes[0]} {element.nodes[1]} {element.value!r}" for element in subckt.elements()]
     lines.append(f".ends {case.name}")
-    lines.append(f"* sink terminations: rise_capacitance of each clock pin in {library.name}")
+    lines.append(f"* sink terminations: rise_capacitance of each clock pin in the clock-cell Liberty {library}")
     lines.append(f".subckt {case.name}__load {' '.join(case.sink_ports)}")
     lines += [f"C{port} {port} 0 {loads[port]!r}" for port in case.sink_ports]
     lines.append(f".ends {case.name}__load")
     return "\n".join(lines) + "\n"
 
 
+def clock_library(corner_name):
+    """The clock-cell Liberty of a corner, which nodred characterise writes before any run."""
+    path = Path(str(CLOCK_LIBRARY).format(corner=corner_name))
+    if not path.is_file():
+        raise FlowError(f"no clock-cell Liberty {path} for the sink terminations at {corner_name}; "
+                        f"nodred characterise writes it")
+    return path
+
+
 def terminations(case, corner_name):
-    library = liberty.kit_library(corner_name)
+    library = clock_library(corner_name)
     cells = liberty.read_cells(library, sorted({sink.cell for sink in case.sinks}))
     loads = {}
     for port, sink in zip(case.sink_ports, case.sinks):
@@ -250,7 +261,10 @@ def accuracy_rows(rows, limits_path=None):
     for key, reason in rows:
         parts = re.split(r"[:/]", key)
         whole_spec = parts[:2] == ["clock_nets", "spec"] and not (len(parts) > 2 and parts[2] in stretch)
-        if whole_spec or any(gate in parts for gate in gates):
+        # the clock-cell Liberty's arcs and kit median are judged by signoff itself, and a cell or corner that
+        # misses them is left out under clock_cells:liberty:.../present instead
+        cells_gate = parts[:2] in (["clock_cells", "arcs"], ["clock_cells", "reference"])
+        if whole_spec or cells_gate or any(gate in parts for gate in gates):
             found.append(key)
     return found
 
@@ -358,8 +372,8 @@ def planned_models(chosen, corners, paths):
 def run(chosen, jobs, out=BUILD, points=playback.CI_POINTS, table=case_table.TABLE, config=playback.CONFIG, cells=None):
     """Nets, analysis, ngspice proofs and models of the chosen cases at every corner.
 
-    The playback takes the kit cells as signoff extracts them for the configuration, unless cells gives a file
-    for each cell.
+    The playback takes the kit cells in the configuration's view, unless cells gives a file for each cell, or for
+    each cell at each corner.
     """
     corners = corner_table.load()
     for locked in corner_table.locked_files():
@@ -440,7 +454,12 @@ def run(chosen, jobs, out=BUILD, points=playback.CI_POINTS, table=case_table.TAB
     plans = [playback.net_plan(case, names[case.name]) for case in chosen]
     sample = [plan for plan in plans if plan.name in {case.name for case in benched}]
     if cells is None:
-        cells = playback.extract_cells(playback.cell_view(config), out / "extracted", config)
+        try:
+            cells = playback.view_cells(config, corners, out)
+        except playback.PlaybackError as error:
+            raise FlowError(str(error)) from None
+    elif not all(corner.name in cells for corner in corners):
+        cells = {corner.name: cells for corner in corners}
     results["playback"] = play(plans, corners, results, paths, listed, points, cells, jobs, out)
     for corner in corners:
         entry = results["playback"][corner.name]
@@ -459,7 +478,8 @@ def run(chosen, jobs, out=BUILD, points=playback.CI_POINTS, table=case_table.TAB
                                    [(case.name, case.ports, first[case.name]["loop"]) for case in benched])
         bench_points = playback_points(playback.CI_POINTS, drivers, corners, list(choose.TRAINING_RAMPS))
         playback.write_bench(out / "benches" / "playback.sp", sample, bench_corners(sample, corners, results, bench_points),
-                             listed, {cell: playback.pins(path, cell) for cell, path in cells.items()}, config)
+                             listed, {cell: playback.pins(path, cell) for cell, path in cells[corners[0].name].items()},
+                             config)
     return results
 
 
@@ -560,7 +580,8 @@ def play(plans, corners, results, paths, listed, points, cells, jobs, out):
                       for role in results["reduction"][corner.name][plan.name]]
             files = list(dict.fromkeys(files))
             settles = bench_corners(shard, [corner], results, points)[0][2]
-            work.append((corner, shard, points[corner.name], listed, cells, files, settles,
+            corner_cells = cells[corner.name] if corner.name in cells else cells
+            work.append((corner, shard, points[corner.name], listed, corner_cells, files, settles,
                          out / "playback" / corner.name / f"shard{number}"))
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
         runs = list(pool.map(_playback_job, work))

@@ -12,6 +12,7 @@ from .cases import ROOT
 
 TEMPLATE = ngspice.DECKS / "playback.sp"
 CONFIG = ROOT / "signoff" / "clock_nets.toml"
+CELL_NETLIST = "build/cells/{corner}/{cell}.spice"
 DECK_NAME = "playback.sp"
 LOG_NAME = ngspice.LOG_NAME
 EDGES = ("rise", "fall")
@@ -207,19 +208,51 @@ def point_limits(case, corner, figures, full, points, limits):
 
 # the transistor view
 
-def cell_view(config=CONFIG):
-    """The kit cells and their view as the signoff configuration gives them to its decks."""
+def _library_and_cells(config):
     try:
-        library = tomllib.loads(Path(config).read_text()).get("library", {})
+        data = tomllib.loads(Path(config).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise PlaybackError(f"{config}: {error}") from None
+    return data.get("library", {}), {entry.get("name"): entry.get("netlist") for entry in data.get("cell", [])}
+
+
+def cell_source(config=CONFIG):
+    """How the signoff configuration gives its decks the kit cells: 'signoff' for its own extraction
+    (parasitics = "c"), or the netlist pattern of nodred's per-corner extraction that every cell's [[cell]]
+    names."""
+    library, entries = _library_and_cells(config)
     cells = library.get("cells")
     if not (isinstance(cells, list) and cells and all(isinstance(cell, str) for cell in cells)):
         raise PlaybackError(f"{config}: [library] lists no cells")
-    if library.get("parasitics") != "c" or "netlist" in library:
-        raise PlaybackError(f"{config}: [library] must set parasitics = \"c\" and no netlist, the one view that "
-                            f"nodred reproduces with signoff extract")
-    return cells
+    if library.get("parasitics") == "c" and "netlist" not in library and not any(cell in entries for cell in cells):
+        return "signoff"
+    if "parasitics" not in library and all(entries.get(cell) == CELL_NETLIST.format(corner="{corner}", cell=cell)
+                                           for cell in cells):
+        return CELL_NETLIST
+    raise PlaybackError(f"{config}: the kit cells must be given either by [library] parasitics = \"c\" or each "
+                        f"by [[cell]] netlist = \"{CELL_NETLIST.format(corner='{corner}', cell='CELL')}\", the two "
+                        f"views that nodred reproduces")
+
+
+def cell_view(config=CONFIG):
+    """The kit cells of the signoff configuration, which gives them to its decks in one of two views."""
+    cell_source(config)
+    return _library_and_cells(config)[0]["cells"]
+
+
+def view_cells(config, corners, out):
+    """{corner: {cell: netlist}} of the kit cells in the configuration's view: signoff's extraction, the same at
+    every corner, or nodred's extraction of each corner, which nodred characterise writes."""
+    cells = cell_view(config)
+    if cell_source(config) == "signoff":
+        paths = extract_cells(cells, Path(out) / "extracted", config)
+        return {corner.name: paths for corner in corners}
+    found = {corner.name: {cell: ROOT / CELL_NETLIST.format(corner=corner.name, cell=cell) for cell in cells}
+             for corner in corners}
+    if missing := [str(path) for paths in found.values() for path in paths.values() if not path.is_file()]:
+        raise PlaybackError(f"no extracted cell {', '.join(missing[:2])}{' and more' if len(missing) > 2 else ''}; "
+                            f"nodred characterise extracts the cells of every corner")
+    return found
 
 
 def config_cells(config=CONFIG):

@@ -40,7 +40,7 @@ def descriptor(G, E, sinks=("s1",)):
 
 # matched moments
 
-@pytest.mark.parametrize("offset, matched", [(0.99e-8, 3), (1.01e-8, 1)])
+@pytest.mark.parametrize("offset, matched", [(0.99e-10, 3), (1.01e-10, 1)])
 def test_moment_within_the_tolerance_matches_and_one_just_past_does_not(offset, matched):
     full = np.array([[1.0, -2e-12, 3e-24], [1.0, -4e-12, 5e-24]])
     reduced = full.copy()

@@ -124,8 +124,16 @@ def test_error_is_relative_to_ngspice_in_both_directions():
 def test_a_net_file_terminates_every_sink_with_its_clock_pin_rise_capacitance(nets):
     net, loads = flow.read_net(nets["tt_025C_1v80", "dlclkp2_fan4_60um"], "dlclkp2_fan4_60um")
     assert list(loads) == net.ports[1:]
-    # sky130_fd_sc_hd__tt_025C_1v80.lib, dlxtp_1 pin GATE: rise_capacitance : 0.0018220000 (pF)
-    assert loads["s3_GATE"] == pytest.approx(1.822e-15, rel=1e-9, abs=0)
+    latch = flow.liberty.read_cells(flow.clock_library("tt_025C_1v80"), ["sky130_fd_sc_hd__dlxtp_1"])
+    assert loads["s3_GATE"] == pytest.approx(latch["sky130_fd_sc_hd__dlxtp_1"].pins["GATE"].rise_capacitance,
+                                             rel=1e-9, abs=0)
+    assert 1.5e-15 < loads["s3_GATE"] < 2.5e-15
+
+
+def test_a_missing_clock_cell_liberty_stops_the_nets(monkeypatch, tmp_path):
+    monkeypatch.setattr(flow, "CLOCK_LIBRARY", tmp_path / "{corner}" / "none.lib")
+    with pytest.raises(flow.FlowError, match="no clock-cell Liberty .*tt_025C_1v80.*nodred characterise"):
+        flow.terminations(cases.load()["dlclkp2_fan4_60um"], "tt_025C_1v80")
 
 
 def test_a_case_table_pin_that_is_not_the_clock_pin_fails():
@@ -360,6 +368,15 @@ def test_the_passivity_row_is_a_gate_that_may_not_stand():
     assert flow.accuracy_rows(rows) == [key for key, _ in rows]
 
 
+def test_the_clock_cell_arcs_and_kit_median_may_not_stand_but_a_left_out_cell_may():
+    rows = [("clock_cells:arcs:sky130_fd_sc_hd__dlclkp_2/ss_100C_1v60/delay/CLK-GCLK/rise", "misses by 6%"),
+            ("clock_cells:reference", "kit median 12% at ss"),
+            ("clock_cells:liberty:sky130_fd_sc_hd__dlclkp_2/ss_100C_1v60/present", "left out, misses by 6%"),
+            ("clock_cells:liberty:ss_100C_1v60/present", "left out, kit median 12%"),
+            ("nodred:constraints:sky130_fd_sc_hd__dfrtp_1", "setup and hold are not built yet")]
+    assert flow.accuracy_rows(rows) == [key for key, _ in rows[:2]]
+
+
 def test_a_configuration_that_includes_no_limits_fails(tmp_path):
     config = tmp_path / "clock_nets.toml"
     config.write_text('name = "clock_nets"\n')
@@ -423,7 +440,7 @@ library (tiny) {
 def tiny_case(monkeypatch, tmp_path, rise):
     path = tmp_path / "tiny.lib"
     path.write_text(TINY_LIBERTY.replace("RISE", rise))
-    monkeypatch.setattr(flow.liberty, "kit_library", lambda corner: path)
+    monkeypatch.setattr(flow, "clock_library", lambda corner: path)
     case = cases.Case(name="tiny", driver="sky130_fd_sc_hd__dlclkp_2", driver_pin="GCLK",
                       sinks=(cases.Sink("flop", "CLK", 1, 10.0),), trunk_layer="met1",
                       trunk_width_um=0.14, segment_um=10.0)

@@ -744,12 +744,49 @@ def test_the_bench_refuses_a_kit_cell_missing_from_the_library_cells(uneven, tmp
 
 @pytest.mark.parametrize("library", ['parasitics = "c"\nnetlist = "cells.spice"', 'parasitics = "rc"', ""])
 def test_a_library_view_other_than_the_cells_with_capacitance_fails(tmp_path, library):
-    with pytest.raises(PlaybackError, match="parasitics"):
+    with pytest.raises(PlaybackError, match="must be given either"):
         playback.cell_view(configuration(tmp_path, ALL_NAMES, library=library))
 
 
 def test_the_committed_configuration_gives_the_six_kit_cells_with_capacitance():
     assert sorted(playback.cell_view()) == sorted(KIT_PINS)
+    assert playback.cell_source() == playback.CELL_NETLIST
+
+
+def per_corner(folder, cells=("drvcell", "ffcell", "latchcell"), skip=()):
+    entries = "".join(f'[[cell]]\nname = "{cell}"\nnetlist = "build/cells/{{corner}}/{cell}.spice"\n\n'
+                      for cell in cells if cell not in skip)
+    return configuration(folder, ALL_NAMES, cells=cells, library="") .read_text() + entries
+
+
+def test_the_cells_of_each_corner_are_a_view_too(tmp_path):
+    path = tmp_path / "clock_nets.toml"
+    path.write_text(per_corner(tmp_path))
+    assert playback.cell_source(path) == playback.CELL_NETLIST
+    assert playback.cell_view(path) == ["drvcell", "ffcell", "latchcell"]
+
+
+@pytest.mark.parametrize("change", [lambda text: text.replace('[library]\n', '[library]\nparasitics = "c"\n'),
+                                    lambda text: text.replace("build/cells/{corner}/ffcell.spice", "ffcell.spice")])
+def test_a_mixed_or_other_view_of_the_cells_fails(tmp_path, change):
+    path = tmp_path / "clock_nets.toml"
+    path.write_text(change(per_corner(tmp_path)))
+    with pytest.raises(PlaybackError, match="must be given either"):
+        playback.cell_source(path)
+
+
+def test_a_cell_missing_from_the_corner_view_is_listed(tmp_path):
+    path = tmp_path / "clock_nets.toml"
+    path.write_text(per_corner(tmp_path, skip=("latchcell",)))
+    with pytest.raises(PlaybackError, match="must be given either"):
+        playback.cell_source(path)
+
+
+def test_the_corner_view_needs_the_cells_that_nodred_characterise_extracts(tmp_path):
+    path = tmp_path / "clock_nets.toml"
+    path.write_text(per_corner(tmp_path, cells=("nokit_cell",)))
+    with pytest.raises(PlaybackError, match="no extracted cell .*nokit_cell.spice.*nodred characterise"):
+        playback.view_cells(path, [CORNERS[SS]], tmp_path)
 
 
 # header of nodred's own runs

@@ -10,7 +10,9 @@ A net is stamped in one descriptor form: the driver pin is a voltage input, the 
 
 Each net is reduced by PRIMA: block Arnoldi with full orthogonalisation and deflation at one or more real expansion points, then a congruence projection, which keeps the reduced G and E symmetric positive definite. The reduced model is a descriptor of the same class, so the moments, poles and pi model run on it unchanged. The order and expansion points of each net and corner are chosen on a fixed training set of driver ramps and sink loads and recorded in `orders.toml` by `nodred choose`, and the sink delays are then compared with ngspice at a ramp that the choice never saw. The passivity check tests the reduced G and E and the Hermitian part of the hybrid matrix on a frequency sweep. `doc/reduction.rst` gives the method, its tolerances and the two planted faults, and `reports/faults.md` what each fault does to the sample nets.
 
-Every reduced model is written as a SPICE subcircuit in modal form, checked against its own matrices in an ngspice AC run, and played back in ngspice beside the full net, both driven by the kit's gating cell and loaded by the kit's sink cells as extracted with capacitance, at input slews and sink loads that neither the choice of orders nor the linear validation saw. A model within the bound (the larger of 5% of the full net's delay or slew and 2 ps, at every sink, edge and point) is delivered to `build/models/`. `doc/playback.rst` gives the subcircuit, the deck, its points and its run counts.
+The six kit cells have a Liberty of the project's own, characterised in ngspice from their layouts extracted with capacitance in each corner's Magic style, with the device models that signoff uses. That extraction is the one transistor view of the project: the playback and signoff's decks use it, and the release 1 sink terminations are its clock pins' rise capacitance. `doc/characterise.rst` gives the stage, its grids, the choice of view and the corners left out.
+
+Every reduced model is written as a SPICE subcircuit in modal form, checked against its own matrices in an ngspice AC run, and played back in ngspice beside the full net, both driven by the kit's gating cell and loaded by the kit's sink cells in that view, at input slews and sink loads that neither the choice of orders nor the linear validation saw. A model within the bound (the larger of 5% of the full net's delay or slew and 2 ps, at every sink, edge and point) is delivered to `build/models/`. `doc/playback.rst` gives the subcircuit, the deck, its points and its run counts.
 
 | Stage | Command | Output |
 |---|---|---|
@@ -22,13 +24,14 @@ Every reduced model is written as a SPICE subcircuit in modal form, checked agai
 | validate | `nodred run` | `build/validation/CORNER/`, one ngspice session per corner with every net at its validation point, a ramp and sink load that the choice of orders never saw |
 | reduce | `nodred run` | `build/reduced/CORNER/NET_qN.json`, the chosen model of every corner and the stress PRIMA model of each net, and the two-point model of a net that the case table marks multipoint, with their passivity and their sink delays against the validation run |
 | subcircuits | `nodred run` | `build/reduced/CORNER/NET_qN.sp`, each checked against its model in one ngspice AC run per corner (`build/subckt/CORNER/`) |
-| playback | `nodred run` | `build/playback/CORNER/shardN/`, one ngspice session per corner and shard of nets with the kit cells from `signoff extract` (`build/extracted/`), and `build/benches/playback.sp`, the deck that signoff simulates |
+| playback | `nodred run` | `build/playback/CORNER/shardN/`, one ngspice session per corner and shard of nets with the kit cells of `build/cells/CORNER/`, and `build/benches/playback.sp`, the deck that signoff simulates |
 | delivered models | `nodred run` | `build/models/CORNER/NET_qN.sp` and `.json` for every reduced model without a miss |
 | report | `nodred run` | `reports/release1.md` and `reports/release2.md` from `nodred run --all` (`make full`), the same names under `build/reports/` from any other run |
 | passivity | `nodred passivity FILE...` | the passivity check of reduced model files |
 | load | `nodred load FILE` | checks one net file and writes its Elmore delays to `build/loaded/FILE.json`; a refused file leaves no output |
 | fault shift | `nodred shift NET` | the pi-swap shift of the gating cell's delay in ngspice, as the line the case table records |
-| sign off | `signoff run signoff/clock_nets.toml` | `build/signoff/clock_nets/` |
+| characterise | `nodred characterise` | `build/cells/CORNER/CELL.spice`, the six kit cells extracted with capacitance in each corner's Magic style and checked by netgen; `build/lib/CORNER/nodred_clock_cells.lib`, the clock-cell Liberty of every corner that passes, and `build/characterise/`, its runs, the whole library of every corner and the mapping of a small design |
+| sign off | `signoff run signoff/clock_nets.toml`, `signoff run signoff/clock_cells.toml` | `build/signoff/clock_nets/`, `build/signoff/clock_cells/` |
 
 `corners.toml` pairs tt_025C_1v80 with nominal RC, ss_100C_1v60 with maximum RC and ff_n40C_1v95 with minimum RC, as the locked `signoff/clock_nets.limits.toml` does. Delay thresholds are read from each corner's kit Liberty header.
 
@@ -36,20 +39,21 @@ Every reduced model is written as a SPICE subcircuit in modal form, checked agai
 
 The EDA tools and the kit come with the machine: ngspice 45, Magic 8.3.629, OpenSTA 3.1.0, Yosys 0.69 and sky130A in `$PDK_ROOT`. These two commands do the rest of the set-up, each installing what it needs into `.venv` first:
 
-    make        # the main job on the CI sample: nets, analysis, ngspice proofs, reduced models, playback, report
+    make        # the main job on the CI sample: clock-cell Liberty, nets, analysis, ngspice proofs, reduced models, playback, report
     make test   # the tests
 
 `make full` runs all sixteen nets and rewrites `reports/release1.md` and `reports/release2.md`, and `make fixtures` draws and extracts every case and segment again in Magic. `.venv/bin/python bench/scaling.py` times the linear analysis against one ngspice transient on synthetic trees and ladders of 10^2 to 10^5 nodes and writes `reports/scaling.md`. It is a benchmark, not a test.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool on this machine, which the project does not own. `signoff run signoff/clock_nets.toml` simulates the Elmore and playback benches itself and runs the project's moment, pole and passivity benches at every corner, and plants the one-sided projection and the Arnoldi step without orthogonalisation (`tests/faults/`) in copies of the project to see the passivity bench fail. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists every part of the specification that is not built or not met yet, and `.ci/run` prints it.
+The project needs `signoff`, the sign-off tool on this machine, which the project does not own. `signoff run signoff/clock_nets.toml` simulates the Elmore and playback benches itself and runs the project's moment, pole and passivity benches at every corner, and plants the one-sided projection and the Arnoldi step without orthogonalisation (`tests/faults/`) in copies of the project to see the passivity bench fail. `signoff run signoff/clock_cells.toml` simulates the six cells again against the clock-cell Liberty (logic, arcs on and between grid points, pin capacitance), compares its tables with the kit's, reads it in OpenSTA and Yosys, and plants a Liberty writer that swaps the edges of its tables. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists every part of the specification that is not built or not met yet, and `.ci/run` prints it.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
 | `nodred/` | the package and its command line |
+| `nodred/characterise/` | the clock-cell characteriser, its committed grids and the Liberty writer |
 | `nodred/decks/` | ngspice deck templates |
 | `layout/` | the case table and the Magic Tcl |
 | `tests/cases/` | nets extracted by the project, the bad-input corpus (`bad/`) and other inputs that the project writes |
