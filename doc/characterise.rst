@@ -167,11 +167,13 @@ A charge of the wrong sign fails.
 Grids
 -----
 
-The slew axis of a clock pin runs from the sharpest edge that a gating cell gives at the fast corner
-to the slowest that a 3 mm net gives at its far sink at the slow corner, with margin. The largest
-measured by the playback of release 2 is 2.3 ns at ss (dlclkp2_fan8_500um), and the playback itself
-drives the gating cells' CLK with up to 2.98 ns at ss, so the clock axis runs from 5 ps to 3.5 ns.
-The data pins (D of the latch, RESET_B) are not on the clock net, and their axis ends at 1.5 ns. The
+The slew axis of a sink's clock pin runs from the sharpest edge that a gating cell gives at the fast
+corner to the slowest that a 3 mm net gives at its far sink at the slow corner, with margin. The
+largest measured by the playback of release 2 is 2.3 ns at ss (dlclkp2_fan8_500um), so the axis runs
+from 5 ps to 3.5 ns at every corner. The gating cells' CLK is driven by the playback's clock points,
+up to 988 ps at tt and ff and 2.98 ns at ss, so their axis ends at 1.5 ns at tt and ff and at 3.5 ns
+at ss. At ff a 3.5 ns edge into dlclkp_2 with 1 fF gave a delay of 18 ps that bent too sharply for 16
+slews to interpolate within the bound. The data pins (D of the latch, RESET_B) are not on the clock net, and their axis ends at 1.5 ns. The
 load axis of the gating cells reaches past the largest clock net's total capacitance at ss with the
 playback's extra load at every sink (480 fF for sdlclkp4_fan6_3000um, 311 fF for
 dlclkp2_fan8_500um), so it ends at 600 fF for sdlclkp_4 and 400 fF for dlclkp_2. Flip-flop and latch
@@ -243,9 +245,51 @@ with the cell and its error named.
 Run counts
 ----------
 
-A cell and corner needs one transient per grid point and per grid-cell centre, one per side state at
-the four table corners, and one for its pin capacitances. The counts of each run are printed with its
-time and entered in the closing table of ``doc/ci.rst``.
+A cell and corner needs one transient per grid point and per grid-cell centre, one per other side
+state at the four corners of its tables, and one for its pin capacitances, all in one session. From
+the committed grids a run needs no new point and makes one round. Such a run (``nodred characterise
+--jobs 2`` under ``taskset -c 2,3``, at commit f8ff230 with the grids of this section) made the
+transients below, 547 s of session time in 286 s of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - dlclkp_2
+     - 174
+     - 159
+     - 231
+   * - sdlclkp_4
+     - 167
+     - 152
+     - 222
+   * - dfrtp_1
+     - 299
+     - 208
+     - 300
+   * - sdfxtp_2
+     - 66
+     - 59
+     - 80
+   * - dlxtp_1
+     - 100
+     - 93
+     - 155
+   * - dfxbp_1
+     - 107
+     - 93
+     - 154
+   * - all six
+     - 913
+     - 764
+     - 1142
+
+The refinement that found these grids started from six slews (5 ps to 3.5 ns for a clock pin, 1.5 ns
+for the gating cells at tt and ff and for the data pins) and four or five loads, and took two to four
+rounds. The largest grid is dlclkp_2's at ff, 14 slews by 9 loads.
 
 Sink terminations
 -----------------
@@ -254,6 +298,19 @@ Release 1 terminates each sink with its clock pin's rise capacitance from the cl
 the corner, as characterised (``build/characterise/CORNER/nodred_clock_cells.lib``, which holds every
 cell that gave values, shipped or not). Its linear analyses are of the rising edge. The net files
 under ``build/nets/`` and the release 1 report name the library.
+
+Sign-off
+--------
+
+``signoff/clock_cells.toml`` includes the locked ``signoff/clock_cells.limits.toml``, gives each
+corner's library and each cell's per-corner netlist, and lists one planted fault. Signoff simulates the
+cells again: their logic against the functions, every table at one grid point and one between grid
+points within 5% or 2 ps, the pin capacitances within a factor of 1.35, and the median error of the
+tables against the kit's at most 10%. It reads the library in OpenSTA and Yosys with no warning. The
+fault (``tests/faults/swapped_table_edges.patch``) writes every rising table with the falling values;
+its build, ``nodred characterise --from-results``, writes the libraries again from the measurements
+that the last run kept in ``build/characterise/results.json``, and signoff's arcs check must fail.
+ss_100C_1v60 has no ``lib``, and the pending list holds it.
 
 Mapping and STA
 ---------------

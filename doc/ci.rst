@@ -79,18 +79,49 @@ once by ``tests/test_playback_cells.py`` and again inside signoff. The proofs, v
 of a corner are separate linear sessions of well under a second each, so joining them would save
 nothing that shows.
 
+Clock-cell Liberty
+------------------
+
+The clock-cell Liberty added a stage to ``make`` and a second signoff configuration. On a clean clone
+of commit c463af1, under ``taskset -c 0,1`` with the other six cores partly busy, the whole ``.ci/run``
+took 1304 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - c463af1 (s)
+     - What runs
+   * - ``make test``
+     - 142
+     - the set-up, then pytest, 2208 tests (115 s)
+   * - ``make``
+     - 617
+     - ``nodred characterise`` (about 280 s: 18 Magic extractions with netgen, ``signoff extract``,
+       2,819 transients in 18 sessions from the committed grids, the libraries and the mapping of a
+       small design), then ``nodred run`` as before
+   * - ``signoff run signoff/clock_nets.toml``
+     - 493
+     - as before, with the kit cells of each corner's extraction in every deck
+   * - ``signoff run signoff/clock_cells.toml``
+     - 51
+     - logic, liberty, arcs on and between grid points and the kit median at tt and ff, and the fault
+       that swaps the edges of the tables, whose build writes the libraries again from the last
+       measurements
+   * - whole ``.ci/run``
+     - 1304
+     -
+
 Later parts
 -----------
 
-About 39 of the 60 minutes are left at 86cf9ce.
+About 38 of the 60 minutes are left at c463af1.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Simulation it adds
-   * - clock-cell Liberty
-     - about 1,000 single-cell transients, and signoff's arcs check of the new configuration
    * - SPEF and run R
      - OpenSTA runs of under a second each
    * - STA runs A and B with the companion Tcl

@@ -92,10 +92,13 @@ one clock source, and both edges of a point come from one pulse.
    * - Q, Q_N
      - nodes of their own
 
-The cells are the project's one transistor view, the kit's layouts extracted with capacitance.
-``[library]`` of ``signoff/clock_nets.toml`` lists the six cells with ``parasitics = "c"``, which
-makes signoff give its decks that view, and nodred's own runs take the very same netlists from
-``signoff extract`` on that configuration, so the choice of view sits in that one place. The device
+The cells are the project's one transistor view, the kit's layouts extracted with capacitance in
+each corner's Magic style by ``nodred characterise`` (``build/cells/CORNER/``, see the clock-cell
+Liberty). ``signoff/clock_nets.toml`` gives each of the six cells by ``[[cell]] netlist =
+"build/cells/{corner}/CELL.spice"``, which makes signoff give its decks that view, and nodred's own
+runs include the same files, so the choice of view sits in that one place. A configuration that
+instead sets ``parasitics = "c"`` in ``[library]`` is still read, and nodred then takes signoff's own
+extraction from ``signoff extract``. The device
 models are those of ``libs.tech/combined``, and nodred's own sessions set ngspice's compatibility
 mode and model check as signoff sets them for its decks, which loads the kit's models in seconds.
 

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import subprocess
@@ -310,3 +311,50 @@ def test_transitions_at_the_smallest_load_agree_with_a_fine_step(flop_netlist, t
     for run in runs:
         for table, value in fine[run.tag].items():
             assert ours[run.tag][table] == pytest.approx(value, abs=0.2e-12), (run.tag, table)
+
+
+# the library's clock pin capacitance as a lumped load, against real sink cells
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="eight lumped dfrtp_1 clock pins make dlclkp_2's delay 3.1% (rise) and 1.5% "
+                                       "(fall) longer than eight real sinks; listed in signoff/pending")
+def test_lumped_clock_pins_load_the_gating_cell_as_real_sinks_do(tmp_path):
+    cells = ["sky130_fd_sc_hd__dlclkp_2", "sky130_fd_sc_hd__dfrtp_1"]
+    done = subprocess.run(["signoff", "extract", "signoff/clock_cells.toml", *cells, "--to", str(tmp_path),
+                           "--out", str(tmp_path / "log")], cwd=flow.ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    flop = liberty.read_cells(flow.clock_library("tt_025C_1v80"), cells[1:])[cells[1]].pins["CLK"]
+    text = (CASES / "lumped_pins.sp").read_text().replace("PDK_ROOT", os.environ["PDK_ROOT"])
+    text = text.replace("GATING", str(tmp_path / f"{cells[0]}.spice")).replace("FLOP", str(tmp_path / f"{cells[1]}.spice"))
+    text = text.replace("RISE", repr(flop.rise_capacitance)).replace("FALL", repr(flop.fall_capacitance))
+    (tmp_path / "lumped_pins.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "lumped_pins.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    assert set(found) == {"real_rise", "real_fall", "lumped_rise", "lumped_fall"}, done.stdout[-2000:]
+    for edge in ("rise", "fall"):
+        real = found[f"real_{edge}"]
+        assert abs(found[f"lumped_{edge}"] - real) <= max(0.01 * real, 1e-12), edge
+
+
+def missing_result(cell, corner, missed=False, failed=None):
+    kind = stage.KindResult([1e-12, 2e-12], [1e-15, 2e-15], missed=missed)
+    return stage.CellResult(cell, corner, {"k": kind}, failed=failed)
+
+
+def test_a_missed_or_failed_cell_must_be_listed_unless_its_corner_is():
+    results = {("a", "tt_025C_1v80"): missing_result("a", "tt_025C_1v80", missed=True),
+               ("b", "tt_025C_1v80"): missing_result("b", "tt_025C_1v80", missed=True, failed="no value"),
+               ("c", "tt_025C_1v80"): missing_result("c", "tt_025C_1v80"),
+               ("a", "ss_100C_1v60"): missing_result("a", "ss_100C_1v60", missed=True)}
+    assert build.unlisted_misses(results, set()) == [("a", "ss_100C_1v60"), ("a", "tt_025C_1v80"),
+                                                     ("b", "tt_025C_1v80")]
+    assert build.unlisted_misses(results, {("a", "tt_025C_1v80"), (None, "ss_100C_1v60")}) == [("b", "tt_025C_1v80")]
+
+
+def test_saved_results_give_the_same_library(written, tmp_path):
+    plans = list(PLANS.values())
+    results = {(plan.name, "tt_025C_1v80"): fake_result(plan) for plan in plans}
+    again = stage.results_from(json.loads(json.dumps(stage.results_data(results))))
+    path = tmp_path / library.FILE_NAME
+    areas = {plan.name: 10.0 + number for number, plan in enumerate(plans)}
+    library.write(path, "tt_025C_1v80", library.kit_header("tt_025C_1v80"), plans, again, areas)
+    assert path.read_text() == written.read_text()

@@ -125,11 +125,17 @@ def build(out=flow.BUILD, jobs=2, config=CONFIG, pending=PENDING, grids=None, fr
     (out / "characterise" / "summary.json").write_text(json.dumps(record, indent=1, default=str) + "\n")
     (out / "characterise" / "grids.toml").write_text(stage.grids_text(results.values()))
 
-    whole = {corner for cell, corner in listed if cell is None}
-    if unlisted := sorted(key for key in missed if key not in listed and key[1] not in whole):
+    if unlisted := unlisted_misses(results, listed):
         detail = "; ".join(_miss_text(results[key]) for key in unlisted)
         raise BuildError(f"left out of the library and not in the pending list: {detail}")
     return record
+
+
+def unlisted_misses(results, listed):
+    """(cell, corner) of every cell that misses or failed and that no pending row leaves out."""
+    whole = {corner for cell, corner in listed if cell is None}
+    missed = [key for key, result in results.items() if any(kind.missed for kind in result.kinds.values())]
+    return sorted(key for key in missed if key not in listed and key[1] not in whole)
 
 
 def _miss_text(result):

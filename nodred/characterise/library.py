@@ -3,7 +3,7 @@ from pathlib import Path
 from liberty.types import Attribute, EscapedString, Group
 
 from .. import liberty
-from . import arcs
+from . import arcs, stage
 
 LIBRARY = "nodred_clock_cells"
 FILE_NAME = f"{LIBRARY}.lib"
@@ -84,15 +84,12 @@ def _table(kind_name, table_name, slews, loads, values, time_scale, load_scale):
 
 
 def units(header):
+    """Seconds and farads of the header's time and capacitance units."""
     try:
         return TIME_UNITS[header.units["time_unit"]], \
             header.capacitive_load_unit[0] * CAPACITANCE_UNITS[header.capacitive_load_unit[1]]
     except KeyError as error:
-        raise LibertyWriteError(f"unit {error} is not one that the writer knows") from None
-
-
-class LibertyWriteError(LibraryError):
-    pass
+        raise LibraryError(f"unit {error} is not one that the writer knows") from None
 
 
 def header_group(name, header, templates):
@@ -173,7 +170,7 @@ def cell_group(plan, result, area_um2, time_scale, load_scale):
                 level = "1'b0" if arc.when.startswith("!") else "1'b1"
                 timing.attributes += [Attribute("when", _quoted(arc.when)),
                                       Attribute("sdf_cond", _quoted(f"{arc.when.lstrip('!')} == {level}"))]
-            tables = _tables_of(kind)
+            tables = stage.tables_of(kind)
             for edge in arc.edges:
                 for table_name in arcs.TABLES[edge]:
                     timing.groups.append(_table(name, table_name, kind.slews, kind.loads, tables[pin, table_name],
@@ -181,11 +178,6 @@ def cell_group(plan, result, area_um2, time_scale, load_scale):
             pin_group.groups.append(timing)
         cell.groups.append(pin_group)
     return cell
-
-
-def _tables_of(kind):
-    from .stage import tables_of
-    return tables_of(kind)
 
 
 def library_text(corner_name, header, plans, results, areas):
