@@ -232,7 +232,10 @@ Both columns come from the same characteriser before its transitions were run wi
 (section `Simulator settings`_). With it, the per-corner view's median at ss is 11.1%, and at tt,
 where both views are the same netlist, 3.3%. Signoff's limit is 10% for extracted netlists, so
 ss_100C_1v60 is left out of the library and stands in ``signoff/pending`` as
-``clock_cells:liberty:ss_100C_1v60/present`` with its measured error. No cause was measured that the
+``clock_cells:liberty:ss_100C_1v60/present`` with its measured error. At ss the project's tables are
+faster than the kit's throughout: in signoff's reference entries of the per-corner view the signed
+median is -10.9% for delays and -11.6% for slews, and the fall transitions lie 13% to 22% below the
+kit's by arc, the rise transitions of the gating cells 9% to 17%. No cause was measured that the
 specification would accept for a wider bound, so ss has no STA comparison either. Its tables are still
 characterised and written to ``build/characterise/ss_100C_1v60/``, because the sink terminations of
 every corner need their pin capacitances.

@@ -112,8 +112,8 @@ the 50% delay of the reduced model at each sink is compared with it. A net, corn
 misses 1% stands in ``signoff/pending`` as ``nodred:model:NET/CORNER/qN`` with its error.
 
 That error holds the transient's own error as well as the model's, and on most nets the
-transient's is the larger. In the ``make full`` run of the release 2 report (commit 18b7ab1) every
-stress model lay within 3.1e-10% of the full net's own poles and residues, while its error against
+transient's is the larger. In the ``make full`` run of the release 2 report (commit 1d1ed93) every
+stress model lay within 3.9e-10% of the full net's own poles and residues, while its error against
 ngspice reached 2.0e-3% (sdlclkp4_fan2_2800um at ss), the transient's own error at that point. The
 report therefore splits the figure at the same point. The reduced model's delays against the full net's own poles and residues give the
 model's error alone, and the full net's poles against the ngspice transient give the error that the

@@ -1,12 +1,13 @@
 # Release 1: moments, Elmore delays, poles and residues
 
-Each extracted net is stamped with its driver pin as the voltage input and its sinks terminated by the kit
-Liberty's rise capacitance of their clock pins. Its Elmore delays, total capacitance and the step response
+Each extracted net is stamped with its driver pin as the voltage input and its sinks terminated by the
+rise capacitance of their clock pins in the clock-cell Liberty of the corner, which nodred characterises
+from the cells' extracted layouts. Its Elmore delays, total capacitance and the step response
 from its poles and residues are compared with ngspice on the same network: the first moment and the
 capacitance with a low-frequency AC analysis, the delays with a transient whose ramp rises in 1% of the
 net's smallest first moment. Delays are taken between the corner's Liberty thresholds.
 
-The figures below were made by `nodred run --all --jobs 6`, called by `make full`, at commit 18b7ab1 on 2026-12-20, with ngspice-45.
+The figures below were made by `nodred run --all --jobs 6`, called by `make full`, at commit 1d1ed93 with uncommitted changes on 2026-12-20, with ngspice-45.
 Simulated: dlclkp2_fan4_60um, sdlclkp4_fan2_1200um, dlclkp2_fan2_20um, sdlclkp4_fan2_30um, dlclkp2_fan6_150um, sdlclkp4_fan8_240um, dlclkp2_loop_fan4_300um, dlclkp2_fan4_400um, dlclkp2_fan8_500um, sdlclkp4_fan6_700um, sdlclkp4_fan8_800um, dlclkp2_fan6_1000um, dlclkp2_fan2_1500um, sdlclkp4_fan4_2000um, sdlclkp4_fan2_2800um, sdlclkp4_fan6_3000um at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95.
 Not simulated: none of the case table.
 The segments seg_met1_100um, seg_met1_300um, seg_met2_100um, seg_met2_300um check the extracted resistance and capacitance against Magic's technology file and are not simulated.
@@ -15,9 +16,9 @@ The segments seg_met1_100um, seg_met1_300um, seg_met2_100um, seg_met2_300um chec
 
 | Corner | First moment error (%) | Capacitance error (%) | Pole t50 error (%) | t50 over Elmore, trees | t50 over Elmore, loops |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 2.94e-10 (sdlclkp4_fan6_3000um s6_CLK) | 2.51e-10 (sdlclkp4_fan6_3000um) | 4.07e-02 (sdlclkp4_fan6_700um s1_CLK) | 0.7579 (dlclkp2_fan8_500um s8_GATE) | 0.7536 (dlclkp2_loop_fan4_300um s4_CLK) |
-| ss_100C_1v60 | 6.06e-10 (sdlclkp4_fan6_3000um s6_CLK) | 4.77e-10 (sdlclkp4_fan6_3000um) | 4.46e-02 (sdlclkp4_fan8_800um s1_CLK) | 0.7578 (dlclkp2_fan6_1000um s6_CLK) | 0.7504 (dlclkp2_loop_fan4_300um s4_CLK) |
-| ff_n40C_1v95 | 1.18e-10 (sdlclkp4_fan2_2800um s1_CLK) | 8.49e-11 (sdlclkp4_fan2_2800um) | 7.19e-02 (sdlclkp4_fan8_800um s1_CLK) | 0.7580 (dlclkp2_fan8_500um s8_GATE) | 0.7542 (dlclkp2_loop_fan4_300um s4_CLK) |
+| tt_025C_1v80 | 3.04e-10 (sdlclkp4_fan6_3000um s5_CLK) | 2.51e-10 (sdlclkp4_fan6_3000um) | 4.18e-02 (sdlclkp4_fan6_700um s1_CLK) | 0.7579 (dlclkp2_fan8_500um s8_GATE) | 0.7535 (dlclkp2_loop_fan4_300um s4_CLK) |
+| ss_100C_1v60 | 6.08e-10 (sdlclkp4_fan6_3000um s6_CLK) | 4.76e-10 (sdlclkp4_fan6_3000um) | 4.58e-02 (sdlclkp4_fan8_800um s1_CLK) | 0.7577 (dlclkp2_fan6_1000um s6_CLK) | 0.7503 (dlclkp2_loop_fan4_300um s4_CLK) |
+| ff_n40C_1v95 | 1.33e-10 (sdlclkp4_fan2_2800um s2_CLK) | 8.50e-11 (sdlclkp4_fan2_2800um) | 7.46e-02 (sdlclkp4_fan8_800um s1_CLK) | 0.7580 (dlclkp2_fan8_500um s8_GATE) | 0.7542 (dlclkp2_loop_fan4_300um s4_CLK) |
 
 Limits: first moment and capacitance 0.1%, pole t50 1%, t50 over Elmore 1 on trees. On nets with a resistive loop the Elmore delay is no bound, and their ratio stands under a stretch row that gates nothing.
 
@@ -25,562 +26,562 @@ Limits: first moment and capacitance 0.1%, pole t50 1%, t50 over Elmore 1 on tre
 
 ### dlclkp2_fan4_60um
 
-Total capacitance 13.5781 fF (ngspice 13.5781 fF, error 1.56e-12%). Pi model: near 1.1370 fF, 32.102 Ohm, far 12.4410 fF. 31 poles, slowest -2.4821e+12 1/s. Worst sink s4_CLK. Ramp 2.565 fs.
+Total capacitance 13.6777 fF (ngspice 13.6777 fF, error 1.60e-12%). Pi model: near 1.1428 fF, 32.156 Ohm, far 12.5349 fF. 31 poles, slowest -2.4595e+12 1/s. Worst sink s4_CLK. Ramp 2.585 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.8710 | 0.2565 | 0.1052 | 0.4101 | 2.22e-11 | 3.11e-03 |
-| s2_CLK | 1.8580 | 0.3772 | 0.2442 | 0.6473 | 1.58e-11 | 2.43e-04 |
-| s3_GATE | 1.8220 | 0.4509 | 0.3296 | 0.7309 | 7.62e-12 | 2.92e-04 |
-| s4_CLK | 1.8650 | 0.4882 | 0.3693 | 0.7564 | 1.78e-12 | 2.83e-04 |
+| s1_CLK | 1.8869 | 0.2585 | 0.1057 | 0.4091 | 4.98e-12 | 3.12e-03 |
+| s2_CLK | 1.8625 | 0.3802 | 0.2458 | 0.6466 | 1.05e-11 | 1.19e-04 |
+| s3_GATE | 1.8969 | 0.4553 | 0.3329 | 0.7311 | 7.58e-12 | 1.94e-04 |
+| s4_CLK | 1.8694 | 0.4922 | 0.3721 | 0.7561 | 1.81e-12 | 2.68e-04 |
 
 ### sdlclkp4_fan2_1200um
 
-Total capacitance 106.6047 fF (ngspice 106.6047 fF, error 2.69e-12%). Pi model: near 17.2235 fF, 543.133 Ohm, far 89.3811 fF. 122 poles, slowest -2.0331e+10 1/s. Worst sink s1_CLK. Ramp 606 fs.
+Total capacitance 106.6251 fF (ngspice 106.6251 fF, error 2.68e-12%). Pi model: near 17.2269 fF, 543.236 Ohm, far 89.3982 fF. 122 poles, slowest -2.0324e+10 1/s. Worst sink s1_CLK. Ramp 606.2 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.8580 | 60.6009 | 45.8858 | 0.7572 | 6.18e-13 | 4.78e-04 |
-| s2_CLK | 1.8710 | 60.6003 | 45.8851 | 0.7572 | 2.69e-12 | 4.81e-04 |
+| s1_CLK | 1.8625 | 60.6231 | 45.9024 | 0.7572 | 6.37e-12 | 4.78e-04 |
+| s2_CLK | 1.8869 | 60.6226 | 45.9018 | 0.7572 | 5.76e-12 | 4.70e-04 |
 
 ### dlclkp2_fan2_20um
 
-Total capacitance 6.2624 fF (ngspice 6.2624 fF, error 1.64e-13%). Pi model: near 0.4175 fF, 17.568 Ohm, far 5.8449 fF. 11 poles, slowest -9.6711e+12 1/s. Worst sink s2_CLK. Ramp 0.9183 fs.
+Total capacitance 6.3532 fF (ngspice 6.3532 fF, error 1.74e-13%). Pi model: near 0.4150 fF, 17.524 Ohm, far 5.9382 fF. 11 poles, slowest -9.5449e+12 1/s. Worst sink s2_CLK. Ramp 0.9354 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_GATE | 1.8220 | 0.0918 | 0.0575 | 0.6262 | 9.48e-13 | 1.08e-03 |
-| s2_CLK | 1.8710 | 0.1216 | 0.0914 | 0.7517 | 2.79e-11 | 9.66e-05 |
+| s1_GATE | 1.8969 | 0.0935 | 0.0589 | 0.6293 | 9.04e-13 | 2.10e-04 |
+| s2_CLK | 1.8869 | 0.1230 | 0.0925 | 0.7515 | 3.56e-11 | 6.80e-04 |
 
 ### sdlclkp4_fan2_30um
 
-Total capacitance 7.5772 fF (ngspice 7.5772 fF, error 4.16e-13%). Pi model: near 0.5122 fF, 26.827 Ohm, far 7.0651 fF. 16 poles, slowest -5.2457e+12 1/s. Worst sink s2_CLK. Ramp 1.76 fs.
+Total capacitance 7.5861 fF (ngspice 7.5861 fF, error 4.16e-13%). Pi model: near 0.5125 fF, 26.833 Ohm, far 7.0737 fF. 16 poles, slowest -5.2381e+12 1/s. Worst sink s2_CLK. Ramp 1.762 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.8580 | 0.1760 | 0.1133 | 0.6437 | 2.41e-11 | 1.53e-03 |
-| s2_CLK | 1.8650 | 0.2258 | 0.1700 | 0.7529 | 2.29e-11 | 1.35e-04 |
+| s1_CLK | 1.8625 | 0.1762 | 0.1134 | 0.6437 | 7.03e-12 | 1.53e-03 |
+| s2_CLK | 1.8694 | 0.2261 | 0.1702 | 0.7528 | 8.11e-12 | 1.54e-04 |
 
 ### dlclkp2_fan6_150um
 
-Total capacitance 25.3562 fF (ngspice 25.3562 fF, error 3.12e-12%). Pi model: near 3.0108 fF, 72.277 Ohm, far 22.3454 fF. 35 poles, slowest -6.1215e+11 1/s. Worst sink s6_CLK. Ramp 7.089 fs.
+Total capacitance 25.4763 fF (ngspice 25.4763 fF, error 3.12e-12%). Pi model: near 3.0162 fF, 72.247 Ohm, far 22.4601 fF. 35 poles, slowest -6.0931e+11 1/s. Worst sink s6_CLK. Ramp 7.124 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.8710 | 0.7089 | 0.1727 | 0.2436 | 1.75e-12 | 2.42e-02 |
-| s2_CLK | 1.8580 | 1.1596 | 0.5381 | 0.4640 | 3.91e-11 | 1.37e-03 |
-| s3_GATE | 1.8220 | 1.5072 | 0.9611 | 0.6377 | 6.55e-12 | 3.37e-04 |
-| s4_CLK | 1.8650 | 1.7664 | 1.2652 | 0.7162 | 6.47e-12 | 2.05e-04 |
-| s5_CLK | 1.8580 | 1.9340 | 1.4454 | 0.7473 | 5.70e-12 | 6.45e-05 |
-| s6_CLK | 1.8710 | 2.0047 | 1.5177 | 0.7571 | 7.33e-12 | 5.15e-05 |
+| s1_CLK | 1.8869 | 0.7124 | 0.1733 | 0.2433 | 5.27e-12 | 2.18e-02 |
+| s2_CLK | 1.8625 | 1.1654 | 0.5410 | 0.4642 | 2.03e-11 | 1.32e-03 |
+| s3_GATE | 1.8969 | 1.5156 | 0.9673 | 0.6382 | 5.85e-12 | 1.13e-04 |
+| s4_CLK | 1.8694 | 1.7750 | 1.2714 | 0.7163 | 9.83e-12 | 1.80e-04 |
+| s5_CLK | 1.8625 | 1.9431 | 1.4522 | 0.7474 | 2.48e-11 | 8.02e-05 |
+| s6_CLK | 1.8869 | 2.0141 | 1.5249 | 0.7571 | 1.95e-12 | 5.47e-05 |
 
 ### sdlclkp4_fan8_240um
 
-Total capacitance 36.8598 fF (ngspice 36.8598 fF, error 2.26e-12%). Pi model: near 4.8525 fF, 110.632 Ohm, far 32.0073 fF. 55 poles, slowest -2.7897e+11 1/s. Worst sink s8_CLK. Ramp 11.93 fs.
+Total capacitance 37.0001 fF (ngspice 37.0001 fF, error 2.34e-12%). Pi model: near 4.8583 fF, 110.609 Ohm, far 32.1419 fF. 55 poles, slowest -2.7788e+11 1/s. Worst sink s8_CLK. Ramp 11.97 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.8650 | 1.1927 | 0.2112 | 0.1771 | 4.20e-12 | 2.52e-02 |
-| s2_CLK | 1.8710 | 2.0283 | 0.6840 | 0.3372 | 1.58e-11 | 4.59e-03 |
-| s3_CLK | 1.8580 | 2.7298 | 1.3912 | 0.5096 | 9.41e-12 | 9.83e-04 |
-| s4_GATE | 1.8220 | 3.3072 | 2.1080 | 0.6374 | 1.08e-11 | 1.01e-04 |
-| s5_CLK | 1.8710 | 3.7667 | 2.6524 | 0.7042 | 9.14e-12 | 9.94e-05 |
-| s6_CLK | 1.8650 | 4.1044 | 3.0235 | 0.7367 | 1.11e-11 | 7.77e-05 |
-| s7_CLK | 1.8580 | 4.3216 | 3.2498 | 0.7520 | 5.76e-12 | 1.04e-04 |
-| s8_CLK | 1.8710 | 4.4120 | 3.3414 | 0.7573 | 3.77e-12 | 1.28e-05 |
+| s1_CLK | 1.8694 | 1.1974 | 0.2115 | 0.1767 | 5.77e-12 | 3.05e-02 |
+| s2_CLK | 1.8869 | 2.0367 | 0.6864 | 0.3370 | 2.61e-11 | 4.23e-03 |
+| s3_CLK | 1.8625 | 2.7413 | 1.3978 | 0.5099 | 1.32e-11 | 7.38e-04 |
+| s4_GATE | 1.8969 | 3.3223 | 2.1187 | 0.6377 | 9.88e-12 | 3.68e-05 |
+| s5_CLK | 1.8869 | 3.7825 | 2.6639 | 0.7043 | 3.33e-12 | 1.12e-04 |
+| s6_CLK | 1.8694 | 4.1208 | 3.0357 | 0.7367 | 5.43e-12 | 8.73e-05 |
+| s7_CLK | 1.8625 | 4.3385 | 3.2626 | 0.7520 | 4.39e-12 | 1.13e-04 |
+| s8_CLK | 1.8869 | 4.4294 | 3.3547 | 0.7574 | 3.30e-12 | 3.31e-05 |
 
 ### dlclkp2_loop_fan4_300um
 
-Total capacitance 38.7561 fF (ngspice 38.7561 fF, error 6.02e-13%). Pi model: near 3.5911 fF, 91.647 Ohm, far 35.1650 fF. 35 poles, slowest -3.0716e+11 1/s. Worst sink s4_CLK. Ramp 23.59 fs. The net has a resistive loop.
+Total capacitance 38.8558 fF (ngspice 38.8558 fF, error 6.33e-13%). Pi model: near 3.5991 fF, 91.760 Ohm, far 35.2567 fF. 35 poles, slowest -3.0600e+11 1/s. Worst sink s4_CLK. Ramp 23.66 fs. The net has a resistive loop.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.8580 | 2.3594 | 1.1409 | 0.4836 | 1.55e-11 | 6.19e-03 |
-| s2_CLK | 1.8650 | 3.2567 | 2.2058 | 0.6773 | 7.04e-12 | 8.81e-04 |
-| s3_GATE | 1.8220 | 3.7184 | 2.7390 | 0.7366 | 2.56e-12 | 2.99e-04 |
-| s4_CLK | 1.8710 | 3.8903 | 2.9319 | 0.7536 | 7.04e-12 | 9.36e-05 |
+| s1_CLK | 1.8625 | 2.3659 | 1.1421 | 0.4828 | 8.60e-12 | 4.86e-03 |
+| s2_CLK | 1.8694 | 3.2668 | 2.2117 | 0.6770 | 3.52e-12 | 9.14e-04 |
+| s3_GATE | 1.8969 | 3.7327 | 2.7495 | 0.7366 | 1.12e-11 | 1.58e-04 |
+| s4_CLK | 1.8869 | 3.9038 | 2.9415 | 0.7535 | 6.13e-12 | 4.03e-05 |
 
 ### dlclkp2_fan4_400um
 
-Total capacitance 43.5431 fF (ngspice 43.5431 fF, error 1.88e-12%). Pi model: near 5.9926 fF, 183.747 Ohm, far 37.5505 fF. 43 poles, slowest -1.4325e+11 1/s. Worst sink s4_GATE. Ramp 39.61 fs.
+Total capacitance 43.6428 fF (ngspice 43.6428 fF, error 1.88e-12%). Pi model: near 6.0065 fF, 184.002 Ohm, far 37.6363 fF. 43 poles, slowest -1.4272e+11 1/s. Worst sink s4_GATE. Ramp 39.71 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.8710 | 3.9608 | 1.3334 | 0.3366 | 2.86e-13 | 9.51e-03 |
-| s2_CLK | 1.8580 | 6.4785 | 4.1491 | 0.6404 | 6.11e-12 | 1.60e-04 |
-| s3_CLK | 1.8650 | 8.0211 | 5.9160 | 0.7376 | 1.21e-13 | 1.19e-04 |
-| s4_GATE | 1.8220 | 8.6007 | 6.5140 | 0.7574 | 4.17e-12 | 2.55e-04 |
+| s1_CLK | 1.8869 | 3.9709 | 1.3352 | 0.3362 | 4.35e-12 | 1.10e-02 |
+| s2_CLK | 1.8625 | 6.4960 | 4.1565 | 0.6399 | 4.08e-12 | 2.98e-04 |
+| s3_CLK | 1.8694 | 8.0456 | 5.9325 | 0.7374 | 1.69e-12 | 1.72e-04 |
+| s4_GATE | 1.8969 | 8.6327 | 6.5384 | 0.7574 | 1.89e-12 | 1.34e-05 |
 
 ### dlclkp2_fan8_500um
 
-Total capacitance 61.2621 fF (ngspice 61.2621 fF, error 1.01e-12%). Pi model: near 8.6555 fF, 222.002 Ohm, far 52.6066 fF. 57 poles, slowest -8.4562e+10 1/s. Worst sink s8_GATE. Ramp 37.95 fs.
+Total capacitance 61.4615 fF (ngspice 61.4615 fF, error 1.03e-12%). Pi model: near 8.6726 fF, 222.199 Ohm, far 52.7889 fF. 57 poles, slowest -8.4198e+10 1/s. Worst sink s8_GATE. Ramp 38.08 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.8580 | 3.7955 | 0.6342 | 0.1671 | 7.17e-12 | 2.93e-02 |
-| s2_CLK | 1.8710 | 6.5288 | 2.1214 | 0.3249 | 1.56e-12 | 1.80e-03 |
-| s3_CLK | 1.8650 | 8.8476 | 4.3959 | 0.4968 | 2.85e-12 | 6.89e-04 |
-| s4_GATE | 1.8220 | 10.7827 | 6.7942 | 0.6301 | 3.19e-11 | 5.99e-05 |
-| s5_CLK | 1.8580 | 12.3162 | 8.6223 | 0.7001 | 1.37e-11 | 1.47e-05 |
-| s6_CLK | 1.8650 | 13.4612 | 9.8874 | 0.7345 | 2.64e-11 | 7.57e-05 |
-| s7_CLK | 1.8710 | 14.2002 | 10.6601 | 0.7507 | 1.02e-11 | 6.29e-06 |
-| s8_GATE | 1.8220 | 14.6018 | 11.0670 | 0.7579 | 2.45e-11 | 1.39e-05 |
+| s1_CLK | 1.8625 | 3.8083 | 0.6348 | 0.1667 | 1.34e-11 | 3.47e-02 |
+| s2_CLK | 1.8869 | 6.5522 | 2.1258 | 0.3244 | 6.60e-12 | 2.13e-03 |
+| s3_CLK | 1.8694 | 8.8804 | 4.4088 | 0.4965 | 6.06e-12 | 7.58e-04 |
+| s4_GATE | 1.8969 | 10.8256 | 6.8189 | 0.6299 | 3.35e-11 | 7.37e-05 |
+| s5_CLK | 1.8625 | 12.3637 | 8.6529 | 0.6999 | 1.10e-11 | 7.48e-06 |
+| s6_CLK | 1.8694 | 13.5138 | 9.9242 | 0.7344 | 3.59e-13 | 2.95e-05 |
+| s7_CLK | 1.8869 | 14.2578 | 10.7024 | 0.7506 | 1.21e-11 | 2.15e-05 |
+| s8_GATE | 1.8969 | 14.6654 | 11.1154 | 0.7579 | 2.33e-11 | 4.22e-05 |
 
 ### sdlclkp4_fan6_700um
 
-Total capacitance 76.1457 fF (ngspice 76.1457 fF, error 7.72e-12%). Pi model: near 10.4509 fF, 158.374 Ohm, far 65.6947 fF. 75 poles, slowest -9.4923e+10 1/s. Worst sink s6_CLK. Ramp 40.3 fs.
+Total capacitance 76.2658 fF (ngspice 76.2658 fF, error 7.70e-12%). Pi model: near 10.4620 fF, 158.431 Ohm, far 65.8037 fF. 75 poles, slowest -9.4733e+10 1/s. Worst sink s6_CLK. Ramp 40.37 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.8710 | 4.0302 | 0.8268 | 0.2051 | 2.59e-12 | 4.07e-02 |
-| s2_CLK | 1.8650 | 7.2145 | 3.1604 | 0.4381 | 6.79e-12 | 3.25e-03 |
-| s3_CLK | 1.8580 | 9.7022 | 6.1694 | 0.6359 | 1.27e-11 | 6.43e-05 |
-| s4_GATE | 1.8220 | 11.4930 | 8.2658 | 0.7192 | 1.59e-11 | 5.79e-05 |
-| s5_CLK | 1.8710 | 12.5942 | 9.4382 | 0.7494 | 5.25e-12 | 2.95e-05 |
-| s6_CLK | 1.8580 | 12.9998 | 9.8495 | 0.7577 | 8.92e-12 | 8.28e-05 |
+| s1_CLK | 1.8869 | 4.0370 | 0.8278 | 0.2051 | 5.54e-12 | 4.18e-02 |
+| s2_CLK | 1.8694 | 7.2268 | 3.1637 | 0.4378 | 1.45e-11 | 2.83e-03 |
+| s3_CLK | 1.8625 | 9.7198 | 6.1798 | 0.6358 | 1.77e-11 | 6.29e-05 |
+| s4_GATE | 1.8969 | 11.5165 | 8.2828 | 0.7192 | 3.97e-11 | 3.62e-05 |
+| s5_CLK | 1.8869 | 12.6182 | 9.4557 | 0.7494 | 9.81e-12 | 1.51e-05 |
+| s6_CLK | 1.8625 | 13.0239 | 9.8671 | 0.7576 | 3.99e-11 | 1.03e-04 |
 
 ### sdlclkp4_fan8_800um
 
-Total capacitance 86.7490 fF (ngspice 86.7490 fF, error 4.38e-12%). Pi model: near 12.9560 fF, 353.918 Ohm, far 73.7930 fF. 87 poles, slowest -3.7805e+10 1/s. Worst sink s8_CLK. Ramp 82.74 fs.
+Total capacitance 86.8779 fF (ngspice 86.8779 fF, error 4.43e-12%). Pi model: near 12.9612 fF, 353.866 Ohm, far 73.9167 fF. 87 poles, slowest -3.7748e+10 1/s. Worst sink s8_CLK. Ramp 82.87 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.8580 | 8.2745 | 1.3349 | 0.1613 | 4.08e-12 | 2.10e-02 |
-| s2_CLK | 1.8710 | 14.6547 | 4.7735 | 0.3257 | 3.04e-11 | 3.04e-03 |
-| s3_CLK | 1.8650 | 20.0454 | 10.1301 | 0.5054 | 2.24e-11 | 1.26e-03 |
-| s4_GATE | 1.8220 | 24.4906 | 15.6547 | 0.6392 | 7.73e-12 | 7.93e-05 |
-| s5_CLK | 1.8580 | 27.9654 | 19.7592 | 0.7066 | 3.12e-12 | 4.74e-05 |
-| s6_CLK | 1.8710 | 30.4766 | 22.5042 | 0.7384 | 5.83e-12 | 6.36e-05 |
-| s7_CLK | 1.8650 | 32.0352 | 24.1187 | 0.7529 | 5.97e-12 | 8.19e-05 |
-| s8_CLK | 1.8580 | 32.6220 | 24.7104 | 0.7575 | 1.05e-11 | 1.51e-05 |
+| s1_CLK | 1.8625 | 8.2874 | 1.3358 | 0.1612 | 3.72e-12 | 1.98e-02 |
+| s2_CLK | 1.8869 | 14.6789 | 4.7803 | 0.3257 | 3.03e-11 | 3.13e-03 |
+| s3_CLK | 1.8694 | 20.0791 | 10.1500 | 0.5055 | 1.20e-11 | 1.35e-03 |
+| s4_GATE | 1.8969 | 24.5344 | 15.6866 | 0.6394 | 9.42e-12 | 1.51e-04 |
+| s5_CLK | 1.8625 | 28.0110 | 19.7930 | 0.7066 | 1.30e-11 | 4.95e-05 |
+| s6_CLK | 1.8869 | 30.5246 | 22.5403 | 0.7384 | 6.75e-12 | 5.03e-05 |
+| s7_CLK | 1.8694 | 32.0838 | 24.1555 | 0.7529 | 9.04e-12 | 7.35e-05 |
+| s8_CLK | 1.8625 | 32.6711 | 24.7476 | 0.7575 | 1.20e-11 | 1.09e-05 |
 
 ### dlclkp2_fan6_1000um
 
-Total capacitance 91.6420 fF (ngspice 91.6420 fF, error 4.64e-12%). Pi model: near 14.4281 fF, 437.740 Ohm, far 77.2139 fF. 105 poles, slowest -2.9200e+10 1/s. Worst sink s6_CLK. Ramp 120.5 fs.
+Total capacitance 91.7620 fF (ngspice 91.7620 fF, error 4.81e-12%). Pi model: near 14.4364 fF, 437.863 Ohm, far 77.3256 fF. 105 poles, slowest -2.9151e+10 1/s. Worst sink s6_CLK. Ramp 120.6 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.8650 | 12.0463 | 2.2566 | 0.1873 | 3.18e-11 | 2.08e-02 |
-| s2_CLK | 1.8710 | 21.6292 | 8.4488 | 0.3906 | 1.23e-11 | 1.76e-03 |
-| s3_CLK | 1.8580 | 31.5796 | 20.1032 | 0.6366 | 1.38e-11 | 3.47e-05 |
-| s4_GATE | 1.8220 | 36.9065 | 26.3624 | 0.7143 | 7.13e-12 | 4.00e-05 |
-| s5_CLK | 1.8710 | 41.1945 | 30.9410 | 0.7511 | 0.00e+00 | 4.46e-05 |
-| s6_CLK | 1.8650 | 42.2819 | 32.0405 | 0.7578 | 3.35e-12 | 3.65e-05 |
+| s1_CLK | 1.8694 | 12.0632 | 2.2576 | 0.1871 | 8.48e-12 | 2.24e-02 |
+| s2_CLK | 1.8869 | 21.6616 | 8.4565 | 0.3904 | 1.86e-11 | 1.62e-03 |
+| s3_CLK | 1.8625 | 31.6298 | 20.1339 | 0.6365 | 1.20e-11 | 4.32e-05 |
+| s4_GATE | 1.8969 | 36.9699 | 26.4079 | 0.7143 | 1.43e-11 | 6.62e-05 |
+| s5_CLK | 1.8869 | 41.2611 | 30.9898 | 0.7511 | 6.84e-12 | 3.95e-05 |
+| s6_CLK | 1.8694 | 42.3490 | 32.0897 | 0.7577 | 1.07e-11 | 3.54e-05 |
 
 ### dlclkp2_fan2_1500um
 
-Total capacitance 132.0139 fF (ngspice 132.0139 fF, error 1.17e-12%). Pi model: near 21.4841 fF, 671.778 Ohm, far 110.5298 fF. 77 poles, slowest -1.3293e+10 1/s. Worst sink s1_CLK. Ramp 927.3 fs.
+Total capacitance 132.0342 fF (ngspice 132.0342 fF, error 1.20e-12%). Pi model: near 21.4875 fF, 671.881 Ohm, far 110.5467 fF. 77 poles, slowest -1.3288e+10 1/s. Worst sink s1_CLK. Ramp 927.6 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.8650 | 92.7288 | 70.2224 | 0.7573 | 2.80e-11 | 5.23e-04 |
-| s2_CLK | 1.8710 | 92.7281 | 70.2217 | 0.7573 | 2.16e-11 | 5.08e-04 |
+| s1_CLK | 1.8694 | 92.7563 | 70.2431 | 0.7573 | 2.11e-11 | 5.15e-04 |
+| s2_CLK | 1.8869 | 92.7557 | 70.2425 | 0.7573 | 2.02e-11 | 5.21e-04 |
 
 ### sdlclkp4_fan4_2000um
 
-Total capacitance 165.1558 fF (ngspice 165.1558 fF, error 6.54e-11%). Pi model: near 26.6071 fF, 868.024 Ohm, far 138.5487 fF. 103 poles, slowest -8.2088e+09 1/s. Worst sink s4_CLK. Ramp 659.7 fs.
+Total capacitance 165.2555 fF (ngspice 165.2555 fF, error 6.53e-11%). Pi model: near 26.6167 fF, 868.222 Ohm, far 138.6388 fF. 103 poles, slowest -8.2017e+09 1/s. Worst sink s4_CLK. Ramp 660.2 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.8710 | 65.9745 | 20.8153 | 0.3155 | 5.44e-11 | 1.55e-02 |
-| s2_CLK | 1.8580 | 112.4839 | 71.7164 | 0.6376 | 4.42e-11 | 2.36e-04 |
-| s3_GATE | 1.8220 | 140.5738 | 103.8647 | 0.7389 | 5.48e-11 | 1.95e-04 |
-| s4_CLK | 1.8650 | 150.2945 | 113.8518 | 0.7575 | 7.59e-11 | 6.62e-05 |
+| s1_CLK | 1.8869 | 66.0197 | 20.8225 | 0.3154 | 5.12e-11 | 1.60e-02 |
+| s2_CLK | 1.8625 | 112.5664 | 71.7609 | 0.6375 | 1.04e-10 | 2.54e-04 |
+| s3_GATE | 1.8969 | 140.6922 | 103.9505 | 0.7389 | 7.00e-11 | 2.75e-04 |
+| s4_CLK | 1.8694 | 150.4144 | 113.9391 | 0.7575 | 9.59e-11 | 3.74e-05 |
 
 ### sdlclkp4_fan2_2800um
 
-Total capacitance 242.1936 fF (ngspice 242.1936 fF, error 1.61e-10%). Pi model: near 39.8148 fF, 1228.770 Ohm, far 202.3789 fF. 142 poles, slowest -3.9689e+09 1/s. Worst sink s1_CLK. Ramp 3108 fs.
+Total capacitance 242.2140 fF (ngspice 242.2140 fF, error 1.61e-10%). Pi model: near 39.8181 fF, 1228.874 Ohm, far 202.3959 fF. 142 poles, slowest -3.9682e+09 1/s. Worst sink s1_CLK. Ramp 3108 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.8580 | 310.7598 | 235.3820 | 0.7574 | 1.93e-10 | 5.75e-04 |
-| s2_CLK | 1.8710 | 310.7591 | 235.3814 | 0.7574 | 1.93e-10 | 5.93e-04 |
+| s1_CLK | 1.8625 | 310.8111 | 235.4207 | 0.7574 | 1.81e-10 | 5.84e-04 |
+| s2_CLK | 1.8869 | 310.8105 | 235.4201 | 0.7574 | 1.77e-10 | 5.69e-04 |
 
 ### sdlclkp4_fan6_3000um
 
-Total capacitance 247.5865 fF (ngspice 247.5865 fF, error 2.51e-10%). Pi model: near 40.2545 fF, 1295.913 Ohm, far 207.3320 fF. 155 poles, slowest -3.6737e+09 1/s. Worst sink s6_CLK. Ramp 1033 fs.
+Total capacitance 247.7065 fF (ngspice 247.7065 fF, error 2.51e-10%). Pi model: near 40.2628 fF, 1296.078 Ohm, far 207.4437 fF. 155 poles, slowest -3.6713e+09 1/s. Worst sink s6_CLK. Ramp 1034 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.8580 | 103.2973 | 20.8187 | 0.2015 | 2.89e-10 | 1.53e-02 |
-| s2_CLK | 1.8710 | 186.6063 | 81.7963 | 0.4383 | 2.61e-10 | 1.73e-03 |
-| s3_CLK | 1.8650 | 251.5095 | 160.4553 | 0.6380 | 2.61e-10 | 2.46e-04 |
-| s4_GATE | 1.8220 | 297.9951 | 214.7187 | 0.7205 | 2.76e-10 | 5.36e-05 |
-| s5_CLK | 1.8710 | 326.1152 | 244.5658 | 0.7499 | 2.80e-10 | 3.51e-05 |
-| s6_CLK | 1.8580 | 335.8298 | 254.3969 | 0.7575 | 2.94e-10 | 2.41e-05 |
+| s1_CLK | 1.8625 | 103.3517 | 20.8220 | 0.2015 | 2.59e-10 | 1.48e-02 |
+| s2_CLK | 1.8869 | 186.7124 | 81.8266 | 0.4382 | 2.54e-10 | 1.67e-03 |
+| s3_CLK | 1.8694 | 251.6600 | 160.5453 | 0.6379 | 2.89e-10 | 2.46e-04 |
+| s4_GATE | 1.8969 | 298.1886 | 214.8575 | 0.7205 | 3.00e-10 | 9.54e-05 |
+| s5_CLK | 1.8869 | 326.3174 | 244.7132 | 0.7499 | 3.04e-10 | 4.37e-05 |
+| s6_CLK | 1.8625 | 336.0339 | 254.5462 | 0.7575 | 2.96e-10 | 1.82e-05 |
 
 ## ss_100C_1v60
 
 ### dlclkp2_fan4_60um
 
-Total capacitance 14.4857 fF (ngspice 14.4857 fF, error 6.75e-13%). Pi model: near 0.7936 fF, 45.873 Ohm, far 13.6920 fF. 31 poles, slowest -1.5835e+12 1/s. Worst sink s4_CLK. Ramp 4.742 fs.
+Total capacitance 14.7491 fF (ngspice 14.7491 fF, error 7.06e-13%). Pi model: near 0.8026 fF, 46.002 Ohm, far 13.9465 fF. 31 poles, slowest -1.5503e+12 1/s. Worst sink s4_CLK. Ramp 4.833 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.7660 | 0.4742 | 0.2407 | 0.5075 | 6.56e-12 | 2.97e-03 |
-| s2_CLK | 1.7160 | 0.6209 | 0.4188 | 0.6745 | 3.12e-12 | 3.37e-04 |
-| s3_GATE | 1.6900 | 0.7101 | 0.5203 | 0.7326 | 2.84e-13 | 1.94e-04 |
-| s4_CLK | 1.7560 | 0.7563 | 0.5696 | 0.7531 | 4.94e-13 | 3.40e-04 |
+| s1_CLK | 1.8097 | 0.4833 | 0.2445 | 0.5059 | 6.04e-12 | 4.85e-03 |
+| s2_CLK | 1.7882 | 0.6337 | 0.4272 | 0.6741 | 6.42e-12 | 7.04e-04 |
+| s3_GATE | 1.7999 | 0.7257 | 0.5318 | 0.7329 | 5.20e-12 | 3.93e-04 |
+| s4_CLK | 1.7936 | 0.7712 | 0.5804 | 0.7526 | 4.77e-12 | 3.35e-04 |
 
 ### sdlclkp4_fan2_1200um
 
-Total capacitance 130.0139 fF (ngspice 130.0139 fF, error 3.86e-12%). Pi model: near 19.5267 fF, 635.270 Ohm, far 110.4872 fF. 122 poles, slowest -1.4065e+10 1/s. Worst sink s2_CLK. Ramp 876.7 fs.
+Total capacitance 130.1298 fF (ngspice 130.1298 fF, error 3.84e-12%). Pi model: near 19.5459 fF, 635.822 Ohm, far 110.5840 fF. 122 poles, slowest -1.4040e+10 1/s. Worst sink s1_CLK. Ramp 878.2 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.7160 | 87.6665 | 66.3961 | 0.7574 | 2.36e-12 | 5.48e-04 |
-| s2_CLK | 1.7660 | 87.6666 | 66.3961 | 0.7574 | 1.47e-14 | 5.43e-04 |
+| s1_CLK | 1.7882 | 87.8174 | 66.5098 | 0.7574 | 3.37e-12 | 5.52e-04 |
+| s2_CLK | 1.8097 | 87.8169 | 66.5093 | 0.7574 | 1.84e-12 | 5.38e-04 |
 
 ### dlclkp2_fan2_20um
 
-Total capacitance 6.6646 fF (ngspice 6.6646 fF, error 6.75e-13%). Pi model: near 0.3034 fF, 31.060 Ohm, far 6.3612 fF. 11 poles, slowest -5.0431e+12 1/s. Worst sink s2_CLK. Ramp 1.932 fs.
+Total capacitance 6.8182 fF (ngspice 6.8182 fF, error 6.48e-13%). Pi model: near 0.3033 fF, 31.108 Ohm, far 6.5149 fF. 11 poles, slowest -4.9176e+12 1/s. Worst sink s2_CLK. Ramp 1.99 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_GATE | 1.6900 | 0.1932 | 0.1297 | 0.6711 | 2.44e-12 | 2.67e-04 |
-| s2_CLK | 1.7660 | 0.2306 | 0.1721 | 0.7465 | 1.54e-11 | 7.30e-04 |
+| s1_GATE | 1.7999 | 0.1990 | 0.1340 | 0.6735 | 7.69e-12 | 9.14e-04 |
+| s2_CLK | 1.8097 | 0.2358 | 0.1758 | 0.7455 | 1.51e-11 | 1.62e-04 |
 
 ### sdlclkp4_fan2_30um
 
-Total capacitance 8.2228 fF (ngspice 8.2228 fF, error 1.73e-13%). Pi model: near 0.4126 fF, 52.454 Ohm, far 7.8102 fF. 16 poles, slowest -2.4345e+12 1/s. Worst sink s2_CLK. Ramp 4.143 fs.
+Total capacitance 8.3327 fF (ngspice 8.3327 fF, error 1.70e-13%). Pi model: near 0.4142 fF, 52.568 Ohm, far 7.9185 fF. 16 poles, slowest -2.3962e+12 1/s. Worst sink s2_CLK. Ramp 4.216 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.7160 | 0.4143 | 0.2846 | 0.6870 | 1.24e-11 | 6.55e-06 |
-| s2_CLK | 1.7560 | 0.4767 | 0.3551 | 0.7448 | 9.72e-12 | 4.79e-04 |
+| s1_CLK | 1.7882 | 0.4216 | 0.2900 | 0.6878 | 6.77e-12 | 3.09e-04 |
+| s2_CLK | 1.7936 | 0.4835 | 0.3599 | 0.7442 | 5.41e-12 | 2.62e-05 |
 
 ### dlclkp2_fan6_150um
 
-Total capacitance 27.7730 fF (ngspice 27.7730 fF, error 6.59e-13%). Pi model: near 2.6422 fF, 90.655 Ohm, far 25.1308 fF. 35 poles, slowest -4.3472e+11 1/s. Worst sink s6_CLK. Ramp 11.85 fs.
+Total capacitance 28.1524 fF (ngspice 28.1524 fF, error 6.50e-13%). Pi model: near 2.6622 fF, 90.702 Ohm, far 25.4902 fF. 35 poles, slowest -4.2840e+11 1/s. Worst sink s6_CLK. Ramp 12.02 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.7660 | 1.1849 | 0.3521 | 0.2971 | 9.36e-12 | 1.03e-02 |
-| s2_CLK | 1.7160 | 1.7527 | 0.8965 | 0.5115 | 1.15e-11 | 1.98e-03 |
-| s3_GATE | 1.6900 | 2.1902 | 1.4372 | 0.6562 | 1.08e-11 | 2.28e-04 |
-| s4_CLK | 1.7560 | 2.5177 | 1.8156 | 0.7211 | 1.36e-12 | 6.39e-05 |
-| s5_CLK | 1.7160 | 2.7265 | 2.0388 | 0.7478 | 1.68e-11 | 1.55e-04 |
-| s6_CLK | 1.7660 | 2.8142 | 2.1286 | 0.7564 | 5.11e-12 | 1.94e-06 |
+| s1_CLK | 1.8097 | 1.2019 | 0.3563 | 0.2965 | 2.51e-11 | 1.31e-02 |
+| s2_CLK | 1.7882 | 1.7790 | 0.9105 | 0.5118 | 1.52e-11 | 1.57e-03 |
+| s3_GATE | 1.7999 | 2.2239 | 1.4600 | 0.6565 | 9.59e-12 | 5.59e-04 |
+| s4_CLK | 1.7936 | 2.5542 | 1.8417 | 0.7211 | 1.23e-11 | 2.51e-05 |
+| s5_CLK | 1.7882 | 2.7666 | 2.0688 | 0.7478 | 1.13e-11 | 1.17e-04 |
+| s6_CLK | 1.8097 | 2.8549 | 2.1593 | 0.7564 | 1.35e-11 | 1.07e-05 |
 
 ### sdlclkp4_fan8_240um
 
-Total capacitance 40.7490 fF (ngspice 40.7490 fF, error 2.76e-12%). Pi model: near 4.6172 fF, 134.396 Ohm, far 36.1318 fF. 55 poles, slowest -2.0364e+11 1/s. Worst sink s8_CLK. Ramp 19.39 fs.
+Total capacitance 41.2098 fF (ngspice 41.2098 fF, error 2.73e-12%). Pi model: near 4.6489 fF, 134.463 Ohm, far 36.5609 fF. 55 poles, slowest -2.0116e+11 1/s. Worst sink s8_CLK. Ramp 19.62 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.7560 | 1.9394 | 0.4118 | 0.2123 | 1.47e-11 | 2.03e-02 |
-| s2_CLK | 1.7660 | 3.0058 | 1.1265 | 0.3748 | 7.32e-12 | 2.05e-03 |
-| s3_CLK | 1.7160 | 3.8991 | 2.1015 | 0.5390 | 1.69e-11 | 1.18e-03 |
-| s4_GATE | 1.6900 | 4.6344 | 3.0162 | 0.6508 | 8.72e-13 | 2.62e-04 |
-| s5_CLK | 1.7660 | 5.2210 | 3.7031 | 0.7093 | 1.27e-11 | 7.42e-05 |
-| s6_CLK | 1.7560 | 5.6494 | 4.1708 | 0.7383 | 1.48e-11 | 6.03e-05 |
-| s7_CLK | 1.7160 | 5.9226 | 4.4547 | 0.7522 | 1.28e-11 | 1.25e-05 |
-| s8_CLK | 1.7660 | 6.0355 | 4.5691 | 0.7570 | 1.26e-11 | 3.31e-05 |
+| s1_CLK | 1.7936 | 1.9622 | 0.4153 | 0.2117 | 1.91e-11 | 1.59e-02 |
+| s2_CLK | 1.8097 | 3.0420 | 1.1391 | 0.3744 | 3.61e-12 | 1.92e-03 |
+| s3_CLK | 1.7882 | 3.9476 | 2.1282 | 0.5391 | 5.03e-12 | 1.49e-03 |
+| s4_GATE | 1.7999 | 4.6931 | 3.0551 | 0.6510 | 1.37e-11 | 8.52e-05 |
+| s5_CLK | 1.8097 | 5.2846 | 3.7480 | 0.7092 | 1.41e-11 | 8.28e-05 |
+| s6_CLK | 1.7936 | 5.7177 | 4.2209 | 0.7382 | 4.94e-13 | 6.84e-05 |
+| s7_CLK | 1.7882 | 5.9951 | 4.5093 | 0.7522 | 2.56e-13 | 6.34e-05 |
+| s8_CLK | 1.8097 | 6.1088 | 4.6245 | 0.7570 | 1.38e-12 | 9.14e-06 |
 
 ### dlclkp2_loop_fan4_300um
 
-Total capacitance 46.6712 fF (ngspice 46.6712 fF, error 4.83e-12%). Pi model: near 3.1049 fF, 121.607 Ohm, far 43.5663 fF. 35 poles, slowest -1.8741e+11 1/s. Worst sink s4_CLK. Ramp 42.16 fs. The net has a resistive loop.
+Total capacitance 46.9346 fF (ngspice 46.9346 fF, error 4.81e-12%). Pi model: near 3.1160 fF, 121.733 Ohm, far 43.8186 fF. 35 poles, slowest -1.8615e+11 1/s. Worst sink s4_CLK. Ramp 42.44 fs. The net has a resistive loop.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.7160 | 4.2160 | 2.2703 | 0.5385 | 3.35e-12 | 1.93e-03 |
-| s2_CLK | 1.7560 | 5.4544 | 3.7631 | 0.6899 | 1.20e-11 | 1.05e-04 |
-| s3_GATE | 1.6900 | 6.0958 | 4.4907 | 0.7367 | 7.04e-12 | 2.76e-04 |
-| s4_CLK | 1.7660 | 6.3318 | 4.7511 | 0.7504 | 5.87e-13 | 1.89e-04 |
+| s1_CLK | 1.7882 | 4.2443 | 2.2848 | 0.5383 | 2.38e-12 | 2.00e-03 |
+| s2_CLK | 1.7936 | 5.4899 | 3.7870 | 0.6898 | 2.53e-12 | 2.19e-05 |
+| s3_GATE | 1.7999 | 6.1391 | 4.5231 | 0.7368 | 8.18e-12 | 1.19e-04 |
+| s4_CLK | 1.8097 | 6.3734 | 4.7819 | 0.7503 | 5.39e-12 | 1.41e-04 |
 
 ### dlclkp2_fan4_400um
 
-Total capacitance 51.3160 fF (ngspice 51.3160 fF, error 1.83e-12%). Pi model: near 5.8920 fF, 224.952 Ohm, far 45.4240 fF. 43 poles, slowest -9.6836e+10 1/s. Worst sink s4_GATE. Ramp 64.28 fs.
+Total capacitance 51.5795 fF (ngspice 51.5795 fF, error 1.85e-12%). Pi model: near 5.9138 fF, 225.306 Ohm, far 45.6656 fF. 43 poles, slowest -9.6174e+10 1/s. Worst sink s4_GATE. Ramp 64.65 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.7660 | 6.4278 | 2.4494 | 0.3811 | 6.45e-12 | 4.96e-03 |
-| s2_CLK | 1.7160 | 9.8446 | 6.4590 | 0.6561 | 2.40e-12 | 6.98e-04 |
-| s3_CLK | 1.7560 | 11.9330 | 8.8231 | 0.7394 | 2.17e-12 | 2.93e-05 |
-| s4_GATE | 1.6900 | 12.6998 | 9.6119 | 0.7569 | 2.66e-11 | 1.52e-04 |
+| s1_CLK | 1.8097 | 6.4649 | 2.4595 | 0.3804 | 4.35e-12 | 4.38e-03 |
+| s2_CLK | 1.7882 | 9.9054 | 6.4947 | 0.6557 | 3.59e-13 | 7.79e-04 |
+| s3_CLK | 1.7936 | 12.0079 | 8.8762 | 0.7392 | 1.04e-11 | 1.82e-05 |
+| s4_GATE | 1.7999 | 12.7885 | 9.6795 | 0.7569 | 3.30e-11 | 8.99e-05 |
 
 ### dlclkp2_fan8_500um
 
-Total capacitance 70.8286 fF (ngspice 70.8286 fF, error 1.07e-12%). Pi model: near 8.5725 fF, 269.691 Ohm, far 62.2561 fF. 57 poles, slowest -5.8880e+10 1/s. Worst sink s8_GATE. Ramp 64.95 fs.
+Total capacitance 71.3555 fF (ngspice 71.3555 fF, error 1.10e-12%). Pi model: near 8.6232 fF, 269.880 Ohm, far 62.7323 fF. 57 poles, slowest -5.8393e+10 1/s. Worst sink s8_GATE. Ramp 65.47 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.7160 | 6.4951 | 1.3026 | 0.2005 | 6.94e-12 | 1.19e-02 |
-| s2_CLK | 1.7660 | 10.1524 | 3.6640 | 0.3609 | 1.69e-11 | 5.80e-03 |
-| s3_CLK | 1.7560 | 13.2528 | 6.9758 | 0.5264 | 3.68e-11 | 1.42e-03 |
-| s4_GATE | 1.6900 | 15.8359 | 10.1948 | 0.6438 | 1.30e-11 | 4.89e-05 |
-| s5_CLK | 1.7160 | 17.8865 | 12.6124 | 0.7051 | 1.97e-11 | 1.13e-05 |
-| s6_CLK | 1.7560 | 19.4176 | 14.2922 | 0.7360 | 2.23e-12 | 8.44e-05 |
-| s7_CLK | 1.7660 | 20.4034 | 15.3197 | 0.7508 | 4.99e-12 | 7.47e-05 |
-| s8_GATE | 1.6900 | 20.9274 | 15.8502 | 0.7574 | 6.87e-12 | 8.86e-05 |
+| s1_CLK | 1.7882 | 6.5469 | 1.3135 | 0.2006 | 9.86e-12 | 1.21e-02 |
+| s2_CLK | 1.8097 | 10.2316 | 3.6891 | 0.3606 | 3.74e-11 | 4.73e-03 |
+| s3_CLK | 1.7936 | 13.3572 | 7.0270 | 0.5261 | 2.49e-11 | 1.19e-03 |
+| s4_GATE | 1.7999 | 15.9659 | 10.2768 | 0.6437 | 2.53e-11 | 2.31e-05 |
+| s5_CLK | 1.7882 | 18.0315 | 12.7127 | 0.7050 | 1.29e-11 | 5.23e-05 |
+| s6_CLK | 1.7936 | 19.5734 | 14.4050 | 0.7359 | 1.75e-11 | 6.24e-05 |
+| s7_CLK | 1.8097 | 20.5689 | 15.4428 | 0.7508 | 7.89e-12 | 8.01e-05 |
+| s8_GATE | 1.7999 | 21.1041 | 15.9848 | 0.7574 | 5.96e-12 | 2.81e-05 |
 
 ### sdlclkp4_fan6_700um
 
-Total capacitance 90.6069 fF (ngspice 90.6069 fF, error 3.23e-12%). Pi model: near 9.9314 fF, 196.135 Ohm, far 80.6755 fF. 75 poles, slowest -6.2516e+10 1/s. Worst sink s6_CLK. Ramp 73.55 fs.
+Total capacitance 90.9863 fF (ngspice 90.9863 fF, error 3.27e-12%). Pi model: near 9.9617 fF, 196.296 Ohm, far 81.0246 fF. 75 poles, slowest -6.2197e+10 1/s. Worst sink s6_CLK. Ramp 73.88 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.7660 | 7.3550 | 1.8396 | 0.2501 | 3.08e-12 | 6.88e-03 |
-| s2_CLK | 1.7560 | 11.7383 | 5.6759 | 0.4835 | 2.19e-11 | 1.68e-03 |
-| s3_CLK | 1.7160 | 15.1575 | 9.9008 | 0.6532 | 3.90e-12 | 2.09e-04 |
-| s4_GATE | 1.6900 | 17.6154 | 12.7364 | 0.7230 | 5.41e-12 | 3.28e-05 |
-| s5_CLK | 1.7660 | 19.1241 | 14.3320 | 0.7494 | 2.99e-11 | 6.71e-05 |
-| s6_CLK | 1.7160 | 19.6674 | 14.8820 | 0.7567 | 1.38e-12 | 7.03e-05 |
+| s1_CLK | 1.8097 | 7.3882 | 1.8458 | 0.2498 | 3.11e-12 | 6.73e-03 |
+| s2_CLK | 1.7936 | 11.7922 | 5.6971 | 0.4831 | 2.49e-11 | 1.51e-03 |
+| s3_CLK | 1.7882 | 15.2310 | 9.9466 | 0.6530 | 3.46e-11 | 1.84e-04 |
+| s4_GATE | 1.7999 | 17.7042 | 12.7999 | 0.7230 | 8.69e-12 | 3.44e-05 |
+| s5_CLK | 1.8097 | 19.2180 | 14.4011 | 0.7494 | 6.96e-12 | 1.15e-04 |
+| s6_CLK | 1.7882 | 19.7667 | 14.9567 | 0.7567 | 1.50e-11 | 1.74e-04 |
 
 ### sdlclkp4_fan8_800um
 
-Total capacitance 102.1300 fF (ngspice 102.1300 fF, error 2.79e-12%). Pi model: near 13.8169 fF, 421.045 Ohm, far 88.3131 fF. 87 poles, slowest -2.6566e+10 1/s. Worst sink s8_CLK. Ramp 133.1 fs.
+Total capacitance 102.6193 fF (ngspice 102.6193 fF, error 2.76e-12%). Pi model: near 13.8665 fF, 421.156 Ohm, far 88.7527 fF. 87 poles, slowest -2.6428e+10 1/s. Worst sink s8_CLK. Ramp 133.7 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.7160 | 13.3056 | 2.4454 | 0.1838 | 1.93e-11 | 4.46e-02 |
-| s2_CLK | 1.7660 | 21.9987 | 7.6945 | 0.3498 | 2.88e-12 | 1.99e-03 |
-| s3_CLK | 1.7560 | 29.3378 | 15.4049 | 0.5251 | 1.94e-11 | 6.66e-04 |
-| s4_GATE | 1.6900 | 35.3816 | 22.9316 | 0.6481 | 1.44e-12 | 1.89e-04 |
-| s5_CLK | 1.7160 | 40.1050 | 28.4689 | 0.7099 | 8.06e-14 | 5.11e-05 |
-| s6_CLK | 1.7660 | 43.5142 | 32.1777 | 0.7395 | 1.81e-11 | 3.92e-05 |
-| s7_CLK | 1.7560 | 45.6196 | 34.3544 | 0.7531 | 1.06e-11 | 7.68e-06 |
-| s8_CLK | 1.7160 | 46.3957 | 35.1364 | 0.7573 | 1.31e-11 | 4.61e-05 |
+| s1_CLK | 1.7882 | 13.3742 | 2.4591 | 0.1839 | 2.26e-11 | 4.58e-02 |
+| s2_CLK | 1.8097 | 22.1095 | 7.7292 | 0.3496 | 2.41e-12 | 2.23e-03 |
+| s3_CLK | 1.7936 | 29.4870 | 15.4808 | 0.5250 | 5.85e-12 | 6.98e-04 |
+| s4_GATE | 1.7999 | 35.5680 | 23.0528 | 0.6481 | 1.96e-12 | 1.95e-04 |
+| s5_CLK | 1.7882 | 40.3134 | 28.6162 | 0.7098 | 6.35e-12 | 5.70e-05 |
+| s6_CLK | 1.8097 | 43.7376 | 32.3416 | 0.7394 | 1.50e-11 | 3.28e-05 |
+| s7_CLK | 1.7936 | 45.8542 | 34.5301 | 0.7530 | 2.14e-11 | 8.26e-06 |
+| s8_CLK | 1.7882 | 46.6388 | 35.3209 | 0.7573 | 4.96e-12 | 4.47e-05 |
 
 ### dlclkp2_fan6_1000um
 
-Total capacitance 108.8678 fF (ngspice 108.8678 fF, error 2.27e-12%). Pi model: near 16.4895 fF, 511.814 Ohm, far 92.3782 fF. 105 poles, slowest -2.0877e+10 1/s. Worst sink s6_CLK. Ramp 176.5 fs.
+Total capacitance 109.2126 fF (ngspice 109.2126 fF, error 2.25e-12%). Pi model: near 16.5193 fF, 511.994 Ohm, far 92.6933 fF. 105 poles, slowest -2.0799e+10 1/s. Worst sink s6_CLK. Ramp 177.1 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.7560 | 17.6487 | 3.4790 | 0.1971 | 1.82e-11 | 2.06e-02 |
-| s2_CLK | 1.7660 | 30.8294 | 12.3647 | 0.4011 | 1.09e-11 | 1.51e-03 |
-| s3_CLK | 1.7160 | 44.5001 | 28.5246 | 0.6410 | 1.06e-11 | 1.75e-04 |
-| s4_GATE | 1.6900 | 51.8102 | 37.0847 | 0.7158 | 9.53e-12 | 4.90e-05 |
-| s5_CLK | 1.7660 | 57.6771 | 43.3363 | 0.7514 | 3.78e-12 | 6.61e-05 |
-| s6_CLK | 1.7560 | 59.1374 | 44.8122 | 0.7578 | 2.21e-12 | 4.98e-05 |
+| s1_CLK | 1.7936 | 17.7088 | 3.4874 | 0.1969 | 8.50e-12 | 2.23e-02 |
+| s2_CLK | 1.8097 | 30.9374 | 12.4002 | 0.4008 | 1.66e-11 | 1.45e-03 |
+| s3_CLK | 1.7882 | 44.6632 | 28.6283 | 0.6410 | 4.31e-12 | 1.58e-04 |
+| s4_GATE | 1.7999 | 52.0036 | 37.2231 | 0.7158 | 1.26e-11 | 2.41e-05 |
+| s5_CLK | 1.8097 | 57.8862 | 43.4914 | 0.7513 | 1.09e-11 | 3.44e-05 |
+| s6_CLK | 1.7936 | 59.3523 | 44.9731 | 0.7577 | 1.74e-13 | 4.87e-05 |
 
 ### dlclkp2_fan2_1500um
 
-Total capacitance 161.2876 fF (ngspice 161.2876 fF, error 6.27e-11%). Pi model: near 24.7307 fF, 784.435 Ohm, far 136.5569 fF. 77 poles, slowest -9.2151e+09 1/s. Worst sink s1_CLK. Ramp 1338 fs.
+Total capacitance 161.3689 fF (ngspice 161.3689 fF, error 6.27e-11%). Pi model: near 24.7441 fF, 784.823 Ohm, far 136.6248 fF. 77 poles, slowest -9.2059e+09 1/s. Worst sink s1_CLK. Ramp 1340 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.7560 | 133.8243 | 101.3606 | 0.7574 | 1.73e-11 | 6.88e-04 |
-| s2_CLK | 1.7660 | 133.8236 | 101.3599 | 0.7574 | 4.45e-11 | 6.98e-04 |
+| s1_CLK | 1.7936 | 133.9552 | 101.4593 | 0.7574 | 6.09e-11 | 7.07e-04 |
+| s2_CLK | 1.8097 | 133.9546 | 101.4586 | 0.7574 | 6.19e-11 | 6.25e-04 |
 
 ### sdlclkp4_fan4_2000um
 
-Total capacitance 199.8422 fF (ngspice 199.8422 fF, error 5.39e-11%). Pi model: near 31.6072 fF, 1010.203 Ohm, far 168.2350 fF. 103 poles, slowest -5.8087e+09 1/s. Worst sink s4_CLK. Ramp 944.4 fs.
+Total capacitance 200.1056 fF (ngspice 200.1056 fF, error 5.39e-11%). Pi model: near 31.6277 fF, 1010.501 Ohm, far 168.4779 fF. 103 poles, slowest -5.7987e+09 1/s. Worst sink s4_CLK. Ramp 945.8 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.7660 | 94.4423 | 30.3179 | 0.3210 | 7.91e-11 | 5.82e-03 |
-| s2_CLK | 1.7160 | 159.5851 | 102.1154 | 0.6399 | 1.08e-10 | 1.19e-04 |
-| s3_GATE | 1.6900 | 198.8852 | 147.0207 | 0.7392 | 6.72e-11 | 4.67e-05 |
-| s4_CLK | 1.7560 | 212.4040 | 160.9028 | 0.7575 | 7.17e-11 | 1.34e-04 |
+| s1_CLK | 1.8097 | 94.5840 | 30.3480 | 0.3209 | 7.14e-11 | 5.57e-03 |
+| s2_CLK | 1.7882 | 159.8411 | 102.2692 | 0.6398 | 1.10e-10 | 1.57e-04 |
+| s3_GATE | 1.7999 | 199.2182 | 147.2634 | 0.7392 | 7.25e-11 | 6.26e-05 |
+| s4_CLK | 1.7936 | 212.7552 | 161.1642 | 0.7575 | 1.10e-10 | 1.29e-04 |
 
 ### sdlclkp4_fan2_2800um
 
-Total capacitance 296.6858 fF (ngspice 296.6858 fF, error 4.01e-10%). Pi model: near 47.2028 fF, 1429.980 Ohm, far 249.4831 fF. 142 poles, slowest -2.7666e+09 1/s. Worst sink s2_CLK. Ramp 4459 fs.
+Total capacitance 296.8018 fF (ngspice 296.8018 fF, error 4.01e-10%). Pi model: near 47.2220 fF, 1430.534 Ohm, far 249.5797 fF. 142 poles, slowest -2.7645e+09 1/s. Worst sink s1_CLK. Ramp 4462 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.7160 | 445.8695 | 337.7369 | 0.7575 | 4.96e-10 | 6.98e-04 |
-| s2_CLK | 1.7660 | 445.8695 | 337.7369 | 0.7575 | 5.17e-10 | 6.97e-04 |
+| s1_CLK | 1.7882 | 446.2125 | 337.9962 | 0.7575 | 5.00e-10 | 7.11e-04 |
+| s2_CLK | 1.8097 | 446.2120 | 337.9956 | 0.7575 | 5.15e-10 | 6.87e-04 |
 
 ### sdlclkp4_fan6_3000um
 
-Total capacitance 299.5351 fF (ngspice 299.5351 fF, error 4.77e-10%). Pi model: near 48.1090 fF, 1506.578 Ohm, far 251.4261 fF. 155 poles, slowest -2.6058e+09 1/s. Worst sink s6_CLK. Ramp 1478 fs.
+Total capacitance 299.9145 fF (ngspice 299.9145 fF, error 4.76e-10%). Pi model: near 48.1541 fF, 1506.878 Ohm, far 251.7604 fF. 155 poles, slowest -2.6019e+09 1/s. Worst sink s6_CLK. Ramp 1480 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.7160 | 147.7795 | 30.2928 | 0.2050 | 5.22e-10 | 4.05e-02 |
-| s2_CLK | 1.7660 | 264.5752 | 116.9192 | 0.4419 | 5.32e-10 | 1.51e-03 |
-| s3_CLK | 1.7560 | 355.5312 | 227.3810 | 0.6396 | 5.57e-10 | 3.46e-05 |
-| s4_GATE | 1.6900 | 420.6330 | 303.2806 | 0.7210 | 5.93e-10 | 1.86e-06 |
-| s5_CLK | 1.7660 | 459.9635 | 344.9980 | 0.7501 | 6.02e-10 | 1.14e-04 |
-| s6_CLK | 1.7160 | 473.4536 | 358.6478 | 0.7575 | 6.06e-10 | 2.50e-05 |
+| s1_CLK | 1.7882 | 147.9837 | 30.3343 | 0.2050 | 5.32e-10 | 4.07e-02 |
+| s2_CLK | 1.8097 | 264.9380 | 117.0490 | 0.4418 | 5.33e-10 | 1.45e-03 |
+| s3_CLK | 1.7936 | 356.0303 | 227.6763 | 0.6395 | 5.58e-10 | 5.31e-05 |
+| s4_GATE | 1.7999 | 421.2503 | 303.7160 | 0.7210 | 5.98e-10 | 1.31e-05 |
+| s5_CLK | 1.8097 | 460.6397 | 345.4973 | 0.7500 | 5.95e-10 | 1.23e-04 |
+| s6_CLK | 1.7882 | 474.1677 | 359.1857 | 0.7575 | 6.08e-10 | 1.13e-05 |
 
 ## ff_n40C_1v95
 
 ### dlclkp2_fan4_60um
 
-Total capacitance 13.0752 fF (ngspice 13.0752 fF, error 4.83e-14%). Pi model: near 1.2434 fF, 25.568 Ohm, far 11.8318 fF. 31 poles, slowest -3.2735e+12 1/s. Worst sink s4_CLK. Ramp 1.818 fs.
+Total capacitance 12.8877 fF (ngspice 12.8877 fF, error 4.90e-14%). Pi model: near 1.2327 fF, 25.530 Ohm, far 11.6551 fF. 31 poles, slowest -3.3279e+12 1/s. Worst sink s4_CLK. Ramp 1.791 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.9510 | 0.1818 | 0.0684 | 0.3763 | 2.31e-11 | 7.59e-03 |
-| s2_CLK | 1.9490 | 0.2801 | 0.1779 | 0.6353 | 1.76e-11 | 1.43e-04 |
-| s3_GATE | 1.8940 | 0.3402 | 0.2480 | 0.7290 | 1.27e-11 | 1.57e-04 |
-| s4_CLK | 1.9390 | 0.3707 | 0.2805 | 0.7567 | 8.53e-12 | 1.97e-05 |
+| s1_CLK | 1.9152 | 0.1791 | 0.0675 | 0.3772 | 1.10e-12 | 5.45e-03 |
+| s2_CLK | 1.8887 | 0.2756 | 0.1752 | 0.6355 | 2.56e-13 | 1.67e-04 |
+| s3_GATE | 1.8540 | 0.3348 | 0.2442 | 0.7292 | 1.04e-12 | 9.75e-05 |
+| s4_CLK | 1.8877 | 0.3648 | 0.2761 | 0.7568 | 8.64e-12 | 1.58e-04 |
 
 ### sdlclkp4_fan2_1200um
 
-Total capacitance 90.8599 fF (ngspice 90.8599 fF, error 1.08e-12%). Pi model: near 14.9712 fF, 458.154 Ohm, far 75.8887 fF. 122 poles, slowest -2.8387e+10 1/s. Worst sink s1_CLK. Ramp 433.7 fs.
+Total capacitance 90.7638 fF (ngspice 90.7638 fF, error 1.04e-12%). Pi model: near 14.9555 fF, 457.676 Ohm, far 75.8083 fF. 122 poles, slowest -2.8447e+10 1/s. Worst sink s1_CLK. Ramp 432.8 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.9490 | 43.3691 | 32.8293 | 0.7570 | 2.64e-12 | 3.89e-04 |
-| s2_CLK | 1.9510 | 43.3685 | 32.8287 | 0.7570 | 9.34e-12 | 3.90e-04 |
+| s1_CLK | 1.8887 | 43.2816 | 32.7640 | 0.7570 | 1.69e-11 | 3.94e-04 |
+| s2_CLK | 1.9152 | 43.2811 | 32.7635 | 0.7570 | 7.61e-12 | 3.99e-04 |
 
 ### dlclkp2_fan2_20um
 
-Total capacitance 6.0510 fF (ngspice 6.0510 fF, error 4.43e-13%). Pi model: near 0.4852 fF, 12.941 Ohm, far 5.5658 fF. 11 poles, slowest -1.3758e+13 1/s. Worst sink s2_CLK. Ramp 0.6114 fs.
+Total capacitance 5.9752 fF (ngspice 5.9752 fF, error 4.49e-13%). Pi model: near 0.4830 fF, 12.928 Ohm, far 5.4922 fF. 11 poles, slowest -1.3957e+13 1/s. Worst sink s2_CLK. Ramp 0.6028 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_GATE | 1.8940 | 0.0611 | 0.0367 | 0.5995 | 6.11e-12 | 1.02e-04 |
-| s2_CLK | 1.9510 | 0.0855 | 0.0644 | 0.7527 | 2.88e-12 | 3.55e-04 |
+| s1_GATE | 1.8540 | 0.0603 | 0.0361 | 0.5993 | 6.20e-12 | 8.89e-05 |
+| s2_CLK | 1.9152 | 0.0843 | 0.0635 | 0.7528 | 2.90e-12 | 2.07e-04 |
 
 ### sdlclkp4_fan2_30um
 
-Total capacitance 7.1300 fF (ngspice 7.1300 fF, error 3.10e-13%). Pi model: near 0.5736 fF, 18.901 Ohm, far 6.5565 fF. 16 poles, slowest -8.0036e+12 1/s. Worst sink s2_CLK. Ramp 1.086 fs.
+Total capacitance 7.0184 fF (ngspice 7.0184 fF, error 2.81e-13%). Pi model: near 0.5703 fF, 18.866 Ohm, far 6.4481 fF. 16 poles, slowest -8.1532e+12 1/s. Worst sink s2_CLK. Ramp 1.066 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.9490 | 0.1086 | 0.0667 | 0.6138 | 3.44e-11 | 2.02e-03 |
-| s2_CLK | 1.9390 | 0.1485 | 0.1121 | 0.7550 | 1.80e-11 | 3.69e-04 |
+| s1_CLK | 1.8887 | 0.1066 | 0.0654 | 0.6136 | 2.13e-11 | 1.87e-03 |
+| s2_CLK | 1.8877 | 0.1459 | 0.1102 | 0.7551 | 1.84e-11 | 1.42e-04 |
 
 ### dlclkp2_fan6_150um
 
-Total capacitance 23.9471 fF (ngspice 23.9471 fF, error 1.49e-12%). Pi model: near 3.0035 fF, 59.728 Ohm, far 20.9436 fF. 35 poles, slowest -7.9005e+11 1/s. Worst sink s6_CLK. Ramp 5.183 fs.
+Total capacitance 23.6635 fF (ngspice 23.6635 fF, error 1.51e-12%). Pi model: near 2.9795 fF, 59.688 Ohm, far 20.6840 fF. 35 poles, slowest -8.0047e+11 1/s. Worst sink s6_CLK. Ramp 5.118 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.9510 | 0.5183 | 0.1181 | 0.2278 | 6.57e-12 | 1.11e-02 |
-| s2_CLK | 1.9490 | 0.8773 | 0.3938 | 0.4489 | 2.91e-12 | 1.32e-03 |
-| s3_GATE | 1.8940 | 1.1542 | 0.7280 | 0.6307 | 3.33e-11 | 5.09e-04 |
-| s4_CLK | 1.9390 | 1.3612 | 0.9720 | 0.7140 | 1.37e-11 | 9.93e-05 |
-| s5_CLK | 1.9490 | 1.4958 | 1.1171 | 0.7468 | 2.08e-11 | 9.14e-05 |
-| s6_CLK | 1.9510 | 1.5531 | 1.1758 | 0.7570 | 2.16e-11 | 7.45e-05 |
+| s1_CLK | 1.9152 | 0.5118 | 0.1169 | 0.2283 | 6.63e-12 | 9.22e-03 |
+| s2_CLK | 1.8887 | 0.8661 | 0.3889 | 0.4490 | 1.67e-12 | 1.31e-03 |
+| s3_GATE | 1.8540 | 1.1396 | 0.7190 | 0.6309 | 8.38e-12 | 5.17e-04 |
+| s4_CLK | 1.8877 | 1.3438 | 0.9596 | 0.7141 | 1.67e-11 | 1.56e-04 |
+| s5_CLK | 1.8887 | 1.4765 | 1.1027 | 0.7468 | 3.24e-11 | 1.22e-04 |
+| s6_CLK | 1.9152 | 1.5333 | 1.1608 | 0.7571 | 2.37e-11 | 3.97e-05 |
 
 ### sdlclkp4_fan8_240um
 
-Total capacitance 34.5697 fF (ngspice 34.5697 fF, error 1.73e-12%). Pi model: near 4.7056 fF, 92.093 Ohm, far 29.8640 fF. 55 poles, slowest -3.5911e+11 1/s. Worst sink s8_CLK. Ramp 8.773 fs.
+Total capacitance 34.1989 fF (ngspice 34.1989 fF, error 1.70e-12%). Pi model: near 4.6635 fF, 92.054 Ohm, far 29.5354 fF. 55 poles, slowest -3.6326e+11 1/s. Worst sink s8_CLK. Ramp 8.675 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.9390 | 0.8773 | 0.1464 | 0.1669 | 6.22e-13 | 2.96e-02 |
-| s2_CLK | 1.9510 | 1.5375 | 0.5020 | 0.3265 | 8.79e-12 | 2.86e-03 |
-| s3_CLK | 1.9490 | 2.0922 | 1.0469 | 0.5004 | 1.85e-11 | 1.05e-03 |
-| s4_GATE | 1.8940 | 2.5488 | 1.6126 | 0.6327 | 1.77e-11 | 9.52e-05 |
-| s5_CLK | 1.9510 | 2.9127 | 2.0452 | 0.7022 | 5.51e-12 | 3.66e-06 |
-| s6_CLK | 1.9390 | 3.1807 | 2.3405 | 0.7359 | 1.04e-11 | 1.23e-05 |
-| s7_CLK | 1.9490 | 3.3540 | 2.5213 | 0.7517 | 8.83e-12 | 8.07e-05 |
-| s8_CLK | 1.9510 | 3.4270 | 2.5953 | 0.7573 | 8.83e-12 | 2.07e-05 |
+| s1_CLK | 1.8877 | 0.8675 | 0.1446 | 0.1667 | 2.90e-12 | 3.15e-02 |
+| s2_CLK | 1.9152 | 1.5204 | 0.4966 | 0.3266 | 2.79e-11 | 3.16e-03 |
+| s3_CLK | 1.8887 | 2.0687 | 1.0354 | 0.5005 | 6.99e-12 | 1.19e-03 |
+| s4_GATE | 1.8540 | 2.5204 | 1.5950 | 0.6328 | 6.83e-12 | 3.38e-05 |
+| s5_CLK | 1.9152 | 2.8802 | 2.0227 | 0.7023 | 9.72e-12 | 4.10e-06 |
+| s6_CLK | 1.8877 | 3.1448 | 2.3142 | 0.7359 | 5.11e-12 | 1.25e-05 |
+| s7_CLK | 1.8887 | 3.3159 | 2.4927 | 0.7518 | 8.04e-12 | 5.33e-05 |
+| s8_CLK | 1.9152 | 3.3882 | 2.5659 | 0.7573 | 7.13e-12 | 2.77e-05 |
 
 ### dlclkp2_loop_fan4_300um
 
-Total capacitance 33.7496 fF (ngspice 33.7496 fF, error 1.63e-12%). Pi model: near 3.3917 fF, 74.737 Ohm, far 30.3580 fF. 35 poles, slowest -4.3604e+11 1/s. Worst sink s4_CLK. Ramp 16.11 fs. The net has a resistive loop.
+Total capacitance 33.5622 fF (ngspice 33.5622 fF, error 1.62e-12%). Pi model: near 3.3843 fF, 74.719 Ohm, far 30.1779 fF. 35 poles, slowest -4.3872e+11 1/s. Worst sink s4_CLK. Ramp 16 fs. The net has a resistive loop.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.9490 | 1.6109 | 0.7496 | 0.4653 | 1.86e-11 | 7.48e-03 |
-| s2_CLK | 1.9390 | 2.2743 | 1.5295 | 0.6725 | 1.18e-11 | 1.69e-05 |
-| s3_GATE | 1.8940 | 2.6124 | 1.9221 | 0.7358 | 3.74e-12 | 5.01e-05 |
-| s4_CLK | 1.9510 | 2.7415 | 2.0677 | 0.7542 | 9.89e-12 | 6.57e-05 |
+| s1_CLK | 1.8887 | 1.6003 | 0.7443 | 0.4651 | 1.20e-11 | 8.09e-03 |
+| s2_CLK | 1.8877 | 2.2596 | 1.5192 | 0.6723 | 1.52e-11 | 3.83e-05 |
+| s3_GATE | 1.8540 | 2.5964 | 1.9103 | 0.7357 | 3.58e-13 | 1.63e-04 |
+| s4_CLK | 1.9152 | 2.7250 | 2.0552 | 0.7542 | 8.00e-12 | 2.24e-04 |
 
 ### dlclkp2_fan4_400um
 
-Total capacitance 38.2451 fF (ngspice 38.2451 fF, error 2.64e-12%). Pi model: near 5.4814 fF, 152.889 Ohm, far 32.7637 fF. 43 poles, slowest -1.9729e+11 1/s. Worst sink s4_GATE. Ramp 27.91 fs.
+Total capacitance 38.0576 fF (ngspice 38.0576 fF, error 2.64e-12%). Pi model: near 5.4678 fF, 152.780 Ohm, far 32.5898 fF. 43 poles, slowest -1.9847e+11 1/s. Worst sink s4_GATE. Ramp 27.76 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.9510 | 2.7909 | 0.9032 | 0.3236 | 1.27e-12 | 1.45e-02 |
-| s2_CLK | 1.9490 | 4.6584 | 2.9569 | 0.6348 | 1.13e-11 | 7.70e-05 |
-| s3_CLK | 1.9390 | 5.8055 | 4.2761 | 0.7366 | 4.45e-12 | 5.56e-05 |
-| s4_GATE | 1.8940 | 6.2430 | 4.7280 | 0.7573 | 4.15e-12 | 1.75e-04 |
+| s1_CLK | 1.9152 | 2.7756 | 0.8993 | 0.3240 | 1.42e-11 | 1.63e-02 |
+| s2_CLK | 1.8887 | 4.6316 | 2.9405 | 0.6349 | 1.02e-11 | 7.88e-05 |
+| s3_CLK | 1.8877 | 5.7719 | 4.2517 | 0.7366 | 4.70e-12 | 9.74e-05 |
+| s4_GATE | 1.8540 | 6.2064 | 4.7006 | 0.7574 | 4.19e-12 | 9.97e-05 |
 
 ### dlclkp2_fan8_500um
 
-Total capacitance 54.6617 fF (ngspice 54.6617 fF, error 1.47e-12%). Pi model: near 8.0023 fF, 184.581 Ohm, far 46.6594 fF. 57 poles, slowest -1.1465e+11 1/s. Worst sink s8_GATE. Ramp 26.5 fs.
+Total capacitance 54.2867 fF (ngspice 54.2867 fF, error 1.42e-12%). Pi model: near 7.9574 fF, 184.588 Ohm, far 46.3293 fF. 57 poles, slowest -1.1546e+11 1/s. Worst sink s8_GATE. Ramp 26.31 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.9490 | 2.6502 | 0.4180 | 0.1577 | 1.48e-11 | 2.44e-02 |
-| s2_CLK | 1.9510 | 4.7026 | 1.4816 | 0.3151 | 5.51e-12 | 1.74e-03 |
-| s3_CLK | 1.9390 | 6.4440 | 3.1462 | 0.4882 | 3.45e-12 | 8.20e-04 |
-| s4_GATE | 1.8940 | 7.8978 | 4.9427 | 0.6258 | 3.25e-12 | 2.88e-04 |
-| s5_CLK | 1.9490 | 9.0504 | 6.3208 | 0.6984 | 5.53e-13 | 1.04e-04 |
-| s6_CLK | 1.9390 | 9.9108 | 7.2736 | 0.7339 | 9.13e-13 | 9.61e-05 |
-| s7_CLK | 1.9510 | 10.4668 | 7.8556 | 0.7505 | 3.22e-11 | 7.19e-05 |
-| s8_GATE | 1.8940 | 10.7727 | 8.1657 | 0.7580 | 3.09e-11 | 2.19e-05 |
+| s1_CLK | 1.8887 | 2.6310 | 0.4143 | 0.1575 | 3.24e-12 | 2.74e-02 |
+| s2_CLK | 1.9152 | 4.6693 | 1.4711 | 0.3151 | 5.38e-12 | 1.72e-03 |
+| s3_CLK | 1.8877 | 6.3982 | 3.1236 | 0.4882 | 8.33e-13 | 8.17e-04 |
+| s4_GATE | 1.8540 | 7.8417 | 4.9074 | 0.6258 | 9.68e-13 | 2.56e-04 |
+| s5_CLK | 1.8887 | 8.9859 | 6.2754 | 0.6984 | 6.31e-12 | 8.45e-05 |
+| s6_CLK | 1.8877 | 9.8406 | 7.2219 | 0.7339 | 3.17e-12 | 8.08e-05 |
+| s7_CLK | 1.9152 | 10.3933 | 7.8004 | 0.7505 | 4.96e-11 | 7.31e-05 |
+| s8_GATE | 1.8540 | 10.6968 | 8.1081 | 0.7580 | 1.50e-11 | 6.62e-06 |
 
 ### sdlclkp4_fan6_700um
 
-Total capacitance 66.4082 fF (ngspice 66.4082 fF, error 1.03e-11%). Pi model: near 9.6362 fF, 131.278 Ohm, far 56.7721 fF. 75 poles, slowest -1.3247e+11 1/s. Worst sink s6_CLK. Ramp 27.16 fs.
+Total capacitance 66.1246 fF (ngspice 66.1246 fF, error 1.04e-11%). Pi model: near 9.6077 fF, 131.226 Ohm, far 56.5169 fF. 75 poles, slowest -1.3312e+11 1/s. Worst sink s6_CLK. Ramp 27.04 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.9510 | 2.7165 | 0.5225 | 0.1923 | 4.01e-13 | 2.36e-02 |
-| s2_CLK | 1.9390 | 5.0543 | 2.1448 | 0.4243 | 6.65e-12 | 1.21e-03 |
-| s3_CLK | 1.9490 | 6.8826 | 4.3341 | 0.6297 | 6.69e-13 | 3.16e-04 |
-| s4_GATE | 1.8940 | 8.2001 | 5.8837 | 0.7175 | 8.87e-13 | 4.24e-05 |
-| s5_CLK | 1.9510 | 9.0134 | 6.7518 | 0.7491 | 9.68e-12 | 5.94e-05 |
-| s6_CLK | 1.9490 | 9.3180 | 7.0609 | 0.7578 | 1.27e-12 | 4.96e-05 |
+| s1_CLK | 1.9152 | 2.7041 | 0.5205 | 0.1925 | 7.84e-12 | 2.50e-02 |
+| s2_CLK | 1.8877 | 5.0307 | 2.1352 | 0.4244 | 1.25e-11 | 1.23e-03 |
+| s3_CLK | 1.8887 | 6.8500 | 4.3143 | 0.6298 | 5.19e-13 | 3.17e-04 |
+| s4_GATE | 1.8540 | 8.1615 | 5.8566 | 0.7176 | 9.30e-13 | 6.04e-05 |
+| s5_CLK | 1.9152 | 8.9706 | 6.7200 | 0.7491 | 5.44e-12 | 9.00e-05 |
+| s6_CLK | 1.8887 | 9.2723 | 7.0261 | 0.7578 | 8.22e-12 | 4.56e-05 |
 
 ### sdlclkp4_fan8_800um
 
-Total capacitance 76.2295 fF (ngspice 76.2295 fF, error 1.52e-12%). Pi model: near 11.6231 fF, 296.019 Ohm, far 64.6064 fF. 87 poles, slowest -5.1624e+10 1/s. Worst sink s8_CLK. Ramp 58.42 fs.
+Total capacitance 75.8342 fF (ngspice 75.8342 fF, error 1.53e-12%). Pi model: near 11.5727 fF, 295.890 Ohm, far 64.2615 fF. 87 poles, slowest -5.1923e+10 1/s. Worst sink s8_CLK. Ramp 58.1 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.9490 | 5.8420 | 0.9054 | 0.1550 | 2.39e-12 | 7.19e-02 |
-| s2_CLK | 1.9510 | 10.5607 | 3.3679 | 0.3189 | 2.12e-11 | 3.46e-03 |
-| s3_CLK | 1.9390 | 14.5496 | 7.2632 | 0.4992 | 1.76e-11 | 9.84e-04 |
-| s4_GATE | 1.8940 | 17.8413 | 11.3490 | 0.6361 | 1.71e-11 | 9.63e-05 |
-| s5_CLK | 1.9490 | 20.4176 | 14.3999 | 0.7053 | 1.76e-11 | 9.49e-05 |
-| s6_CLK | 1.9510 | 22.2819 | 16.4413 | 0.7379 | 1.75e-11 | 7.88e-05 |
-| s7_CLK | 1.9390 | 23.4435 | 17.6459 | 0.7527 | 1.19e-11 | 1.23e-05 |
-| s8_CLK | 1.9490 | 23.8884 | 18.0947 | 0.7575 | 1.05e-11 | 2.79e-05 |
+| s1_CLK | 1.8887 | 5.8099 | 0.8998 | 0.1549 | 5.31e-12 | 7.46e-02 |
+| s2_CLK | 1.9152 | 10.5037 | 3.3513 | 0.3191 | 2.89e-12 | 3.08e-03 |
+| s3_CLK | 1.8877 | 14.4700 | 7.2265 | 0.4994 | 1.69e-12 | 1.13e-03 |
+| s4_GATE | 1.8540 | 17.7432 | 11.2895 | 0.6363 | 1.89e-11 | 1.48e-04 |
+| s5_CLK | 1.8887 | 20.3038 | 14.3215 | 0.7054 | 1.15e-11 | 6.88e-05 |
+| s6_CLK | 1.9152 | 22.1572 | 16.3507 | 0.7379 | 4.56e-12 | 8.86e-05 |
+| s7_CLK | 1.8877 | 23.3104 | 17.5463 | 0.7527 | 1.45e-11 | 5.11e-05 |
+| s8_CLK | 1.8887 | 23.7507 | 17.9904 | 0.7575 | 6.05e-12 | 3.61e-05 |
 
 ### dlclkp2_fan6_1000um
 
-Total capacitance 81.0259 fF (ngspice 81.0259 fF, error 1.04e-11%). Pi model: near 12.8516 fF, 367.486 Ohm, far 68.1743 fF. 105 poles, slowest -3.9394e+10 1/s. Worst sink s6_CLK. Ramp 88.12 fs.
+Total capacitance 80.7513 fF (ngspice 80.7513 fF, error 1.05e-11%). Pi model: near 12.8180 fF, 367.405 Ohm, far 67.9333 fF. 105 poles, slowest -3.9542e+10 1/s. Worst sink s6_CLK. Ramp 87.8 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.9390 | 8.8123 | 1.6286 | 0.1848 | 6.86e-12 | 5.35e-02 |
-| s2_CLK | 1.9510 | 15.9385 | 6.1767 | 0.3875 | 2.30e-11 | 1.57e-03 |
-| s3_CLK | 1.9490 | 23.3437 | 14.8217 | 0.6349 | 7.61e-12 | 1.18e-04 |
-| s4_GATE | 1.8940 | 27.3116 | 19.4904 | 0.7136 | 2.33e-11 | 3.72e-05 |
-| s5_CLK | 1.9510 | 30.5165 | 22.9162 | 0.7509 | 2.50e-12 | 3.73e-05 |
-| s6_CLK | 1.9390 | 31.3414 | 23.7505 | 0.7578 | 1.32e-12 | 5.77e-05 |
+| s1_CLK | 1.8877 | 8.7802 | 1.6220 | 0.1847 | 3.42e-12 | 5.49e-02 |
+| s2_CLK | 1.9152 | 15.8814 | 6.1560 | 0.3876 | 1.98e-11 | 1.64e-03 |
+| s3_CLK | 1.8887 | 23.2584 | 14.7691 | 0.6350 | 5.82e-12 | 9.85e-05 |
+| s4_GATE | 1.8540 | 27.2121 | 19.4206 | 0.7137 | 1.58e-12 | 5.61e-06 |
+| s5_CLK | 1.9152 | 30.4039 | 22.8321 | 0.7510 | 8.31e-12 | 4.43e-05 |
+| s6_CLK | 1.8877 | 31.2229 | 23.6604 | 0.7578 | 1.24e-11 | 9.53e-05 |
 
 ### dlclkp2_fan2_1500um
 
-Total capacitance 112.3257 fF (ngspice 112.3257 fF, error 3.22e-12%). Pi model: near 18.5827 fF, 566.171 Ohm, far 93.7431 fF. 77 poles, slowest -1.8596e+10 1/s. Worst sink s1_CLK. Ramp 662.5 fs.
+Total capacitance 112.2386 fF (ngspice 112.2386 fF, error 3.26e-12%). Pi model: near 18.5683 fF, 565.737 Ohm, far 93.6703 fF. 77 poles, slowest -1.8625e+10 1/s. Worst sink s1_CLK. Ramp 661.5 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.9390 | 66.2484 | 50.1603 | 0.7572 | 9.79e-12 | 4.64e-04 |
-| s2_CLK | 1.9510 | 66.2479 | 50.1597 | 0.7572 | 7.80e-12 | 4.64e-04 |
+| s1_CLK | 1.8877 | 66.1496 | 50.0863 | 0.7572 | 4.75e-12 | 4.61e-04 |
+| s2_CLK | 1.9152 | 66.1491 | 50.0858 | 0.7572 | 5.80e-12 | 4.76e-04 |
 
 ### sdlclkp4_fan4_2000um
 
-Total capacitance 143.6420 fF (ngspice 143.6420 fF, error 4.76e-12%). Pi model: near 23.1969 fF, 729.254 Ohm, far 120.4451 fF. 103 poles, slowest -1.1240e+10 1/s. Worst sink s4_CLK. Ramp 479.9 fs.
+Total capacitance 143.4545 fF (ngspice 143.4545 fF, error 4.68e-12%). Pi model: near 23.1813 fF, 729.073 Ohm, far 120.2732 fF. 103 poles, slowest -1.1259e+10 1/s. Worst sink s4_CLK. Ramp 479.2 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.9510 | 47.9954 | 15.0645 | 0.3139 | 2.17e-11 | 1.64e-02 |
-| s2_CLK | 1.9490 | 82.0293 | 52.2280 | 0.6367 | 1.20e-11 | 9.84e-05 |
-| s3_GATE | 1.8940 | 102.6024 | 75.7898 | 0.7387 | 3.47e-11 | 1.69e-04 |
-| s4_CLK | 1.9390 | 109.7623 | 83.1478 | 0.7575 | 3.08e-11 | 2.29e-05 |
+| s1_CLK | 1.9152 | 47.9243 | 15.0476 | 0.3140 | 2.20e-11 | 1.71e-02 |
+| s2_CLK | 1.8887 | 81.9012 | 52.1515 | 0.6368 | 1.48e-11 | 9.77e-05 |
+| s3_GATE | 1.8540 | 102.4401 | 75.6727 | 0.7387 | 4.55e-11 | 1.63e-04 |
+| s4_CLK | 1.8877 | 109.5807 | 83.0106 | 0.7575 | 6.39e-11 | 4.26e-05 |
 
 ### sdlclkp4_fan2_2800um
 
-Total capacitance 205.4885 fF (ngspice 205.4885 fF, error 8.49e-11%). Pi model: near 34.0786 fF, 1034.174 Ohm, far 171.4099 fF. 142 poles, slowest -5.5677e+09 1/s. Worst sink s1_CLK. Ramp 2215 fs.
+Total capacitance 205.3924 fF (ngspice 205.3924 fF, error 8.50e-11%). Pi model: near 34.0627 fF, 1033.692 Ohm, far 171.3297 fF. 142 poles, slowest -5.5729e+09 1/s. Worst sink s1_CLK. Ramp 2213 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.9490 | 221.4869 | 167.7539 | 0.7574 | 1.18e-10 | 5.50e-04 |
-| s2_CLK | 1.9510 | 221.4863 | 167.7533 | 0.7574 | 9.55e-11 | 5.62e-04 |
+| s1_CLK | 1.8887 | 221.2841 | 167.6013 | 0.7574 | 1.29e-10 | 5.57e-04 |
+| s2_CLK | 1.9152 | 221.2836 | 167.6008 | 0.7574 | 1.33e-10 | 5.64e-04 |
 
 ### sdlclkp4_fan6_3000um
 
-Total capacitance 215.3685 fF (ngspice 215.3685 fF, error 4.62e-11%). Pi model: near 35.0669 fF, 1088.661 Ohm, far 180.3017 fF. 155 poles, slowest -5.0288e+09 1/s. Worst sink s6_CLK. Ramp 751.5 fs.
+Total capacitance 215.0849 fF (ngspice 215.0849 fF, error 4.64e-11%). Pi model: near 35.0318 fF, 1088.534 Ohm, far 180.0531 fF. 155 poles, slowest -5.0363e+09 1/s. Worst sink s6_CLK. Ramp 750.4 fs.
 
 | Sink | Load (fF) | Elmore (ps) | t50 ngspice (ps) | t50 over Elmore | First moment error (%) | Pole t50 error (%) |
 |---|---|---|---|---|---|---|
-| s1_CLK | 1.9490 | 75.1471 | 15.0740 | 0.2006 | 4.81e-11 | 1.11e-02 |
-| s2_CLK | 1.9510 | 136.0703 | 59.4881 | 0.4372 | 2.72e-11 | 1.61e-03 |
-| s3_CLK | 1.9390 | 183.5468 | 116.9833 | 0.6373 | 3.10e-11 | 1.23e-04 |
-| s4_GATE | 1.8940 | 217.5682 | 156.7181 | 0.7203 | 6.40e-11 | 8.32e-05 |
-| s5_CLK | 1.9510 | 238.1773 | 178.6009 | 0.7499 | 6.36e-11 | 1.93e-05 |
-| s6_CLK | 1.9490 | 245.3398 | 185.8504 | 0.7575 | 5.69e-11 | 1.54e-05 |
+| s1_CLK | 1.8887 | 75.0395 | 15.0501 | 0.2006 | 4.91e-11 | 1.11e-02 |
+| s2_CLK | 1.9152 | 135.8791 | 59.4115 | 0.4372 | 5.06e-11 | 1.66e-03 |
+| s3_CLK | 1.8877 | 183.2852 | 116.8249 | 0.6374 | 7.28e-11 | 1.54e-04 |
+| s4_GATE | 1.8540 | 217.2556 | 156.4981 | 0.7203 | 4.73e-11 | 6.29e-05 |
+| s5_CLK | 1.9152 | 237.8287 | 178.3415 | 0.7499 | 7.67e-11 | 1.14e-05 |
+| s6_CLK | 1.8887 | 244.9685 | 185.5677 | 0.7575 | 5.81e-11 | 4.85e-05 |
