@@ -393,8 +393,10 @@ landed; the mends were not reviewed again.
        real sinks, most of the 3% left for effective capacitance and the wire.
      - serious
      - Each edge's charge is taken over its own ramp; rise and fall capacitance now differ.
-     - ``tests/test_characterise.py``, a deck written by hand; a bench of lumped pins against real
-       sinks was not built.
+     - ``tests/test_characterise.py``: a second deck with its own sources and windows
+       (``tests/cases/characterise/gate_charge.sp``) gives the same charges within 1%, and eight
+       lumped pins against eight real sinks, which still differ by 3.1% (rise) and 1.5% (fall), are
+       an expected failure listed in ``signoff/pending``.
    * - 4
      - A crossing found by its count from time zero picked the initialising edge of sdfxtp_2 at ff
        (SCE and D high), a delay of -39.85 ns.

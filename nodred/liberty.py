@@ -637,6 +637,8 @@ _NOMINAL = ("nom_process", "nom_temperature", "nom_voltage")
 class Header:
     units: dict
     capacitive_load_unit: tuple
+    time_unit: float  # seconds
+    capacitance_unit: float  # farads
     thresholds: dict
     conditions_name: str
     conditions: dict
@@ -663,9 +665,9 @@ def header(path) -> Header:
         if not re.fullmatch(r"\s*(1|10|100)\s*[a-zA-Z]+\s*", attr.value):
             raise LibertyError(library.path, attr.line, f"{name} {attr.value!r} is not a Liberty unit")
         units[name] = attr.value.strip()
-    library.time_unit
-    load_unit = next(entry for entry in library.header.complexes if entry.name == "capacitive_load_unit") \
-        if library.capacitance_unit else None
+    # both properties refuse a garbled unit with its line
+    time_unit, capacitance_unit = library.time_unit, library.capacitance_unit
+    load_unit = next(entry for entry in library.header.complexes if entry.name == "capacitive_load_unit")
     default = library.header_attr("default_operating_conditions")
     if default is None:
         raise library._missing("default_operating_conditions")
@@ -682,5 +684,5 @@ def header(path) -> Header:
                                                             f"{len(attrs)} {name} attributes, not one")
         conditions[name] = _header_number(library, attrs[0], f"operating_conditions {name}")
     nominal = {name: _header_number(library, library.header_attr(name), name) for name in _NOMINAL}
-    return Header(units, (float(load_unit.args[0]), load_unit.args[1].lower()), thresholds(path), default.value,
-                  conditions, nominal)
+    return Header(units, (float(load_unit.args[0]), load_unit.args[1].lower()), time_unit, capacitance_unit,
+                  thresholds(path), default.value, conditions, nominal)

@@ -55,7 +55,7 @@ def parse_value(text):
     return value
 
 
-def _logical_lines(path):
+def logical_lines(path):
     lines = []
     ended = None
     raw = Path(path).read_bytes().splitlines()
@@ -83,7 +83,7 @@ def _logical_lines(path):
 def read(path):
     """Read every subcircuit of an extracted net file, refusing anything it does not know."""
     path = str(path)
-    lines, last_line = _logical_lines(path)
+    lines, last_line = logical_lines(path)
     circuits = {}
     current = None
     names = {}

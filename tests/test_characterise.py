@@ -105,12 +105,6 @@ def test_a_netlist_without_the_cell_fails(tmp_path):
         deck.deck_text(LATCH, TT, path, [arcs.Run("g0", LATCH.arcs[1].kind, 1e-11, 1e-15)], VALUES, 1e-10, header="")
 
 
-def test_a_stop_time_never_lies_on_a_multiple_of_the_print_step():
-    for time in (5.77e-8, 5.7712e-8, 1e-9, 3.2e-9):
-        steps = deck.stop_time(time) / deck.STEP
-        assert deck.stop_time(time) >= time and abs(steps - round(steps)) == pytest.approx(0.5, abs=1e-6)
-
-
 # a real session of the smallest cell, and a second simulation of its pin capacitances
 
 @pytest.fixture(scope="module")
@@ -137,7 +131,7 @@ def test_a_session_gives_every_table_and_every_pin_edge(latch_session):
     assert 50e-12 < latch_session["g1"]["Q", "cell_rise"] < 1e-9
 
 
-def test_pin_capacitance_agrees_with_a_deck_written_by_hand(latch_netlist, latch_session, tmp_path):
+def test_pin_capacitance_agrees_with_a_fixed_second_deck(latch_netlist, latch_session, tmp_path):
     text = (CASES / "gate_charge.sp").read_text().replace("NETLIST", str(latch_netlist))
     text = text.replace("PDK_ROOT", os.environ["PDK_ROOT"])
     (tmp_path / "gate_charge.sp").write_text(text)

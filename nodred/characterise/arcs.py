@@ -1,10 +1,8 @@
-import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .. import ngspice
 
 HIGH, LOW = 1, 0
-EDGES = ("rise", "fall")
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 # pins tied in every run, by their role
@@ -82,10 +80,6 @@ class Arc:
     def edges(self):
         return tuple(measure.edge for measure in self.kind.measures)
 
-    @property
-    def name(self):
-        return self.kind.name
-
 
 @dataclass(frozen=True)
 class CellPlan:
@@ -95,7 +89,6 @@ class CellPlan:
     clock: str
     arcs: tuple
     capacitance_start: dict
-    grids: dict = field(default_factory=dict)
 
 
 def _flop_kind(name, output, start, data="D", related="CLK"):
@@ -291,7 +284,7 @@ def figure_names(run):
     return [ngspice.Figure(run.tag, None, name) for name in names]
 
 
-def capacitance_names(run, plan):
+def capacitance_names(run):
     return [ngspice.Figure(run.tag, None, f"charge_{step.pin.lower()}_{index}")
             for index, step in enumerate(run.kind.steps)]
 
@@ -393,11 +386,3 @@ def node_of(pin):
     if upper in SUPPLY_PINS:
         return "supply" if SUPPLY_PINS[upper] == HIGH else "0"
     return pin.lower()
-
-
-def grid_tag(prefix, i, j):
-    return f"{prefix}{i}_{j}"
-
-
-def is_finite(value):
-    return isinstance(value, float) and math.isfinite(value)

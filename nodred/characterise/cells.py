@@ -12,11 +12,12 @@ import networkx
 from networkx.algorithms import isomorphism
 
 from .. import corners as corner_table
+from .. import netlist
 from ..extract import MAGIC_PATH, magic_version, pdk_root, rc_file
 from ..netlist import parse_value
+from . import arcs
 
-CELLS = ("sky130_fd_sc_hd__dlclkp_2", "sky130_fd_sc_hd__sdlclkp_4", "sky130_fd_sc_hd__dfrtp_1",
-         "sky130_fd_sc_hd__sdfxtp_2", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dfxbp_1")
+CELLS = tuple(arcs.plans())
 GENERATOR = "nodred"
 MAG_UNIT_UM = 0.005
 MAG_SCALE = "magscale 1 2"
@@ -120,18 +121,10 @@ class Netlist:
 
 
 def _logical_lines(path):
-    lines = []
-    for number, text in enumerate(Path(path).read_text(errors="replace").splitlines(), 1):
-        text = re.split(r"\s\$(?=\s|$)", text, maxsplit=1)[0].strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not lines:
-                raise CellsError(f"{path}:{number}: continuation line with nothing to continue")
-            lines[-1][1].extend(text[1:].split())
-            continue
-        lines.append((number, text.split()))
-    return lines
+    try:
+        return netlist.logical_lines(path)[0]
+    except netlist.NetlistError as error:
+        raise CellsError(str(error)) from None
 
 
 def read_netlist(path, cell):

@@ -1,4 +1,3 @@
-import math
 from pathlib import Path
 
 from .. import ngspice, playback
@@ -40,7 +39,7 @@ def deck_text(plan, corner, netlist, runs, values, capacitance_ramp, header=None
         scope_runs.append({
             "comment": f"{run.tag}: {run.kind.name}, slew {run.slew:.6g} s, load {run.load:.6g} F",
             "alterations": [{"name": name, "value": _number(value)} for name, value in settings.items()],
-            "step": _number(STEP), "stop": _number(stop_time(timing.stop)), "limit": _number(STEP_LIMIT),
+            "step": _number(STEP), "stop": _number(timing.stop), "limit": _number(STEP_LIMIT),
             "lines": [{"text": line} for line in lines],
         })
     scope = {
@@ -56,20 +55,15 @@ def deck_text(plan, corner, netlist, runs, values, capacitance_ramp, header=None
     return ngspice.fill(TEMPLATE, scope)
 
 
-def stop_time(time):
-    """A stop time half a print step past a multiple of it."""
-    return (math.ceil(time / STEP) + 0.5) * STEP
-
-
 def _ramp_for(run, capacitance_ramp):
     return capacitance_ramp if run.kind.name == "capacitance" else None
 
 
-def figures(plan, runs):
+def figures(runs):
     out = []
     for run in runs:
         if run.kind.name == "capacitance":
-            out += arcs.capacitance_names(run, plan)
+            out += arcs.capacitance_names(run)
         else:
             out += arcs.figure_names(run)
     return out
@@ -81,7 +75,7 @@ def simulate(plan, corner, netlist, runs, values, capacitance_ramp, folder, head
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / DECK_NAME
     deck.write_text(deck_text(plan, corner, netlist, runs, values, capacitance_ramp, header))
-    expected = figures(plan, runs)
+    expected = figures(runs)
     log = ngspice.run_ngspice(deck, corner.name, expected, settings=ngspice.KIT_SETTINGS)
     found = ngspice.read_figures(log, expected, corner.name)
     by_run = {}

@@ -10,8 +10,6 @@ FILE_NAME = f"{LIBRARY}.lib"
 DIGITS = 7
 SUPPLIES = (("VPWR", "primary_power", "VPB"), ("VGND", "primary_ground", "VNB"), ("VPB", "nwell", None),
             ("VNB", "pwell", None))
-TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9, "10ns": 1e-8, "100ns": 1e-7}
-CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
 
 # functions in Liberty's own groups; the gating cells hold their enable in a latch open while CLK is low
 FUNCTIONS = {
@@ -81,15 +79,6 @@ def _table(kind_name, table_name, slews, loads, values, time_scale, load_scale):
         Attribute("index_2", [_row(loads, load_scale)]),
         Attribute("values", [_row(row, time_scale) for row in values]),
     ])
-
-
-def units(header):
-    """Seconds and farads of the header's time and capacitance units."""
-    try:
-        return TIME_UNITS[header.units["time_unit"]], \
-            header.capacitive_load_unit[0] * CAPACITANCE_UNITS[header.capacitive_load_unit[1]]
-    except KeyError as error:
-        raise LibraryError(f"unit {error} is not one that the writer knows") from None
 
 
 def header_group(name, header, templates):
@@ -182,7 +171,7 @@ def cell_group(plan, result, area_um2, time_scale, load_scale):
 
 def library_text(corner_name, header, plans, results, areas):
     """The whole library of one corner, for the cells given, in plan order."""
-    time_scale, load_scale = units(header)
+    time_scale, load_scale = header.time_unit, header.capacitance_unit
     templates, cells = [], []
     for plan in plans:
         result = results[plan.name, corner_name]

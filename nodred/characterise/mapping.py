@@ -5,9 +5,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-# the six cells of the clock-cell Liberty, as library.FUNCTIONS names them
-CELLS = ("sky130_fd_sc_hd__dlclkp_2", "sky130_fd_sc_hd__sdlclkp_4", "sky130_fd_sc_hd__dfrtp_1",
-         "sky130_fd_sc_hd__sdfxtp_2", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dfxbp_1")
+from .cells import CELLS
+
 YOSYS_SCRIPT = "map.ys"
 YOSYS_LOG = "yosys.log"
 COUNTS_NAME = "cells.json"

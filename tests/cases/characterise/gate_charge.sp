@@ -1,5 +1,5 @@
-* charge drawn by the GATE pin of dlxtp_1 over one rising and one falling ramp, written by hand as a second
-* computation
+* charge drawn by the GATE pin of dlxtp_1 over one rising and one falling ramp: a fixed deck with its own
+* sources and integration windows, the second computation of the characteriser's pin capacitance
 .lib "PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "NETLIST"
 .temp 25

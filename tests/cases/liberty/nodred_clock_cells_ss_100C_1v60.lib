@@ -191,9 +191,9 @@ library (nodred_clock_cells) {
             "0.001, 0.00575, 0.0105, 0.02, 0.05, 0.08, 0.2, 0.4" \
           );
           values ( \
-            "0.2038229, 0.2431233, 0.2740712, 0.328609, 0.4862115, 0.6400809, 1.252008, 2.270652", \
-            "0.210393, 0.2496955, 0.2806434, 0.3351858, 0.492851, 0.6467007, 1.258602, 2.277244", \
-            "0.2322864, 0.2715902, 0.3025299, 0.3570686, 0.51476, 0.6685518, 1.280553, 2.299191", \
+            "0.2038092, 0.2431233, 0.2740712, 0.328609, 0.4862115, 0.6400809, 1.252008, 2.270652", \
+            "0.2103799, 0.2496955, 0.2806434, 0.3351858, 0.492851, 0.6467007, 1.258602, 2.277244", \
+            "0.2322866, 0.2715902, 0.3025299, 0.3570686, 0.51476, 0.6685518, 1.280553, 2.299191", \
             "0.3074036, 0.3466216, 0.3774765, 0.4318661, 0.5893834, 0.7433596, 1.355623, 2.374318", \
             "0.3628199, 0.4033366, 0.4346144, 0.4892132, 0.6467906, 0.8007992, 1.413081, 2.431906", \
             "0.4115873, 0.4535018, 0.4855727, 0.5411105, 0.6991806, 0.8531619, 1.465488, 2.484336", \
@@ -212,9 +212,9 @@ library (nodred_clock_cells) {
             "0.001, 0.00575, 0.0105, 0.02, 0.05, 0.08, 0.2, 0.4" \
           );
           values ( \
-            "0.04916109, 0.08288608, 0.1146511, 0.1782008, 0.3869864, 0.6000585, 1.458344, 2.890611", \
-            "0.04921553, 0.08296261, 0.1147298, 0.178205, 0.3866453, 0.600171, 1.458353, 2.890597", \
-            "0.04929516, 0.08293663, 0.1146287, 0.1781983, 0.3866338, 0.5995487, 1.458354, 2.890608", \
+            "0.04922254, 0.08288608, 0.1146511, 0.1782008, 0.3869864, 0.6000585, 1.458344, 2.890611", \
+            "0.04911885, 0.08296261, 0.1147298, 0.178205, 0.3866453, 0.600171, 1.458353, 2.890597", \
+            "0.04929946, 0.08293663, 0.1146287, 0.1781983, 0.3866338, 0.5995487, 1.458354, 2.890608", \
             "0.04942599, 0.08319872, 0.1148739, 0.1784339, 0.3871911, 0.6000982, 1.458063, 2.890604", \
             "0.0524526, 0.08566084, 0.1165987, 0.1795593, 0.3873471, 0.5997015, 1.458323, 2.890569", \
             "0.05565395, 0.08874178, 0.1197686, 0.1821825, 0.3883112, 0.6001808, 1.458255, 2.890554", \
@@ -233,9 +233,9 @@ library (nodred_clock_cells) {
             "0.001, 0.00575, 0.0105, 0.02, 0.05, 0.08, 0.2, 0.4" \
           );
           values ( \
-            "0.1886938, 0.2159697, 0.2358081, 0.2680881, 0.3510967, 0.4268598, 0.721366, 1.210049", \
-            "0.1951196, 0.222399, 0.2422592, 0.274534, 0.3575479, 0.4332627, 0.7278014, 1.216478", \
-            "0.2230894, 0.2502949, 0.2702186, 0.3024534, 0.38559, 0.461351, 0.7557712, 1.244516", \
+            "0.1886994, 0.2159697, 0.2358081, 0.2680881, 0.3510967, 0.4268598, 0.721366, 1.210049", \
+            "0.195099, 0.222399, 0.2422592, 0.274534, 0.3575479, 0.4332627, 0.7278014, 1.216478", \
+            "0.2230972, 0.2502949, 0.2702186, 0.3024534, 0.38559, 0.461351, 0.7557712, 1.244516", \
             "0.3297004, 0.356927, 0.376704, 0.4089911, 0.4921174, 0.5679384, 0.8625067, 1.351229", \
             "0.4148077, 0.4421166, 0.4619697, 0.4943341, 0.5776296, 0.6534454, 0.9482028, 1.436845", \
             "0.4922681, 0.5217862, 0.5425448, 0.5756455, 0.659455, 0.7353715, 1.030138, 1.518892", \
@@ -254,9 +254,9 @@ library (nodred_clock_cells) {
             "0.001, 0.00575, 0.0105, 0.02, 0.05, 0.08, 0.2, 0.4" \
           );
           values ( \
-            "0.03730775, 0.05519559, 0.07065064, 0.09965716, 0.1900701, 0.2832295, 0.6686743, 1.318888", \
-            "0.03730816, 0.05510625, 0.07066875, 0.09966709, 0.1901703, 0.2832128, 0.6684732, 1.318958", \
-            "0.03736093, 0.05513121, 0.0705938, 0.09965681, 0.1901531, 0.2832289, 0.6684094, 1.31889", \
+            "0.03732224, 0.05519559, 0.07065064, 0.09965716, 0.1900701, 0.2832295, 0.6686743, 1.318888", \
+            "0.037331, 0.05510625, 0.07066875, 0.09966709, 0.1901703, 0.2832128, 0.6684732, 1.318958", \
+            "0.03734893, 0.05513121, 0.0705938, 0.09965681, 0.1901531, 0.2832289, 0.6684094, 1.31889", \
             "0.03736453, 0.05536087, 0.07078813, 0.09984456, 0.1901979, 0.2832245, 0.6686412, 1.318963", \
             "0.03879587, 0.05627786, 0.07152063, 0.1003551, 0.1903972, 0.2832886, 0.6686644, 1.318972", \
             "0.04448205, 0.0611512, 0.07567874, 0.1032701, 0.1916452, 0.2839522, 0.6687472, 1.318682", \
@@ -339,9 +339,9 @@ library (nodred_clock_cells) {
             "0.001, 0.00825, 0.0155, 0.03, 0.075, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.1967101, 0.2295943, 0.2552171, 0.2993981, 0.4206802, 0.5370249, 0.9967538, 1.760975", \
-            "0.2031794, 0.2360679, 0.2616899, 0.305873, 0.4271742, 0.5435176, 1.003256, 1.767464", \
-            "0.2238322, 0.2566935, 0.2823183, 0.3264902, 0.447762, 0.5640717, 1.023893, 1.788149", \
+            "0.1967093, 0.2295939, 0.2552171, 0.2993981, 0.4206802, 0.5370249, 0.9967538, 1.760975", \
+            "0.2031797, 0.2360681, 0.2616899, 0.305873, 0.4271742, 0.5435176, 1.003256, 1.767464", \
+            "0.2238323, 0.2566935, 0.2823183, 0.3264902, 0.447762, 0.5640717, 1.023893, 1.788149", \
             "0.2935573, 0.3264372, 0.3520197, 0.3960853, 0.5172628, 0.6335845, 1.093584, 1.85792", \
             "0.3437368, 0.3779774, 0.404143, 0.4486213, 0.5699143, 0.6863207, 1.146352, 1.910822", \
             "0.3870574, 0.4226918, 0.4495961, 0.4949805, 0.6171222, 0.7335581, 1.193552, 1.958107", \
@@ -359,9 +359,9 @@ library (nodred_clock_cells) {
             "0.001, 0.00825, 0.0155, 0.03, 0.075, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.04716169, 0.07402153, 0.09873231, 0.1471258, 0.3017424, 0.4600306, 1.102705, 2.17704", \
-            "0.04716368, 0.07405534, 0.09873019, 0.147185, 0.301528, 0.4600159, 1.102699, 2.177027", \
-            "0.04728807, 0.07403787, 0.09873224, 0.147082, 0.3018269, 0.4603291, 1.103003, 2.176996", \
+            "0.04716219, 0.07402141, 0.09873231, 0.1471258, 0.3017424, 0.4600306, 1.102705, 2.17704", \
+            "0.04712638, 0.07405585, 0.09873019, 0.147185, 0.301528, 0.4600159, 1.102699, 2.177027", \
+            "0.04728808, 0.07403787, 0.09873224, 0.147082, 0.3018269, 0.4603291, 1.103003, 2.176996", \
             "0.04790331, 0.0743613, 0.09900432, 0.1473614, 0.3016934, 0.4607817, 1.102861, 2.17691", \
             "0.05133885, 0.07748786, 0.1016211, 0.1489866, 0.3020974, 0.4603629, 1.103041, 2.177047", \
             "0.05445701, 0.08090171, 0.1048817, 0.1520662, 0.303665, 0.4616053, 1.103076, 2.177058", \
@@ -379,9 +379,9 @@ library (nodred_clock_cells) {
             "0.001, 0.00825, 0.0155, 0.03, 0.075, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.1935054, 0.2171588, 0.2344012, 0.261945, 0.3290062, 0.3879465, 0.6108171, 0.9775729", \
-            "0.2001177, 0.2238353, 0.2410954, 0.2686584, 0.3357022, 0.3946366, 0.6174678, 0.9843117", \
-            "0.2288262, 0.2525187, 0.2697104, 0.2972874, 0.36437, 0.4232501, 0.6462081, 1.013024", \
+            "0.1934875, 0.217155, 0.2344012, 0.261945, 0.3290062, 0.3879465, 0.6108171, 0.9775729", \
+            "0.2001193, 0.2238357, 0.2410954, 0.2686584, 0.3357022, 0.3946366, 0.6174678, 0.9843117", \
+            "0.2288263, 0.2525187, 0.2697104, 0.2972874, 0.36437, 0.4232501, 0.6462081, 1.013024", \
             "0.3376788, 0.361305, 0.3784337, 0.4059388, 0.4730423, 0.532128, 0.7550732, 1.12179", \
             "0.4248786, 0.4484472, 0.465651, 0.4931838, 0.5603925, 0.6194272, 0.8424501, 1.209385", \
             "0.5065893, 0.531709, 0.5495078, 0.5775155, 0.6451579, 0.7043332, 0.9274061, 1.294315", \
@@ -399,9 +399,9 @@ library (nodred_clock_cells) {
             "0.001, 0.00825, 0.0155, 0.03, 0.075, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.03896204, 0.05325135, 0.06545529, 0.08811832, 0.1556569, 0.2242357, 0.5097206, 0.9960198", \
-            "0.03892029, 0.05322459, 0.06548039, 0.08819566, 0.1557436, 0.2242009, 0.5097046, 0.9963124", \
-            "0.0389795, 0.05324848, 0.06545554, 0.08817248, 0.1556894, 0.2242236, 0.5097148, 0.9963024", \
+            "0.03894452, 0.05322541, 0.06545529, 0.08811832, 0.1556569, 0.2242357, 0.5097206, 0.9960198", \
+            "0.03891669, 0.0532393, 0.06548039, 0.08819566, 0.1557436, 0.2242009, 0.5097046, 0.9963124", \
+            "0.03897947, 0.05324848, 0.06545554, 0.08817248, 0.1556894, 0.2242236, 0.5097148, 0.9963024", \
             "0.0389696, 0.0533366, 0.06561002, 0.08826733, 0.1558514, 0.2243317, 0.5097225, 0.9960009", \
             "0.03977726, 0.05395102, 0.06618074, 0.08876277, 0.1560263, 0.224463, 0.5097027, 0.9963066", \
             "0.0453428, 0.05843539, 0.06970703, 0.09124863, 0.1571848, 0.2251133, 0.5096796, 0.9961824", \
@@ -898,9 +898,9 @@ library (nodred_clock_cells) {
             "0.0005, 0.005, 0.015, 0.04" \
           );
           values ( \
-            "0.529619, 0.5814043, 0.6858428, 0.94204", \
-            "0.5355687, 0.5874199, 0.6918335, 0.9480469", \
-            "0.5599488, 0.6117873, 0.7161722, 0.9724317", \
+            "0.529594, 0.5814043, 0.6858428, 0.94204", \
+            "0.5355873, 0.5874199, 0.6918335, 0.9480469", \
+            "0.5599925, 0.6117873, 0.7161722, 0.9724317", \
             "0.6348934, 0.686744, 0.7911424, 1.047382", \
             "0.7345428, 0.7863395, 0.8907253, 1.146984", \
             "0.8214099, 0.8732556, 0.9776328, 1.233844" \
@@ -914,9 +914,9 @@ library (nodred_clock_cells) {
             "0.0005, 0.005, 0.015, 0.04" \
           );
           values ( \
-            "0.0400874, 0.09902293, 0.2400774, 0.5979386", \
-            "0.03996905, 0.0990988, 0.24007, 0.5979634", \
-            "0.03998595, 0.09908749, 0.240332, 0.5979728", \
+            "0.04000138, 0.09902293, 0.2400774, 0.5979386", \
+            "0.03999682, 0.0990988, 0.24007, 0.5979634", \
+            "0.03994337, 0.09908749, 0.240332, 0.5979728", \
             "0.03998732, 0.09918966, 0.2401705, 0.5979593", \
             "0.039959, 0.09913862, 0.2402846, 0.597975", \
             "0.04001221, 0.09912928, 0.2403249, 0.5977319" \
@@ -930,9 +930,9 @@ library (nodred_clock_cells) {
             "0.0005, 0.005, 0.015, 0.04" \
           );
           values ( \
-            "0.3770413, 0.4114588, 0.4670366, 0.59149", \
-            "0.38251, 0.4168994, 0.4724826, 0.5969333", \
-            "0.4093214, 0.4436685, 0.4992625, 0.623591", \
+            "0.3770215, 0.4114588, 0.4670366, 0.59149", \
+            "0.3825268, 0.4168994, 0.4724826, 0.5969333", \
+            "0.4092632, 0.4436685, 0.4992625, 0.623591", \
             "0.5138026, 0.5482898, 0.6038176, 0.7281631", \
             "0.6894833, 0.7238162, 0.7793269, 0.9036215", \
             "0.8654425, 0.8997952, 0.9551965, 1.079562" \
@@ -946,9 +946,9 @@ library (nodred_clock_cells) {
             "0.0005, 0.005, 0.015, 0.04" \
           );
           values ( \
-            "0.02769207, 0.05646923, 0.1169979, 0.2747834", \
-            "0.02779206, 0.05646747, 0.1169988, 0.2747877", \
-            "0.02780845, 0.05646865, 0.1170054, 0.2747287", \
+            "0.02769905, 0.05646923, 0.1169979, 0.2747834", \
+            "0.02783033, 0.05646747, 0.1169988, 0.2747877", \
+            "0.02775709, 0.05646865, 0.1170054, 0.2747287", \
             "0.0278247, 0.05648931, 0.116907, 0.2747828", \
             "0.02783655, 0.05645704, 0.1170163, 0.2747372", \
             "0.02780311, 0.05646829, 0.1170238, 0.2746276" \

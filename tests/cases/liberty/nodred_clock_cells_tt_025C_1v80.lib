@@ -191,10 +191,10 @@ library (nodred_clock_cells) {
             "0.001, 0.00575, 0.0105, 0.02, 0.05, 0.08, 0.2, 0.4" \
           );
           values ( \
-            "0.1111771, 0.1366181, 0.157366, 0.1950874, 0.3076639, 0.4187798, 0.8607171, 1.596738", \
-            "0.1163439, 0.1417872, 0.1625362, 0.2002561, 0.3128637, 0.4239696, 0.8659174, 1.601928", \
-            "0.1248487, 0.1502829, 0.1710287, 0.2087564, 0.3212763, 0.4323903, 0.8744267, 1.610444", \
-            "0.133068, 0.1585213, 0.1792443, 0.2169239, 0.3295143, 0.4406265, 0.8825947, 1.618634", \
+            "0.1111652, 0.1366181, 0.157366, 0.1950874, 0.3076639, 0.4187798, 0.8607171, 1.596738", \
+            "0.1163458, 0.1417872, 0.1625362, 0.2002561, 0.3128637, 0.4239696, 0.8659174, 1.601928", \
+            "0.1248478, 0.1502829, 0.1710287, 0.2087564, 0.3212763, 0.4323903, 0.8744267, 1.610444", \
+            "0.1330671, 0.1585213, 0.1792443, 0.2169239, 0.3295143, 0.4406265, 0.8825947, 1.618634", \
             "0.1622635, 0.1879129, 0.2086345, 0.2462575, 0.3587693, 0.4700095, 0.9121199, 1.648228", \
             "0.1861598, 0.2127716, 0.233954, 0.2719858, 0.384565, 0.4955155, 0.9379634, 1.674114", \
             "0.2042518, 0.2316088, 0.2530746, 0.2913762, 0.4042425, 0.5155186, 0.9576842, 1.693925", \
@@ -213,10 +213,10 @@ library (nodred_clock_cells) {
             "0.001, 0.00575, 0.0105, 0.02, 0.05, 0.08, 0.2, 0.4" \
           );
           values ( \
-            "0.02933055, 0.05325388, 0.07646434, 0.1235194, 0.2784567, 0.4356224, 1.06418, 2.112743", \
-            "0.02933965, 0.05326677, 0.07646475, 0.1236388, 0.278447, 0.4354234, 1.064175, 2.112733", \
-            "0.0293546, 0.05324615, 0.07646699, 0.1237254, 0.2783272, 0.4356089, 1.064177, 2.112707", \
-            "0.02935832, 0.05327791, 0.0764773, 0.1237566, 0.2782069, 0.4353811, 1.064145, 2.112687", \
+            "0.02931453, 0.05325388, 0.07646434, 0.1235194, 0.2784567, 0.4356224, 1.06418, 2.112743", \
+            "0.02937352, 0.05326677, 0.07646475, 0.1236388, 0.278447, 0.4354234, 1.064175, 2.112733", \
+            "0.02935555, 0.05324615, 0.07646699, 0.1237254, 0.2783272, 0.4356089, 1.064177, 2.112707", \
+            "0.0293824, 0.05327791, 0.0764773, 0.1237566, 0.2782069, 0.4353811, 1.064145, 2.112687", \
             "0.03038766, 0.05388866, 0.07678278, 0.1238408, 0.2781069, 0.4356475, 1.064176, 2.112748", \
             "0.03234817, 0.05591771, 0.07873703, 0.1251879, 0.2784892, 0.4353511, 1.06379, 2.112679", \
             "0.03415282, 0.05750913, 0.08013608, 0.1264605, 0.2794127, 0.4357135, 1.063972, 2.112741", \
@@ -235,10 +235,10 @@ library (nodred_clock_cells) {
             "0.001, 0.00575, 0.0105, 0.02, 0.05, 0.08, 0.2, 0.4" \
           );
           values ( \
-            "0.1187343, 0.137176, 0.1503931, 0.1717671, 0.2265661, 0.2764093, 0.4701158, 0.7913123", \
-            "0.1247895, 0.1432554, 0.1564871, 0.1778649, 0.2326674, 0.282519, 0.4761651, 0.7974529", \
-            "0.13784, 0.1562529, 0.1694957, 0.1908801, 0.2456902, 0.2955066, 0.4892017, 0.810461", \
-            "0.1512763, 0.1696871, 0.1828801, 0.2042527, 0.2590787, 0.3089444, 0.5026279, 0.8238527", \
+            "0.1187334, 0.137176, 0.1503931, 0.1717671, 0.2265661, 0.2764093, 0.4701158, 0.7913123", \
+            "0.124803, 0.1432554, 0.1564871, 0.1778649, 0.2326674, 0.282519, 0.4761651, 0.7974529", \
+            "0.1378259, 0.1562529, 0.1694957, 0.1908801, 0.2456902, 0.2955066, 0.4892017, 0.810461", \
+            "0.151266, 0.1696871, 0.1828801, 0.2042527, 0.2590787, 0.3089444, 0.5026279, 0.8238527", \
             "0.2018736, 0.2202123, 0.2333604, 0.2547495, 0.3096281, 0.3594886, 0.5531985, 0.8745054", \
             "0.2517831, 0.27045, 0.2837224, 0.30521, 0.3602297, 0.4101221, 0.6039579, 0.9251687", \
             "0.292026, 0.3122043, 0.3261944, 0.3482982, 0.4037236, 0.4537251, 0.6475212, 0.9687389", \
@@ -257,10 +257,10 @@ library (nodred_clock_cells) {
             "0.001, 0.00575, 0.0105, 0.02, 0.05, 0.08, 0.2, 0.4" \
           );
           values ( \
-            "0.02450379, 0.03613653, 0.04612003, 0.06490518, 0.1232717, 0.1833781, 0.4329073, 0.8548823", \
-            "0.02447268, 0.03613162, 0.04610363, 0.06489735, 0.1232874, 0.183362, 0.4328482, 0.8547377", \
-            "0.0244706, 0.03616464, 0.04610388, 0.06487202, 0.1232802, 0.1833606, 0.4329636, 0.854988", \
-            "0.02447743, 0.03619052, 0.04611308, 0.06489191, 0.1232749, 0.1833603, 0.4329639, 0.8549877", \
+            "0.02447031, 0.03613653, 0.04612003, 0.06490518, 0.1232717, 0.1833781, 0.4329073, 0.8548823", \
+            "0.02449737, 0.03613162, 0.04610363, 0.06489735, 0.1232874, 0.183362, 0.4328482, 0.8547377", \
+            "0.02444843, 0.03616464, 0.04610388, 0.06487202, 0.1232802, 0.1833606, 0.4329636, 0.854988", \
+            "0.02447153, 0.03619052, 0.04611308, 0.06489191, 0.1232749, 0.1833603, 0.4329639, 0.8549877", \
             "0.02453815, 0.03631459, 0.04624651, 0.06498723, 0.1233006, 0.1833522, 0.4329566, 0.8550091", \
             "0.02636908, 0.03743037, 0.04714712, 0.06560404, 0.1235539, 0.1835288, 0.432911, 0.8549016", \
             "0.02986022, 0.04087183, 0.05015277, 0.06783043, 0.1245054, 0.1839894, 0.4330105, 0.8548141", \
@@ -343,10 +343,10 @@ library (nodred_clock_cells) {
             "0.001, 0.00825, 0.0155, 0.03, 0.075, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.1142478, 0.1358576, 0.1530197, 0.1833304, 0.2692574, 0.352912, 0.6849381, 1.237052", \
-            "0.1195468, 0.1411461, 0.1583122, 0.1886232, 0.2745513, 0.3582945, 0.6902544, 1.242418", \
-            "0.1281833, 0.1497927, 0.1669569, 0.197255, 0.2831842, 0.3669146, 0.6988567, 1.25101", \
-            "0.1364794, 0.1580836, 0.1752476, 0.2055305, 0.2913722, 0.37512, 0.7071043, 1.25936", \
+            "0.1142572, 0.1358573, 0.1530197, 0.1833304, 0.2692574, 0.352912, 0.6849381, 1.237052", \
+            "0.1195403, 0.1411461, 0.1583122, 0.1886232, 0.2745513, 0.3582945, 0.6902544, 1.242418", \
+            "0.1281824, 0.1497927, 0.1669569, 0.197255, 0.2831842, 0.3669146, 0.6988567, 1.25101", \
+            "0.1364791, 0.1580836, 0.1752476, 0.2055305, 0.2913722, 0.37512, 0.7071043, 1.25936", \
             "0.1661453, 0.1878537, 0.2050127, 0.2352404, 0.3210338, 0.4048028, 0.7368446, 1.289212", \
             "0.1909717, 0.2136434, 0.2312432, 0.2618888, 0.3477476, 0.4315292, 0.7636707, 1.316", \
             "0.2258557, 0.2500949, 0.2684338, 0.2997887, 0.3864388, 0.4701889, 0.8023854, 1.354769", \
@@ -364,10 +364,10 @@ library (nodred_clock_cells) {
             "0.001, 0.00825, 0.0155, 0.03, 0.075, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.02862008, 0.04741146, 0.06518118, 0.1006969, 0.2150549, 0.3315439, 0.8029886, 1.589685", \
-            "0.02860781, 0.04742774, 0.06514476, 0.1007313, 0.2150574, 0.3320513, 0.8034457, 1.589697", \
-            "0.02866412, 0.04743581, 0.0651546, 0.1007069, 0.2148992, 0.331981, 0.8034548, 1.589612", \
-            "0.02865776, 0.04743193, 0.06517329, 0.1006651, 0.2147919, 0.3316428, 0.8033885, 1.589713", \
+            "0.0286283, 0.04741085, 0.06518118, 0.1006969, 0.2150549, 0.3315439, 0.8029886, 1.589685", \
+            "0.02864121, 0.04742629, 0.06514476, 0.1007313, 0.2150574, 0.3320513, 0.8034457, 1.589697", \
+            "0.02865884, 0.04743581, 0.0651546, 0.1007069, 0.2148992, 0.331981, 0.8034548, 1.589612", \
+            "0.0286629, 0.04743193, 0.06517329, 0.1006651, 0.2147919, 0.3316428, 0.8033885, 1.589713", \
             "0.02948587, 0.04790303, 0.06550057, 0.1009108, 0.2147304, 0.3321999, 0.8032068, 1.589551", \
             "0.03157575, 0.05015185, 0.06753406, 0.1023326, 0.2155895, 0.332245, 0.8030682, 1.58961", \
             "0.03571909, 0.05397024, 0.07098879, 0.1051656, 0.2171764, 0.3332569, 0.8034925, 1.589738", \
@@ -385,10 +385,10 @@ library (nodred_clock_cells) {
             "0.001, 0.00825, 0.0155, 0.03, 0.075, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.1264281, 0.1431465, 0.1549764, 0.1736053, 0.218391, 0.2573763, 0.404033, 0.6450643", \
-            "0.132666, 0.1493898, 0.1612215, 0.1798741, 0.2246605, 0.2636527, 0.4103091, 0.6513969", \
-            "0.1458764, 0.1625837, 0.1744085, 0.1930721, 0.2378545, 0.2768503, 0.4234996, 0.6645734", \
-            "0.1594136, 0.1761397, 0.1879563, 0.2065803, 0.2513953, 0.2903844, 0.437031, 0.6781303", \
+            "0.1264192, 0.1431407, 0.1549764, 0.1736053, 0.218391, 0.2573763, 0.404033, 0.6450643", \
+            "0.1326701, 0.14939, 0.1612215, 0.1798741, 0.2246605, 0.2636527, 0.4103091, 0.6513969", \
+            "0.1458667, 0.1625837, 0.1744085, 0.1930721, 0.2378545, 0.2768503, 0.4234996, 0.6645734", \
+            "0.1594303, 0.1761397, 0.1879563, 0.2065803, 0.2513953, 0.2903844, 0.437031, 0.6781303", \
             "0.2102989, 0.2269624, 0.2387354, 0.257364, 0.3021484, 0.3412003, 0.4878809, 0.729035", \
             "0.2612977, 0.2779957, 0.2898136, 0.3084136, 0.3533539, 0.392407, 0.5390939, 0.7803559", \
             "0.3420626, 0.3612369, 0.3743858, 0.3943853, 0.4406259, 0.4800019, 0.626699, 0.8678977", \
@@ -406,10 +406,10 @@ library (nodred_clock_cells) {
             "0.001, 0.00825, 0.0155, 0.03, 0.075, 0.12, 0.3, 0.6" \
           );
           values ( \
-            "0.02639675, 0.03609122, 0.04400419, 0.05852636, 0.1018773, 0.1458218, 0.3299227, 0.6452606", \
-            "0.02636558, 0.03608073, 0.04399671, 0.05853647, 0.1018635, 0.1458045, 0.3299212, 0.6453174", \
-            "0.02637212, 0.03611394, 0.0440115, 0.05855484, 0.101836, 0.1458224, 0.3299226, 0.6452907", \
-            "0.02636036, 0.0360955, 0.04402505, 0.05855129, 0.1018646, 0.1458085, 0.3299232, 0.6452889", \
+            "0.02642702, 0.03611029, 0.04400419, 0.05852636, 0.1018773, 0.1458218, 0.3299227, 0.6452606", \
+            "0.02639003, 0.03608192, 0.04399671, 0.05853647, 0.1018635, 0.1458045, 0.3299212, 0.6453174", \
+            "0.02637194, 0.03611394, 0.0440115, 0.05855484, 0.101836, 0.1458224, 0.3299226, 0.6452907", \
+            "0.02641201, 0.0360955, 0.04402505, 0.05855129, 0.1018646, 0.1458085, 0.3299232, 0.6452889", \
             "0.02638732, 0.03616725, 0.04413002, 0.05866025, 0.1019396, 0.1458523, 0.3299253, 0.6453122", \
             "0.02745102, 0.03688569, 0.04464363, 0.05907765, 0.102104, 0.1459524, 0.3298853, 0.6452738", \
             "0.03439821, 0.04392621, 0.05121187, 0.06445251, 0.105268, 0.1478889, 0.3302559, 0.6452986", \
@@ -922,9 +922,9 @@ library (nodred_clock_cells) {
             "0.0005, 0.005, 0.015, 0.04" \
           );
           values ( \
-            "0.3088544, 0.3452474, 0.4204444, 0.6055936", \
-            "0.313921, 0.3502649, 0.425495, 0.6106836", \
-            "0.3336162, 0.36999, 0.4451771, 0.6303992", \
+            "0.3088533, 0.3452474, 0.4204444, 0.6055936", \
+            "0.313897, 0.3502649, 0.425495, 0.6106836", \
+            "0.3336167, 0.36999, 0.4451771, 0.6303992", \
             "0.3701863, 0.4065451, 0.481729, 0.6669089", \
             "0.3975606, 0.4339123, 0.5091202, 0.6941614", \
             "0.4008247, 0.437183, 0.5123479, 0.6974753" \
@@ -938,9 +938,9 @@ library (nodred_clock_cells) {
             "0.0005, 0.005, 0.015, 0.04" \
           );
           values ( \
-            "0.0260124, 0.06944653, 0.1736315, 0.4359195", \
-            "0.02601588, 0.0694645, 0.1735479, 0.4359633", \
-            "0.02601302, 0.06960626, 0.1736113, 0.4359827", \
+            "0.02601177, 0.06944653, 0.1736315, 0.4359195", \
+            "0.02598098, 0.0694645, 0.1735479, 0.4359633", \
+            "0.02601308, 0.06960626, 0.1736113, 0.4359827", \
             "0.0259519, 0.06946615, 0.1736214, 0.4358792", \
             "0.0259767, 0.06946099, 0.1736093, 0.4358231", \
             "0.02590678, 0.06947284, 0.1736225, 0.4357228" \
@@ -954,9 +954,9 @@ library (nodred_clock_cells) {
             "0.0005, 0.005, 0.015, 0.04" \
           );
           values ( \
-            "0.2098381, 0.2328707, 0.2694901, 0.3512164", \
-            "0.2147744, 0.237836, 0.2744509, 0.3561804", \
-            "0.2411205, 0.2641468, 0.3007636, 0.3824847", \
+            "0.209835, 0.2328707, 0.2694901, 0.3512164", \
+            "0.2147944, 0.237836, 0.2744509, 0.3561804", \
+            "0.2411208, 0.2641468, 0.3007636, 0.3824847", \
             "0.3289974, 0.3520276, 0.3886777, 0.4704035", \
             "0.4589791, 0.4820503, 0.518655, 0.6003872", \
             "0.5923349, 0.6153899, 0.6520758, 0.733729" \
@@ -970,9 +970,9 @@ library (nodred_clock_cells) {
             "0.0005, 0.005, 0.015, 0.04" \
           );
           values ( \
-            "0.01762041, 0.03638909, 0.07550257, 0.1775805", \
-            "0.01758032, 0.0363891, 0.07550295, 0.1775805", \
-            "0.01761931, 0.03637933, 0.07550324, 0.1775805", \
+            "0.01763678, 0.03638909, 0.07550257, 0.1775805", \
+            "0.01763452, 0.0363891, 0.07550295, 0.1775805", \
+            "0.01761991, 0.03637933, 0.07550324, 0.1775805", \
             "0.01765204, 0.03638564, 0.07547701, 0.1775345", \
             "0.0176914, 0.03641661, 0.07552547, 0.1775928", \
             "0.01770364, 0.03643162, 0.07551809, 0.1775909" \
