@@ -324,3 +324,8 @@ and the latch with ``dfflibmap -liberty``, and OpenSTA reads the library and the
 times it with no warning. sdlclkp_4 and sdfxtp_2 are instantiated by name, because ``clockgate``
 prefers the smaller dlclkp_2 and ties a test pin low, and ``dfflibmap`` does not map a multiplexer in
 ``next_state``. The library has no timing checks yet, so OpenSTA times the clock-to-output paths only.
+
+In a design that also reads the kit's Liberty of the corner, the clock-cell Liberty must be read after
+it, because OpenSTA 3.1 times each of the six cells from the library read last, whatever
+``link_design`` reports: it binds a cell to the library read first. Either order prints warnings about
+the pins and timing groups that only one of the two libraries has.

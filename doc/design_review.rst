@@ -586,3 +586,19 @@ The reviewer found that the other departures hold: the ``*R_NET`` with the pin c
 gave the full net's rising arrivals at every point, the star tree's pi in OpenSTA equalled the
 ``*R_NET``'s to 1e-7, reading the three files in any order or in separate processes gave identical
 figures, and a wrong sink pin, a floating sink, a missing load and a wrong net name were each caught.
+
+.. list-table:: Found after the SPEF part
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - OpenSTA 3.1 gives the shipped ``*R_NET``, read alone, no wire on falling edges or at minimum
+       delay, and times the six cells from the kit's tables if the clock-cell Liberty precedes the kit's.
+     - serious
+     - Documented.
+     - Not built: ``nodred:sta:comparisons``.

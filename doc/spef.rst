@@ -17,7 +17,7 @@ OpenSTA and compares what OpenSTA holds and times with its own timing of the ful
      - ``*R_NET``
      - pi model, and per load the first moment (``*RC``) and the poles and residues (``*Q``, ``*K``)
        of the reduced model
-     - yes
+     - yes, for the rising edge at maximum delay only
    * - ``NET_dnet.spef``
      - ``*D_NET``
      - small tree of resistors and grounded capacitors that keeps every sink's Elmore delay and the
@@ -30,10 +30,12 @@ OpenSTA and compares what OpenSTA holds and times with its own timing of the ful
 
 Three files are written because no one form serves every reader. The ``*R_NET`` is the reduced
 model in the form the SPEF standard gives it, but OpenSTA 3.1 keeps only its pi model and ``*RC``
-values, under the rising edge at maximum delay. A falling edge then sees no wire at all. The small
-``*D_NET`` is what OpenSTA reduces itself, per edge, with each load pin's Liberty capacitance of that
-edge, so it carries the wire on both edges at minimum and maximum delay. The full ``*D_NET`` is the
-reference that both are held against.
+values, under the rising edge at maximum delay. A falling edge at either delay, and a rising edge at
+minimum delay, then see no wire and no load beyond the sink pins' Liberty capacitance, so timing from
+the ``*R_NET`` alone fails the comparison with transistor-level timing on those edges. The small
+``*D_NET`` is the form to time with: OpenSTA reduces it itself, per edge, with each load pin's Liberty
+capacitance of that edge, so it carries the wire on both edges at minimum and maximum delay. The full
+``*D_NET`` is the reference that both are held against.
 
 Header and units
 ----------------
