@@ -1,4 +1,5 @@
 import math
+import tomllib
 from dataclasses import replace
 from types import SimpleNamespace
 
@@ -573,6 +574,50 @@ def test_a_validation_point_without_a_ramp_fails_before_any_model(proved, tmp_pa
     assert not (tmp_path / "unseen").exists()
 
 
+# An expansion point away from zero is the slowest pole of the full net, whose last digits follow the host's
+# LAPACK kernels: on an AMD EPYC host the tt point of dlclkp2_fan2_1500um came out 1.05e-12 from the recorded one.
+POINT_RTOL = 1e-9
+
+
+def same_orders(text, recorded):
+    """Whether two orders.toml texts are equal line for line, the expansion points within POINT_RTOL."""
+    lines, wanted = text.splitlines(), recorded.splitlines()
+    if len(lines) != len(wanted):
+        return False
+    for line, want in zip(lines, wanted):
+        if line == want:
+            continue
+        if not (line.startswith("points = [") and want.startswith("points = [")):
+            return False
+        ours, theirs = tomllib.loads(line)["points"], tomllib.loads(want)["points"]
+        if len(ours) != len(theirs) or not all(
+                math.isclose(a, b, rel_tol=POINT_RTOL, abs_tol=0.0) for a, b in zip(ours, theirs)):
+            return False
+    return True
+
+
+@pytest.mark.parametrize("factor, same", [(1 + 0.99e-9, True), (1 - 0.99e-9, True), (1 + 1.01e-9, False),
+                                          (1 - 1.01e-9, False)])
+def test_same_orders_takes_points_to_the_tolerance_only(factor, same):
+    recorded = 'net = "n"\npoints = [0.0, 13288478892.873299]\norder = 9\n'
+    text = recorded.replace("13288478892.873299", repr(13288478892.873299 * factor))
+    assert same_orders(text, recorded) is same
+    assert same_orders(recorded, text) is same
+
+
+@pytest.mark.parametrize("text", ['net = "n"\npoints = [0.0, 13288478892.873299]\norder = 8\n',
+                                  'net = "n"\npoints = [0.0]\norder = 9\n',
+                                  'net = "n"\npoints = [0.0, 13288478892.873299]\n',
+                                  'net = "n"\npoints = [0.0, 13288478892.873299\norder = 9\n'])
+def test_same_orders_refuses_any_other_difference(text):
+    recorded = 'net = "n"\npoints = [0.0, 13288478892.873299]\norder = 9\n'
+    if text.count("[") != text.count("]"):
+        with pytest.raises(tomllib.TOMLDecodeError):
+            same_orders(text, recorded)
+    else:
+        assert not same_orders(text, recorded)
+
+
 def test_the_command_rewrites_the_rows_of_a_marked_net_as_they_stand(tmp_path, monkeypatch, capsys):
     from nodred import cli
 
@@ -584,7 +629,7 @@ def test_the_command_rewrites_the_rows_of_a_marked_net_as_they_stand(tmp_path, m
     monkeypatch.setattr(flow, "write_nets", lambda chosen, corners: write_nets(chosen, corners, tmp_path / "nets"))
     assert cli.main(["choose", "dlclkp2_fan2_1500um"]) == 0
     assert (tmp_path / "nets" / "tt_025C_1v80" / "dlclkp2_fan2_1500um.spice").is_file()
-    assert orders.read_text() == (ROOT / "orders.toml").read_text()
+    assert same_orders(orders.read_text(), (ROOT / "orders.toml").read_text())
     printed = capsys.readouterr().out
     assert printed.count("dlclkp2_fan2_1500um: multipoint q = 9 at 0/s x2, ") == len(CORNERS)
     assert printed.count("dlclkp2_fan2_1500um: chosen q = 5 at 0/s x2, ") == len(CORNERS)
