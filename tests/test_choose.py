@@ -577,6 +577,7 @@ def test_a_validation_point_without_a_ramp_fails_before_any_model(proved, tmp_pa
 # An expansion point away from zero is the slowest pole of the full net, whose last digits follow the host's
 # LAPACK kernels: on an AMD EPYC host the tt point of dlclkp2_fan2_1500um came out 1.05e-12 from the recorded one.
 POINT_RTOL = 1e-9
+RECORDED = 'net = "n"\npoints = [0.0, 13288478892.873299]\norder = 9\n'
 
 
 def same_orders(text, recorded):
@@ -599,23 +600,21 @@ def same_orders(text, recorded):
 @pytest.mark.parametrize("factor, same", [(1 + 0.99e-9, True), (1 - 0.99e-9, True), (1 + 1.01e-9, False),
                                           (1 - 1.01e-9, False)])
 def test_same_orders_takes_points_to_the_tolerance_only(factor, same):
-    recorded = 'net = "n"\npoints = [0.0, 13288478892.873299]\norder = 9\n'
-    text = recorded.replace("13288478892.873299", repr(13288478892.873299 * factor))
-    assert same_orders(text, recorded) is same
-    assert same_orders(recorded, text) is same
+    text = RECORDED.replace("13288478892.873299", repr(13288478892.873299 * factor))
+    assert same_orders(text, RECORDED) is same
+    assert same_orders(RECORDED, text) is same
 
 
 @pytest.mark.parametrize("text", ['net = "n"\npoints = [0.0, 13288478892.873299]\norder = 8\n',
                                   'net = "n"\npoints = [0.0]\norder = 9\n',
-                                  'net = "n"\npoints = [0.0, 13288478892.873299]\n',
-                                  'net = "n"\npoints = [0.0, 13288478892.873299\norder = 9\n'])
+                                  'net = "n"\npoints = [0.0, 13288478892.873299]\n'])
 def test_same_orders_refuses_any_other_difference(text):
-    recorded = 'net = "n"\npoints = [0.0, 13288478892.873299]\norder = 9\n'
-    if text.count("[") != text.count("]"):
-        with pytest.raises(tomllib.TOMLDecodeError):
-            same_orders(text, recorded)
-    else:
-        assert not same_orders(text, recorded)
+    assert not same_orders(text, RECORDED)
+
+
+def test_same_orders_fails_on_a_garbled_point_line():
+    with pytest.raises(tomllib.TOMLDecodeError):
+        same_orders(RECORDED.replace("873299]", "873299"), RECORDED)
 
 
 def test_the_command_rewrites_the_rows_of_a_marked_net_as_they_stand(tmp_path, monkeypatch, capsys):
